@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIG := signoff/xo16m.toml
+CORNER ?= tt
+TABLES := build/tables
+
+.PHONY: setup tables sizes run test sim signoff clean
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	mkdir -p build && touch $@
+
+tables: $(TABLES)/gmid_tt.csv $(TABLES)/gmid_ss.csv
+
+$(TABLES)/gmid_%.csv: tools/gmid.py build/.setup
+	$(PYTHON) tools/gmid.py $(TABLES) --corner $*
+
+sizes: tables
+	$(PYTHON) tools/size.py $(TABLES)
+
+# the oscillator at the typical corner
+run: build/.setup
+	signoff sim $(CONFIG) rneg growth steady --corner tt --samples 0
+
+test: tables
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) tools/size.py $(TABLES) --check
+
+sim: build/.setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: build/.setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,172 @@
+"""Waveform measurements for the xo16m benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _arrays(*vectors, least=2):
+    out = []
+    for vector in vectors:
+        array = np.asarray(vector, dtype=float)
+        if array.ndim != 1 or array.size < least:
+            raise MeasureError(f"need at least {least} points, got shape {array.shape}")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError("input holds a non-finite value")
+        out.append(array)
+    if len({a.size for a in out}) != 1:
+        raise MeasureError("vectors differ in length")
+    return out
+
+
+def _window(t, v, t_start, t_stop):
+    if not t_stop > t_start:
+        raise MeasureError(f"empty window {t_start} to {t_stop}")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(f"window {t_start} to {t_stop} lies outside the record {t[0]} to {t[-1]}")
+    keep = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError("too few points in the window")
+    return t[keep], v[keep]
+
+
+def load_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors (columns t, v1, t, v2, ...)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    width = 2 * len(names)
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: expected {width} columns in every row")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a non-finite value")
+    result = {"t": data[:, 0]}
+    for index, name in enumerate(names):
+        result[name] = data[:, 2 * index + 1]
+    return result
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, linearly interpolated."""
+    t, v = _arrays(t, v)
+    below = v < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def duty_pct(t, v, level, t_start, t_stop):
+    """High time over whole periods between rising crossings, in %."""
+    t, v = _arrays(t, v)
+    t, v = _window(t, v, t_start, t_stop)
+    rise = crossings(t, v, level, rising=True)
+    fall = crossings(t, v, level, rising=False)
+    if rise.size < 2:
+        raise MeasureError("fewer than two rising crossings in the window")
+    high = 0.0
+    for start, stop in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < stop)]
+        if inside.size != 1:
+            raise MeasureError(f"period at {start:.4g} s has {inside.size} falling crossings")
+        high += inside[0] - start
+    return 100.0 * high / (rise[-1] - rise[0])
+
+
+def frequency_hz(t, v, level, t_start, t_stop):
+    """Mean frequency from the first to the last rising crossing in the window."""
+    t, v = _arrays(t, v)
+    t, v = _window(t, v, t_start, t_stop)
+    rise = crossings(t, v, level, rising=True)
+    if rise.size < 2:
+        raise MeasureError("fewer than two rising crossings in the window")
+    return (rise.size - 1) / (rise[-1] - rise[0])
+
+
+def cycle_amplitudes(t, v, t_start, t_stop):
+    """Half peak-to-peak of each cycle between rising crossings of the mean."""
+    t, v = _arrays(t, v)
+    t, v = _window(t, v, t_start, t_stop)
+    rise = crossings(t, v, float(np.mean(v)), rising=True)
+    if rise.size < 3:
+        raise MeasureError("fewer than two whole cycles in the window")
+    centres, amplitudes = [], []
+    for start, stop in zip(rise[:-1], rise[1:]):
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"cycle at {start:.4g} s has too few points")
+        cycle = v[inside]
+        centres.append(0.5 * (start + stop))
+        amplitudes.append(0.5 * (cycle.max() - cycle.min()))
+    return np.array(centres), np.array(amplitudes)
+
+
+def growth_rate(tc, amp):
+    """Least-squares slope of ln(amp) against time, 1/s (negative for decay)."""
+    tc, amp = _arrays(tc, amp, least=3)
+    if np.any(amp <= 0):
+        raise MeasureError("an amplitude is not positive")
+    slope, _ = np.polyfit(tc - tc[0], np.log(amp), 1)
+    return float(slope)
+
+
+def drift_pct(tc, amp):
+    """Change of the straight-line fit of the envelope over the window, in % of its mean."""
+    tc, amp = _arrays(tc, amp, least=3)
+    slope, _ = np.polyfit(tc - tc[0], amp, 1)
+    mean = float(np.mean(amp))
+    if mean == 0:
+        raise MeasureError("envelope mean is zero")
+    return float(100.0 * slope * (tc[-1] - tc[0]) / abs(mean))
+
+
+def settle_error_pct(t, x, reference, t_from):
+    """Largest |x - reference| / |reference| over t >= t_from, in %."""
+    t, x = _arrays(t, x)
+    if not math.isfinite(reference) or reference == 0:
+        raise MeasureError(f"reference {reference} is zero or not finite")
+    if t_from < t[0] or t_from >= t[-1]:
+        raise MeasureError(f"t_from {t_from} lies outside the record {t[0]} to {t[-1]}")
+    tail = x[t >= t_from]
+    return float(100.0 * np.max(np.abs(tail - reference)) / abs(reference))
+
+
+def window_mean(t, x, t_start, t_stop):
+    """Time average over the window (trapezoidal, so uneven steps weigh right)."""
+    t, x = _arrays(t, x)
+    t, x = _window(t, x, t_start, t_stop)
+    return float(np.trapezoid(x, t) / (t[-1] - t[0]))
+
+
+def ripple_pct(t, x, t_start, t_stop):
+    """Peak-to-peak over |mean| in the window, in %."""
+    t, x = _arrays(t, x)
+    t, x = _window(t, x, t_start, t_stop)
+    mean = float(np.mean(x))
+    if mean == 0:
+        raise MeasureError("mean is zero")
+    return float(100.0 * (x.max() - x.min()) / abs(mean))
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,22 @@
+linereg: quiescent core current at 1.62 V, then 1.98 V, from a transient start
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/lib/dut.spice
+.include benches/lib/board.spice
+.include benches/lib/crystal.spice
+xc0 xi xo xtal_c0
+.probe i(xisrc,4)
+
+* ramp to 1.62 V in 10 us, step to 1.98 V at 40 us with a 1 us edge
+vsup vsup 0 dc 1.62 pwl(0 0 10u 1.62 40u 1.62 41u 1.98 70u 1.98)
+
+.control
+* running point at 1.62 V, apart from the transient
+op
+let iop = -i(xisrc:out)
+echo "$&iop" > running.txt
+
+tran 10n 70u uic
+let icore = -i(xisrc:out)
+wrdata core.dat icore
+.endc
+.end

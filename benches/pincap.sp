@@ -1,0 +1,40 @@
+pincap: the IP's own capacitance on each crystal pin at 16 MHz, load capacitors excluded
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/lib/board.spice
+
+vsup vsup 0 {vdd}
+
+* the IP as xo16m wires it, without xo_cload
+xref vdd 0 vbp vbpc xo_ref
+xisrc vdd vbp vbpc xo xo_isrc
+xcore xi xo 0 xo_core
+xslicer vdd 0 xi clk xo_slicer
+
+* test currents, one pin at a time
+ixi 0 xi dc 0 ac 1
+ixo 0 xo dc 0 ac 0
+
+.control
+op
+
+* z parameters from the two drives, then y = inverse of z
+ac lin 1 16meg 16meg
+let z11 = v(xi)
+let z21 = v(xo)
+alter @ixi[acmag] = 0
+alter @ixo[acmag] = 1
+ac lin 1 16meg 16meg
+let z12 = v(xi)
+let z22 = v(xo)
+let det = ac1.z11 * z22 - z12 * ac1.z21
+let w = 2 * pi * 16e6
+
+* short-circuit input capacitance of each pin, less the board's pad
+let xi_pin_pf = (imag(z22 / det) / w - @cpad_xi[capacitance]) * 1e12
+let xo_pin_pf = (imag(ac1.z11 / det) / w - @cpad_xo[capacitance]) * 1e12
+let xi_pin_us = real(z22 / det) * 1e6
+let xo_pin_us = real(ac1.z11 / det) * 1e6
+print xi_pin_pf xo_pin_pf xi_pin_us xo_pin_us
+.endc
+.end

@@ -1,0 +1,44 @@
+"""Settling error of a reference or core current against a running copy in the same deck."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+
+import xomeasure as xm  # noqa: E402
+
+# bench: (data file, start of the measured window in s)
+WINDOWS = {
+    "refstart": ("refstart.txt", 1.02e-3),
+    "startup": ("startup.txt", 20e-6),
+}
+
+# a running copy below this never started, and no figure is given against it
+LEAST_RUNNING_A = 20e-6
+
+
+def settle(folder, bench):
+    name, t_from = WINDOWS[bench]
+    data = xm.load_wrdata(folder / name, ["ramped", "running"])
+    t = data["t"]
+    if t[-1] <= t_from:
+        raise xm.MeasureError(f"{name} ends at {t[-1]:.4g} s, before {t_from:.4g} s")
+    running = xm.window_mean(t, abs(data["running"]), t_from, t[-1])
+    if running < LEAST_RUNNING_A:
+        raise xm.MeasureError(f"the running copy carries only {running:.3g} A")
+    return xm.settle_error_pct(t, abs(data["ramped"]), running, t_from)
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in WINDOWS:
+        sys.exit(f"usage: bias_settle.py {'|'.join(WINDOWS)}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    xm.emit("settle_error_pct", settle(folder, sys.argv[1]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (xm.MeasureError, KeyError, ValueError) as error:
+        sys.exit(f"bias_settle: {error}")

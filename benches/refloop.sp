@@ -1,0 +1,33 @@
+xo_ref positive-feedback loop gain, opened at the gate of m2
+
+* The loop is cut between vbn and the gate of m2 (gate2). A 1 GH choke keeps
+* the DC path closed, so that the operating point is the running one, and a
+* 1 F capacitor carries the test signal onto gate2 above a few mHz. A replica
+* of m2 on vbn, with drain and source held at m2's own, keeps the gate load
+* that the cut removed.
+.include cells/xo_ref.spice
+
+vsup vdd 0 {vdd}
+xopen vdd 0 vbp vbpc vbn gate2 xo_ref_open
+xisrc vdd vbp vbpc xo xo_isrc
+xcore xi xo 0 xo_core
+
+lcut vbn gate2 1g
+ccut gate2 drive 1
+vtest drive 0 dc 0 ac 1
+
+* replica load of m2
+ed2 d2 0 xopen.n2 0 1
+es2 s2 0 xopen.ns 0 1
+xm2load d2 vbn s2 0 sky130_fd_pr__nfet_01v8 w=130 l=0.5 nf=20 ad=20.74 as=20.74 pd=12.88 ps=12.88
+
+.control
+save v(vbn) v(gate2)
+ac dec 20 1 10g
+let gain = mag(v(vbn) / v(gate2))
+let peak = vecmax(gain)
+let dc_gain = gain[0]
+echo "loop_gain = $&peak"
+echo "loop_gain_dc = $&dc_gain"
+.endc
+.end

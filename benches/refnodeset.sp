@@ -1,0 +1,90 @@
+xo_ref operating point started from each degenerate state
+
+* One copy of the bias chain per start state, all in one operating point.
+* .nodeset holds each copy's lines at its state for the first pass and then
+* lets go. Gmin and source stepping are off because either one leaves a dead
+* state on its own and would hide it. Where Newton fails, ngspice falls back
+* to a pseudo-transient that stops short of the end, so a 30 us transient
+* from the operating point finishes the settling; a copy that holds a second
+* solution stays there. The reference is the copy started at the running
+* state, and when it reads dead too, there is no figure.
+vsup vdd 0 {vdd}
+.options gminsteps=0 srcsteps=0
+
+* every line at its off rail
+xref_all vdd 0 vbp_all vbpc_all xo_ref
+xisrc_all vdd vbp_all vbpc_all xo_all xo_isrc
+xcore_all xi_all xo_all 0 xo_core
+.nodeset v(vbp_all)={vdd} v(vbpc_all)={vdd} v(xref_all.vbn)=0 v(xref_all.xloop.vbnc)=0
+
+* main loop dead, cascode lines running
+xref_main vdd 0 vbp_main vbpc_main xo_ref
+xisrc_main vdd vbp_main vbpc_main xo_main xo_isrc
+xcore_main xi_main xo_main 0 xo_core
+.nodeset v(vbp_main)={vdd} v(vbpc_main)={vdd-0.85} v(xref_main.vbn)=0 v(xref_main.xloop.vbnc)=0.95
+
+* cascode lines dead, main lines running
+xref_cascode vdd 0 vbp_cascode vbpc_cascode xo_ref
+xisrc_cascode vdd vbp_cascode vbpc_cascode xo_cascode xo_isrc
+xcore_cascode xi_cascode xo_cascode 0 xo_core
+.nodeset v(vbp_cascode)={vdd-0.6} v(vbpc_cascode)={vdd} v(xref_cascode.vbn)=0.68 v(xref_cascode.xloop.vbnc)=0
+
+* both pmos lines dead
+xref_pmos vdd 0 vbp_pmos vbpc_pmos xo_ref
+xisrc_pmos vdd vbp_pmos vbpc_pmos xo_pmos xo_isrc
+xcore_pmos xi_pmos xo_pmos 0 xo_core
+.nodeset v(vbp_pmos)={vdd} v(vbpc_pmos)={vdd} v(xref_pmos.vbn)=0.68 v(xref_pmos.xloop.vbnc)=0.95
+
+* both nmos lines dead
+xref_nmos vdd 0 vbp_nmos vbpc_nmos xo_ref
+xisrc_nmos vdd vbp_nmos vbpc_nmos xo_nmos xo_isrc
+xcore_nmos xi_nmos xo_nmos 0 xo_core
+.nodeset v(vbp_nmos)={vdd-0.6} v(vbpc_nmos)={vdd-0.85} v(xref_nmos.vbn)=0 v(xref_nmos.xloop.vbnc)=0
+
+* running, the reference point
+xref_run vdd 0 vbp_run vbpc_run xo_ref
+xisrc_run vdd vbp_run vbpc_run xo_run xo_isrc
+xcore_run xi_run xo_run 0 xo_core
+.nodeset v(vbp_run)={vdd-0.6} v(vbpc_run)={vdd-0.85} v(xref_run.vbn)=0.68 v(xref_run.xloop.vbnc)=0.95
+
+.probe i(xisrc_all,4) i(xisrc_main,4) i(xisrc_cascode,4) i(xisrc_pmos,4) i(xisrc_nmos,4) i(xisrc_run,4)
+
+.control
+save i(xisrc_all:out) i(xisrc_main:out) i(xisrc_cascode:out) i(xisrc_pmos:out) i(xisrc_nmos:out) i(xisrc_run:out)
+tran 50n 30u
+let last = length(time) - 1
+let running = abs(i(xisrc_run:out)[last])
+let worst = 0
+let error = 100 * abs(abs(i(xisrc_all:out)[last]) - running) / running
+echo "all error $&error"
+if error > worst
+  let worst = error
+end
+let error = 100 * abs(abs(i(xisrc_main:out)[last]) - running) / running
+echo "main error $&error"
+if error > worst
+  let worst = error
+end
+let error = 100 * abs(abs(i(xisrc_cascode:out)[last]) - running) / running
+echo "cascode error $&error"
+if error > worst
+  let worst = error
+end
+let error = 100 * abs(abs(i(xisrc_pmos:out)[last]) - running) / running
+echo "pmos error $&error"
+if error > worst
+  let worst = error
+end
+let error = 100 * abs(abs(i(xisrc_nmos:out)[last]) - running) / running
+echo "nmos error $&error"
+if error > worst
+  let worst = error
+end
+if running < 50u
+  echo "the copy started at the running state reads $&running A"
+else
+  let worst_error_pct = worst
+  echo "worst_error_pct = $&worst_error_pct"
+end
+.endc
+.end

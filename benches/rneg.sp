@@ -1,0 +1,27 @@
+rneg: negative resistance between the crystal pins at 16 MHz, motional branch removed
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/lib/board.spice
+.include benches/lib/crystal.spice
+.include benches/lib/dut.spice
+
+vsup vsup 0 {vdd}
+xc0 xi xo xtal_c0
+
+* test current into xi, out of xo
+iac xo xi dc 0 ac 1
+
+* core current, into port 4 (out) of the source
+* ngspice drops a .probe that names the port, so it is given by number.
+.probe i(xisrc,4)
+
+.control
+op
+let core_ua = abs(i(xisrc:out)) * 1e6
+print core_ua
+
+ac lin 1 16meg 16meg
+let rneg_ohm = -real(v(xi) - v(xo))
+print rneg_ohm
+.endc
+.end

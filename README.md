@@ -1,0 +1,132 @@
+# xo16m
+
+xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management chip its reference clock. A single nfet_01v8 drives the crystal between XI and XO, with its gate self-biased from its drain through a res_high_po resistor. Its 250 uA comes from a constant-gm beta-multiplier reference through a wide-swing cascode PMOS current source, so the core's gm, and with it the negative resistance at the pins, tracks 1/R of a res_high_po resistor rather than the transistor corner. An AC-coupled slicer, biased from a replica of its own first inverter, turns the pin voltage into a rail-to-rail clock whose duty cycle does not depend on the core's DC level. The IP runs from 1.62 to 1.98 V and from -40 to 125 C on 1.8 V devices, and nothing is trimmed.
+
+```
+                     VDD
+        +-------------+-----------------------------+
+   +----+----+  vbp  +-+-------+              +-----+-----+
+   | xo_ref  |------>| xo_isrc |              | xo_slicer |---> CLK
+   | K=8, RS |------>| 25 : 2  |              +-----+-----+
+   +----+----+ vbpc  +-+-------+                    | in
+        |              | out                        |
+        |          XO  o------- crystal ------------o  XI
+        |              |                            |
+        |        +-----+----------------------------+-----+
+        |        | xo_core: nfet, drain XO, gate XI,      |
+        |        |          Rb from XO to XI              |
+        |        | xo_cload: 18 pF MIM on XO and on XI    |
+        |        +----------------------+-----------------+
+        +-------------------------------+ VSS
+```
+
+## Ports
+
+| Port | Type | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate and return |
+| XI | analog | crystal pin, core gate, slicer input |
+| XO | analog | crystal pin, core drain, current-source output |
+| CLK | output | clock at the crystal frequency, VDD swing, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
+
+CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 3 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple can toggle CLK at the ripple frequency. The 3 ms is an estimate, not a simulated record. The small-signal growth from the crystal's thermal noise (0.5 nA of motional current) to the steady 1.7 mA takes 15 time constants of 2 Lm / (Rneg - Rm), which is 1.6 ms at the lowest negative resistance of the run below (437 ohm, ss_hot, mismatch sample 9). The rest covers the slower growth near the final amplitude. A long record made with the behavioural model will replace this estimate.
+
+## Blocks
+
+| Block | Contents | Supply current at tt |
+|---|---|---|
+| xo_ref | beta multiplier with K = 8 (M1 of 2 core units, M2 of 20 carrying 1.25 times M1's current over RS of res_high_po), low-voltage cascodes biased by an I R drop in each main branch, a level-shifted diode connection on the PMOS mirror, and an lvt follower start-up that acts on both loops | 43 uA |
+| xo_isrc | 25 units of the reference's 40/1 pfet_01v8_lvt mirror unit and its cascode, with 1 pF MIMs from vbp and vbpc to VDD | 250 uA out |
+| xo_core | nfet_01v8 of 25 core units of 6.5/0.5 um, and Rb of 150 kohm | carries the source's current |
+| xo_cload | two 18 pF cap_mim_m3_1, top plate on the pin | none |
+| xo_slicer | 1 pF MIM coupling, replica-biased first inverter through 1 Mohm, second inverter and buffer | 20 uA quiescent, 14 uA at 0.2 V of input |
+
+The currents are from an operating point at tt with each block on a supply of its own (plain ngspice, schematic), and the slicer's 14 uA from its own bench at tt. Each block is one hand-written SPICE subcircuit in cells/, and the top level cells/xo16m.spice only wires them. The core unit (nfet_01v8 6.5/0.5) is the common cell of M1, M2 and the core, so the core's gm is 12.5 times M1's at every corner. `make sizes` sweeps the kit's devices into gm/ID and inverter delay tables (build/tables) and prints each computed size with its reason, and `make test` checks those sizes against the cells.
+
+## Results
+
+The table below is the one that `signoff run signoff/xo16m.toml` wrote in the CI run (.ci/run in a fresh clone) of the commit that added it, on 2026-12-25. Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or the model. The run ended with SIGNOFF OPEN: the model row is not measured yet and stands on the pending list, and the two stretch rows are missed and gate nothing.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Negative resistance at the crystal pins at 16 MHz | at least 300 | 449.7 | ohm | ss_hot | 449.7 | 726.5 | met on the schematic |
+| Negative resistance under device mismatch | at least 300 | 440.89 | ohm | ss_hot sample 9 | 440.89 | 618.86 | met on the schematic |
+| Quiescent core current change from 1.62 to 1.98 V | at most 1.5 | 0.73674 | % | ss_cold | 0.43651 | 0.73674 | met on the schematic |
+| Core current error from 20 us after the start of a 10 us supply ramp | at most 10 | 0.069999 | % | ss_cold | 0.00079523 | 0.069999 | met on the schematic |
+| Clock duty cycle, steady oscillation | at least 45, at most 55 | 49.024 | % | ss_cold | 49.024 | 49.97 | met on the schematic |
+| Clock duty cycle under device mismatch | at least 45, at most 55 | 49.727 | % | tt sample 7 | 49.727 | 50.21 | met on the schematic |
+| Supply current, steady oscillation | at most 400 | 304.49 | uA | tt | 304.49 | 304.49 | met on the schematic |
+| Clock frequency against the crystal's resonance with a 10 pF load | at least -30, at most 30 | 8.5793 | ppm | ff_hot | -7.2148 | 8.5793 | met on the schematic |
+| Negative resistance from the growth of the oscillation, whole circuit | at least 300 | 593.45 | ohm | tt | 593.45 | 593.45 | met on the schematic |
+| Peak gain of the reference's positive-feedback loop | at most 0.8 | 0.46975 |  | ff_hot | 0.42438 | 0.46975 | met on the schematic |
+| Reference current error 20 us after the end of a 1 ms supply ramp | at most 10 | 5.733e-05 | % | ss_cold | 1.9396e-06 | 5.733e-05 | met on the schematic |
+| Model negative resistance against the transistors | at most 15 |  | % |  |  |  | not measured |
+| Current-source output resistance with 300 mV across it | at least 1 | 0.078612 | MOhm | ss_cold | 0.078612 | 0.078612 | missed on the schematic (stretch) |
+| Core current ripple under 50 mV of 2 MHz supply ripple | at most 1 | 1.7772 | % | tt | 1.7772 | 1.7772 | missed on the schematic (stretch) |
+| Slicer alone, duty cycle at 0.2 V of 16 MHz sine | at least 48, at most 52 | 49.433 | % | ss_cold | 49.433 | 49.932 | met on the schematic |
+| Slicer alone, duty cycle at 0.5 V of 16 MHz sine | at least 48, at most 52 | 49.385 | % | ss_cold | 49.385 | 50.133 | met on the schematic |
+| Slicer alone, duty cycle at 1.0 V of 16 MHz sine | at least 48, at most 52 | 49.425 | % | ss_cold | 49.425 | 50.224 | met on the schematic |
+| Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, freq's integration options | at most 2 | 1.3475 | ppm | ff_hot | 1.3474 | 1.3475 | met on the schematic |
+| Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, freq's integration options | at most 1 | 0.00012498 | ohm | ff_hot | 7.9128e-07 | 0.00012498 | met on the schematic |
+| Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, growth's integration options | at most 2 | 1.7054 | ppm | ff_hot | 1.7052 | 1.7054 | met on the schematic |
+| Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, growth's integration options | at most 1 | 0.00032481 | ohm | tt | 6.8851e-05 | 0.00032481 | met on the schematic |
+| The IP's own capacitance on XI, load capacitor excluded | at most 0.8 | 0.59936 | pF | tt | 0.57602 | 0.59936 | met on the schematic |
+| The IP's own capacitance on XO, load capacitor excluded | at most 0.5 | 0.42555 | pF | ss_hot | 0.35264 | 0.42555 | met on the schematic |
+| Least VDS - VDS,sat over every device of xo_ref and xo_isrc | at least 50 | 79.526 | mV | ss_cold | 79.526 | 110.97 | met on the schematic |
+| Reference current error of an operating point started from each degenerate state | at most 10 | 0.00010425 | % | tt | 1.1486e-07 | 0.00010425 | met on the schematic |
+
+The supply current is the mean over the last 100 cycles of steady oscillation and includes the clkbuf_4 that loads CLK. Rows below the model's row are the design review's rows of the project's own and the two stretch rows.
+
+## Getting started
+
+The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, Python 3 and `signoff`, the sign-off command installed on these machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make run` | installs the Python packages, then runs the oscillator at tt and prints its figures (rneg, growth and steady, without mismatch samples) |
+| `make test` | installs the Python packages, builds the gm/ID tables and runs the project's tests, as CI does |
+
+CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`.
+
+## Verification
+
+Benches are plain ngspice decks in benches/, except steady and freq, which are commands (benches/steady.py). They feed VDD through 1 ohm, put 1.5 pF of board strays on each pin, and load CLK with one sky130_fd_sc_hd__clkbuf_4 and 50 fF (benches/lib/board.spice). The crystal is a bench model of 60 ohm, 19.8 mH and 5 fF with 3 pF of shunt capacitance (benches/lib/crystal.spice). Its motional capacitor is preset through a series source that steps to zero at t = 0. Waveform figures are computed from the decks' data by post scripts with tools/xomeasure.py, whose tests give them known answers.
+
+| Bench | Stimulus | Figure |
+|---|---|---|
+| rneg | .ac at 16 MHz, motional branch removed, C0 and loads in place | -Re(Z) between the pins |
+| growth | motional branch preset small, 300 cycles, trapezoidal rule at 45 ps | 2 Lm ln(A2/A1) / (t2 - t1) + Rm |
+| steady | short runs find the amplitude of zero envelope slope, then 300 cycles, last 100 measured | duty cycle, supply current, envelope drift |
+| freq | as steady, trapezoidal rule at 40 ps | error against 15.998749 MHz |
+| linereg | supply ramped to 1.62 V, then stepped to 1.98 V | core current change |
+| startup | 0 to VDD in 10 us from all nodes at 0 | core current error from 20 us, against a running copy in the same deck |
+| refstart | 0 to VDD in 1 ms | reference current error 20 us after the ramp, against a running copy |
+| refloop | reference loop opened at the gate of M2, .ac | peak loop gain |
+| rout | XO held 300 mV below VDD, .dc | output resistance of xo_isrc |
+| ripple | 50 mV of 2 MHz on VDD | core current ripple |
+| slicer | the slicer alone at 0.2, 0.5 and 1.0 V of 16 MHz sine | duty cycle |
+| xtalring | the crystal and loads alone, ringing at freq's and growth's step | frequency and decay errors against the analytic values |
+| pincap | the IP without xo_cload at its operating point, .ac | each pin's own capacitance |
+| headroom | operating point | least VDS - VDS,sat over xo_ref and xo_isrc |
+| refnodeset | operating points started from each degenerate state of the reference | worst reference current error |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt. The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line and must fail the startup row.
+
+CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BENCH --corner ss_cold --samples 0 -j 1`, user and system time, this machine), from which each bench's time-out in signoff/xo16m.toml is set at four times, and at least 2 minutes:
+
+| Bench | CPU s | Bench | CPU s | Bench | CPU s |
+|---|---|---|---|---|---|
+| freq | 112.4 | slicer | 40.8 | refstart | 2.5 |
+| growth | 69.2 | ripple | 3.9 | refloop | 2.0 |
+| steady | 66.1 | startup | 3.3 | headroom | 2.0 |
+| xtalring | 45.5 | linereg | 3.2 | refnodeset | 1.9 |
+| rneg | 1.8 | pincap | 1.8 | rout | 1.7 |
+
+The steady and freq runs spend about 20 s of this in the search for the equilibrium amplitude. The whole CI run in a fresh clone took 7 min 26 s of wall time and 48 min of CPU time on 8 cores.
+
+The design review of the plan is kept in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
+
+## Status
+
+Every block is a schematic: no layout is drawn yet, so every figure above comes from the schematic with estimated wire loads. The Verilog-A model, the layout of xo_ref, xo_isrc and xo_core, and the datasheet are not built yet, and stand on the pending list with every row not met.

@@ -135,6 +135,9 @@ preset fix. The README's table comes from the CI run of the same design.
        frequency.
      - major
      - CLK is specified invalid for a stated time after VDD is valid.
-     - README port table
-     - fixed in the port table: 3 ms, an estimate from the lowest negative
-       resistance until the model gives a record
+     - README port table, one-off run in the failure note on CLK before
+       build-up
+     - held: a 30 us run at tt with the crystal at rest and 50 mV of 2 MHz
+       ripple gave 20 full-swing CLK edges in 10 us. Fixed in the port
+       table: 3 ms, an estimate from the lowest negative resistance until
+       the model gives a record

@@ -76,8 +76,10 @@ preset fix. The README's table comes from the CI run of the same design.
        from the main branches, and each line slews within 3 us.
      - startup, refstart, refnodeset bench (row
        reference_degenerate_states), planted fault startup_gate
-     - met: startup 0.07%, refstart 0.0001% and degenerate states 0.0001% at
-       most; the planted fault reads 99.9% at tt, ss_cold and ss_hot
+     - met: startup 0.07%, refstart 0.0001% and degenerate states 0.19% at
+       most (each state held through the operating point, then released);
+       the planted fault reads 99.9% on the startup row and 99.96 to 100% on
+       the degenerate-states row at tt, ss_cold and ss_hot
    * - DR7
      - At cap high, with strays and the core's triode Cgd, the ss corners land
        at -22 to -35 ppm.

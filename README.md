@@ -109,9 +109,9 @@ Benches are plain ngspice decks in benches/, except steady and freq, which are c
 | xtalring | the crystal and loads alone, ringing at freq's and growth's step | frequency and decay errors against the analytic values |
 | pincap | the IP without xo_cload at its operating point, .ac | each pin's own capacitance |
 | headroom | operating point | least VDS - VDS,sat over xo_ref and xo_isrc |
-| refnodeset | operating points started from each degenerate state of the reference | worst reference current error |
+| refnodeset | each degenerate state of the reference held through the operating point, then released for 30 us | worst reference current error |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt. The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line and must fail the startup row.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt. The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line, and two fault entries apply it: one must fail the startup row, the other the reference_degenerate_states row.
 
 CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BENCH --corner ss_cold --samples 0 -j 1`, user and system time, this machine), from which each bench's time-out in signoff/xo16m.toml is set at four times, and at least 2 minutes:
 
@@ -120,7 +120,7 @@ CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BE
 | freq | 112.4 | slicer | 40.8 | refstart | 2.5 |
 | growth | 69.2 | ripple | 3.9 | refloop | 2.0 |
 | steady | 66.1 | startup | 3.3 | headroom | 2.0 |
-| xtalring | 45.5 | linereg | 3.2 | refnodeset | 1.9 |
+| xtalring | 45.5 | linereg | 3.2 | refnodeset | 1.7 |
 | rneg | 1.8 | pincap | 1.8 | rout | 1.7 |
 
 The steady and freq runs spend about 20 s of this in the search for the equilibrium amplitude. The whole CI run in a fresh clone took 7 min 26 s of wall time and 48 min of CPU time on 8 cores.

@@ -7,7 +7,9 @@ added SR1 and SR2. Each finding below has its failing case, its severity, the
 fix now in the design, and the bench or test that covers it. The result column
 gives what the whole ``signoff run signoff/xo16m.toml`` on the schematic showed
 at the commit that made the level-shifted diode connection and the crystal
-preset fix. The README's table comes from the CI run of the same design.
+preset fix, except DR6's, which is from the CI run of commit 528077e
+(degenerate states held through the operating point). The README's table
+comes from that CI run.
 
 .. list-table::
    :header-rows: 1

@@ -46,7 +46,7 @@ The currents are from an operating point at tt with each block on a supply of it
 
 ## Results
 
-The table below is the one that `signoff run signoff/xo16m.toml` wrote in the CI run (.ci/run in a fresh clone) of the commit that added it, on 2026-12-25. Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or the model. The run ended with SIGNOFF OPEN: the model row is not measured yet and stands on the pending list, and the two stretch rows are missed and gate nothing.
+The table below is the one that `signoff run signoff/xo16m.toml` wrote in the CI run (.ci/run in a fresh clone) of commit 528077e, on 2026-12-25. Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or the model. The run ended with SIGNOFF OPEN: the model row is not measured yet and stands on the pending list, and the two stretch rows are missed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The table below is the one that `signoff run signoff/xo16m.toml` wrote in the CI
 | The IP's own capacitance on XI, load capacitor excluded | at most 0.8 | 0.59936 | pF | tt | 0.57602 | 0.59936 | met on the schematic |
 | The IP's own capacitance on XO, load capacitor excluded | at most 0.5 | 0.42555 | pF | ss_hot | 0.35264 | 0.42555 | met on the schematic |
 | Least VDS - VDS,sat over every device of xo_ref and xo_isrc | at least 50 | 79.526 | mV | ss_cold | 79.526 | 110.97 | met on the schematic |
-| Reference current error of an operating point started from each degenerate state | at most 10 | 0.00010425 | % | tt | 1.1486e-07 | 0.00010425 | met on the schematic |
+| Reference current error of an operating point started from each degenerate state | at most 10 | 0.19303 | % | tt | 0.0022733 | 0.19303 | met on the schematic |
 
 The supply current is the mean over the last 100 cycles of steady oscillation and includes the clkbuf_4 that loads CLK. Rows below the model's row are the design review's rows of the project's own and the two stretch rows.
 
@@ -123,7 +123,7 @@ CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BE
 | xtalring | 45.5 | linereg | 3.2 | refnodeset | 1.7 |
 | rneg | 1.8 | pincap | 1.8 | rout | 1.7 |
 
-The steady and freq runs spend about 20 s of this in the search for the equilibrium amplitude. The whole CI run in a fresh clone took 7 min 26 s of wall time and 48 min of CPU time on 8 cores.
+The steady and freq runs spend about 20 s of this in the search for the equilibrium amplitude. The whole CI run in a fresh clone of commit 528077e took 4 min 58 s of wall time on 8 cores; its CPU time was not recorded (an earlier CI run of the first cut took 48 min of CPU time).
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
 

@@ -73,30 +73,12 @@ if vbn0 > 0.05
   let held = 0
 end
 let worst = 0
-let error = 100 * abs(abs(i(xisrc_all:out)[last]) - running) / running
-echo "all error $&error"
-if error > worst
-  let worst = error
-end
-let error = 100 * abs(abs(i(xisrc_main:out)[last]) - running) / running
-echo "main error $&error"
-if error > worst
-  let worst = error
-end
-let error = 100 * abs(abs(i(xisrc_cascode:out)[last]) - running) / running
-echo "cascode error $&error"
-if error > worst
-  let worst = error
-end
-let error = 100 * abs(abs(i(xisrc_pmos:out)[last]) - running) / running
-echo "pmos error $&error"
-if error > worst
-  let worst = error
-end
-let error = 100 * abs(abs(i(xisrc_nmos:out)[last]) - running) / running
-echo "nmos error $&error"
-if error > worst
-  let worst = error
+foreach copy all main cascode pmos nmos
+  let error = 100 * abs(abs(i(xisrc_$copy:out)[last]) - running) / running
+  echo "$copy error $&error"
+  if error > worst
+    let worst = error
+  end
 end
 if running < 50u
   echo "the copy started at the running state reads $&running A"

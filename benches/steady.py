@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 import xomeasure as xm  # noqa: E402
 
 PERIOD_S = 1 / 16e6
+# the crystal's resonance with its 3 pF shunt and the 10 pF load,
+# 1 / (2 pi sqrt(Lm Cm Ce / (Cm + Ce))) with Ce = C0 + CL, 19.8 mH and 5 fF:
+# 15.9987494 MHz, rounded to 1 Hz
 REFERENCE_HZ = 15.998749e6
 
 # final run

@@ -11,3 +11,7 @@ The mirror device sits at about 0.16 V of VSD at ss_cold, set by the PMOS cascod
 ## Effect
 
 At the operating point (XO near 0.7 V, about 0.9 V across the source) the output conductance is 1.7 to 2.3 uS at every corner, which costs under 1 ohm of negative resistance.
+
+## Attempts
+
+None on the circuit yet: the cause above comes from reading the operating point, and no size of xo_isrc has been changed for this goal. The goal stays on the pending list with its best figure, 0.079 Mohm at ss_cold from the run named above, until attempts are recorded here.

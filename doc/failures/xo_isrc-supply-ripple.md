@@ -15,3 +15,7 @@ A 2 pF MIM on vbp in place of 1 pF moved the .ac figure only from 39.6 to 38.5 u
 ## Plan
 
 The layout must route vbp between VDD shields, so that its wire capacitance goes to VDD, and the extracted netlist will show whether that is enough. The wire-load estimate stays to ground until then.
+
+## Attempts
+
+One on the circuit so far, the 2 pF MIM above (2.01%, worse than the 1.78% of the design as it stands). The run with the wire load counted to VDD is an estimate of the layout's shielding, not a change to the design. The goal stays on the pending list with its best figure, 1.78% at tt.

@@ -30,7 +30,7 @@ xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management
 | XO | analog | crystal pin, core drain, current-source output |
 | CLK | output | clock at the crystal frequency, VDD swing, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 
-CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 3 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, in the run of the failure note on CLK before build-up). The 3 ms is an estimate, not a simulated record. The small-signal growth from the crystal's thermal noise (0.5 nA of motional current) to the steady 1.7 mA takes 15 time constants of 2 Lm / (Rneg - Rm), which is 1.6 ms at the lowest negative resistance of the run below (441 ohm, ss_hot, mismatch sample 9). The rest covers the slower growth near the final amplitude. A long record made with the behavioural model will replace this estimate.
+CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 3 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 3 ms is an estimate, not a simulated record. The small-signal growth from the crystal's thermal noise (0.5 nA of motional current) to the steady 1.7 mA takes 15 time constants of 2 Lm / (Rneg - Rm), which is 1.6 ms at the lowest negative resistance of the run below (441 ohm, ss_hot, mismatch sample 9). The rest covers the slower growth near the final amplitude. A long record made with the behavioural model will replace this estimate.
 
 ## Blocks
 

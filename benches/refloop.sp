@@ -19,7 +19,7 @@ vtest drive 0 dc 0 ac 1
 * replica load of m2
 ed2 d2 0 xopen.n2 0 1
 es2 s2 0 xopen.ns 0 1
-xm2load d2 vbn s2 0 sky130_fd_pr__nfet_01v8 w=130 l=0.5 nf=20 ad=20.74 as=20.74 pd=12.88 ps=12.88
+xm2load d2 vbn s2 0 sky130_fd_pr__nfet_01v8 w=117 l=0.5 nf=18 ad=18.85 as=18.85 pd=12.3 ps=12.3
 
 .control
 save v(vbn) v(gate2)

@@ -13,22 +13,23 @@ xmp3 vbnc vbpc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 
 xmp2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
 xmp4 d2 vbpc p2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
 
-* nmos pair, core units of 6.5/0.5: m1 of 2, m2 of 20
-* m2 also carries the level-shift current of xmp6, a quarter of the branch,
-* so 20 units hold it at an eighth of m1's density (K = 8)
+* nmos pair, core units of 6.5/0.5: m1 of 2, m2 of 18
+* m2 also carries the level-shift current of xmp6, an eighth of the branch,
+* so 18 units hold it at an eighth of m1's density (K = 8)
 xm1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 nf=2 ad=3.77 as=3.77 pd=7.66 ps=7.66
-xm2 n2 gate2 ns vss sky130_fd_pr__nfet_01v8 w=130 l=0.5 nf=20 ad=20.74 as=20.74 pd=12.88 ps=12.88
+xm2 n2 gate2 ns vss sky130_fd_pr__nfet_01v8 w=117 l=0.5 nf=18 ad=18.85 as=18.85 pd=12.3 ps=12.3
 xmn3 vbn vbnc n1 vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 nf=2 ad=3.77 as=3.77 pd=7.66 ps=7.66
 xmn4 vbpc vbnc n2 vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 nf=2 ad=3.77 as=3.77 pd=7.66 ps=7.66
 
-* rs, set for 20 uA in m1's branch at tt (25 uA in m2)
-xrs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=15.25
+* rs, set for 20 uA in m1's branch at tt (22.7 uA in m2)
+xrs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=14.5
 
 * cascode bias from the branch currents
 * each line sits one i*r drop beyond the drain of its diode side's cascode, so
 * the cascodes come up with the current and no bias branch has a zero state of
 * its own.
-* 3.6 rs on the nmos side gives m1 about 0.2 V and m2 about 0.15 V of vds
+* rcn of about 4 rs on the nmos side gives m1 about 0.24 V and m2 about 0.15 V
+* of vds at tt
 xrcn vbnc vbn vss sky130_fd_pr__res_high_po w=1.41 l=60
 xrcp d2 vbpc vss sky130_fd_pr__res_high_po w=1.41 l=19
 
@@ -37,7 +38,8 @@ xrcp d2 vbpc vss sky130_fd_pr__res_high_po w=1.41 l=19
 * so the two devices share vsg(xmp2) plus that drop rather than vsg(xmp2) alone.
 * Without it the lvt threshold of 0.2 V at ff_hot left xmp4 in triode. Both
 * drops are poly resistors carrying currents set by rs, so they track.
-* xmp6 is a quarter unit, uncascoded: its vsd is vsg(xmp2), which holds with vdd.
+* xmp6 is a quarter unit, an eighth of the branch, uncascoded: its vsd is
+* vsg(xmp2), which holds with vdd.
 xmp6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrx vbp d2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 

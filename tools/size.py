@@ -20,7 +20,10 @@ GM_CORE = 4.5e-3
 I_CORE = 250e-6
 I_BRANCH = 20e-6
 K = 8
-LEVEL_SHIFT_SHARE = 0.25
+BRANCH_UNITS = 2
+LEVEL_SHIFT_UNITS = 0.25
+# share of the branch current that xmp6 adds to m2
+LEVEL_SHIFT_SHARE = LEVEL_SHIFT_UNITS / BRANCH_UNITS
 CORE_L = 0.5
 CORE_FINGER_W = 6.5
 RES_HIGH_PO_SHEET = 325.0
@@ -125,11 +128,11 @@ def core_sizes(tables):
     unit_density = unit_current / CORE_FINGER_W
     unit_gm = table.gm_id_at_density(unit_density) * unit_current
     n = round(GM_CORE / unit_gm)
-    m2_share = m * (1 + LEVEL_SHIFT_SHARE) * CORE_FINGER_W
+    m2_units = round(K * m * (1 + LEVEL_SHIFT_SHARE))
     sizes = [
         Size("xo_ref", "xm1", m * CORE_FINGER_W, CORE_L, m,
              f"gm/ID {gm_id:.1f} needs {density * 1e6:.2f} uA/um, so {I_BRANCH * 1e6:.0f} uA takes {m} core units"),
-        Size("xo_ref", "xm2", K * m2_share, CORE_L, round(K * m * (1 + LEVEL_SHIFT_SHARE)),
+        Size("xo_ref", "xm2", m2_units * CORE_FINGER_W, CORE_L, m2_units,
              f"K = {K} times M1's units, and {LEVEL_SHIFT_SHARE:g} more for the level-shift current it carries"),
         Size("xo_core", "xm1", n * CORE_FINGER_W, CORE_L, n,
              f"{n} units of {unit_gm * 1e6:.0f} uS at {unit_current * 1e6:.0f} uA give {n * unit_gm * 1e3:.2f} mS "
@@ -144,12 +147,14 @@ def pmos_sizes(tables, unit_current):
     gm_id = 4 / TWO_VSTAR
     density = tables[("pfet_01v8_lvt", PMOS_L, 0.0)].density_at_gm_id(gm_id)
     unit_w = PMOS_ROUND_W * math.ceil(unit_current / density / PMOS_ROUND_W)
-    copies = round(COPY_RATIO * 2)
+    copies = round(COPY_RATIO * BRANCH_UNITS)
     reason = f"gm/ID {gm_id:.1f} (2V* {TWO_VSTAR} V) at {unit_current * 1e6:.0f} uA needs {unit_current / density:.1f} um a unit"
-    sizes = [Size("xo_ref", name, 2 * unit_w, PMOS_L, 2, reason) for name in ("xmp1", "xmp2", "xmp3", "xmp4")]
-    sizes.append(Size("xo_ref", "xmp6", LEVEL_SHIFT_SHARE * unit_w, PMOS_L, 1,
-                      f"{LEVEL_SHIFT_SHARE:g} of a unit carries the level-shift current"))
-    sizes += [Size("xo_isrc", name, copies * unit_w, PMOS_L, copies, f"{copies} units against the reference's 2, "
+    sizes = [Size("xo_ref", name, BRANCH_UNITS * unit_w, PMOS_L, BRANCH_UNITS, reason)
+             for name in ("xmp1", "xmp2", "xmp3", "xmp4")]
+    sizes.append(Size("xo_ref", "xmp6", LEVEL_SHIFT_UNITS * unit_w, PMOS_L, 1,
+                      f"{LEVEL_SHIFT_UNITS:g} of a unit carries the level-shift current, "
+                      f"{LEVEL_SHIFT_SHARE:g} of the branch"))
+    sizes += [Size("xo_isrc", name, copies * unit_w, PMOS_L, copies, f"{copies} units against the reference's {BRANCH_UNITS}, "
                    f"{COPY_RATIO:g} times its current") for name in ("xmc", "xmk")]
     return sizes
 

@@ -36,9 +36,9 @@ CLK is not valid until the crystal has built up, and the chip's logic must ignor
 
 | Block | Contents | Supply current at tt |
 |---|---|---|
-| xo_ref | beta multiplier with K = 8 (M1 of 2 core units, M2 of 20 carrying 1.25 times M1's current over RS of res_high_po), low-voltage cascodes biased by an I R drop in each main branch, a level-shifted diode connection on the PMOS mirror, and an lvt follower start-up that acts on both loops | 43 uA |
+| xo_ref | beta multiplier with K = 8 (M1 of 2 core units, M2 of 18 carrying 1.14 times M1's current over RS of res_high_po), low-voltage cascodes biased by an I R drop in each main branch, a level-shifted diode connection on the PMOS mirror, and an lvt follower start-up that acts on both loops | 43 uA |
 | xo_isrc | 25 units of the reference's 40/1 pfet_01v8_lvt mirror unit and its cascode, with 1 pF MIMs from vbp and vbpc to VDD | 250 uA out |
-| xo_core | nfet_01v8 of 25 core units of 6.5/0.5 um, and Rb of 150 kohm | carries the source's current |
+| xo_core | nfet_01v8 of 25 core units of 6.5/0.5 um, and Rb of 160 kohm at tt | carries the source's current |
 | xo_cload | two 18 pF cap_mim_m3_1, top plate on the pin | none |
 | xo_slicer | 1 pF MIM coupling, replica-biased first inverter through 1 Mohm, second inverter and buffer | 20 uA quiescent, 14 uA at 0.2 V of input |
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Steady oscillation of the whole circuit: duty cycle, supply current and frequency."""
+"""Steady oscillation of the whole circuit: duty cycle, supply current, drive level and frequency."""
 
 import os
 import resource
@@ -20,34 +20,45 @@ PERIOD_S = 1 / 16e6
 # 15.9987494 MHz, rounded to 1 Hz
 REFERENCE_HZ = 15.998749e6
 
-# final run
+# every run
 CYCLES = 300
 MEASURED_CYCLES = 100
-DRIFT_LIMIT_PCT = 0.5
 
-# search runs
-# The pin bias takes about 3 us to follow a preset, so the envelope slope is read
-# from 6 to 10 us; earlier it still carries the bias transient.
-SEARCH_CYCLES = 160
-SEARCH_SKIP_CYCLES = 96
-SEARCH_RUNS = 6
-FIRST_PRESET_V = 3000.0
-# Near equilibrium the envelope rate falls by at least Rm / (2 Lm), 1500 1/s, per unit
-# of relative amplitude (2700 1/s at tt), so 30 1/s is an amplitude within 2%.
+# Near equilibrium the envelope relaxes at a rate of at least Rm / (2 Lm), 1500 1/s, per
+# unit of relative amplitude error (about 2700 1/s at tt). A run within 1% of equilibrium
+# therefore grows or decays at under 15 1/s, which is a drift of under 0.0094% over the
+# measured cycles.
 RELAXATION_RATE = 1500.0
-RATE_TOLERANCE = 30.0
-LARGEST_STEP = 2.0
+AMPLITUDE_TOLERANCE = 0.01
+RATE_TOLERANCE = AMPLITUDE_TOLERANCE * RELAXATION_RATE
+DRIFT_LIMIT_PCT = 100 * RATE_TOLERANCE * MEASURED_CYCLES * PERIOD_S
+
+# search
+# The motional current is preset at its peak, where the pins sit at their means, and the
+# pins are held through the operating point at the means of the run before. A run whose
+# pins then move further than this still carried a bias transient.
+SEARCH_RUNS = 6
+FIRST_CURRENT_A = 1.5e-3
+PIN_TOLERANCE_V = 0.01
+LARGEST_STEP = 1.5
+# relaxation rate of the first step, before two runs measure it
+FIRST_RELAXATION_RATE = 2700.0
+# two runs closer than this in amplitude give no relaxation rate
+RELAXATION_SPAN = 0.01
+
+# CLK must run at the motional current's own frequency over the measured cycles
+FOLLOW_PPM = 1.0
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 OPTIONS = {
     # ngspice's own step control
-    "steady": ("tran 100p {stop}", "method=trap"),
+    "steady": ("tran 100p {stop} {start}", "method=trap"),
     # the trapezoidal rule at the step the xtalring bench checks for freq
-    "freq": ("tran 40p {stop} 0 40p", "method=trap"),
+    "freq": ("tran 40p {stop} {start} 40p", "method=trap"),
 }
 
-VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)", "isup": "i(vsup)"}
+VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)", "isup": "i(vsup)", "xi": "v(xi)", "xo": "v(xo)"}
 
 
 class SimulationError(Exception):
@@ -60,9 +71,20 @@ class SearchError(Exception):
 
 @dataclass
 class Point:
-    preset: float
+    current: float
+    pins: tuple | None
     amplitude: float
     rate: float
+    xi: float
+    xo: float
+    drift: float = 0.0
+    window: tuple = None
+    data: dict = None
+
+    @property
+    def settled(self):
+        """The pins were held at earlier means and stayed there."""
+        return self.pins is not None and max(abs(self.xi - self.pins[0]), abs(self.xo - self.pins[1])) <= PIN_TOLERANCE_V
 
 
 def bracket(points):
@@ -82,58 +104,59 @@ def interpolate(low, high):
         raise SearchError("two runs of opposite slope at one amplitude")
     amplitude = low.amplitude + low.rate * (high.amplitude - low.amplitude) / (low.rate - high.rate)
     share = (amplitude - low.amplitude) / (high.amplitude - low.amplitude)
-    return low.preset + share * (high.preset - low.preset)
+    return low.current + share * (high.current - low.current)
 
 
-def next_preset(points):
+def next_current(points):
     pair = bracket(points)
     if pair:
         return interpolate(*pair)
 
     # no bracket yet: step from the run nearest equilibrium along the relaxation slope
     nearest = min(points, key=lambda p: abs(p.rate))
-    factor = 1 + nearest.rate / RELAXATION_RATE
+    relaxation = relaxation_rate(points) or FIRST_RELAXATION_RATE
+    factor = np.exp(nearest.rate / max(relaxation, RELAXATION_RATE))
     factor = min(max(factor, 1 / LARGEST_STEP), LARGEST_STEP)
-    return nearest.preset * factor
+    return nearest.current * factor
 
 
-def search(measure, first=FIRST_PRESET_V, runs=SEARCH_RUNS):
-    """Preset of the motional capacitor at which the envelope neither grows nor decays.
+def relaxation_rate(points):
+    """Fall of the envelope rate per unit of ln(amplitude), from the two runs furthest apart, or None."""
+    low = min(points, key=lambda p: p.amplitude)
+    high = max(points, key=lambda p: p.amplitude)
+    if high.amplitude < low.amplitude * (1 + RELAXATION_SPAN):
+        return None
+    return (low.rate - high.rate) / np.log(high.amplitude / low.amplitude)
 
-    measure(preset) returns the envelope's mean amplitude and growth rate (1/s) of a short run.
+
+def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS):
+    """Run of settled pins whose envelope is within the amplitude tolerance of equilibrium.
+
+    measure(current, pins) simulates from a motional current preset and pin means held through
+    the operating point (None for the circuit's own), and returns a Point.
     """
     points = []
-    preset = first
+    current, pins = first, None
     for _ in range(runs):
-        amplitude, rate = measure(preset)
-        points.append(Point(preset, amplitude, rate))
-        if abs(rate) <= RATE_TOLERANCE:
-            return preset, points
-        preset = next_preset(points)
-        if not np.isfinite(preset) or preset <= 0:
-            raise SearchError(f"search stepped to a preset of {preset}")
-
-        # a bracket that the last run did not narrow gives the same preset again,
-        # and the simulation would repeat exactly
-        if any(point.preset == preset for point in points):
-            break
-    pair = bracket(points)
-    if pair is None:
-        raise SearchError(f"no run decayed or none grew in {runs} runs")
-    return interpolate(*pair), points
+        point = measure(current, pins)
+        points.append(point)
+        if point.settled and abs(point.rate) <= RATE_TOLERANCE:
+            return point, points
+        current = next_current(points)
+        if not np.isfinite(current) or current <= 0:
+            raise SearchError(f"search stepped to a preset of {current} A")
+        pins = (point.xi, point.xo)
+    raise SearchError(f"no run of settled pins within {RATE_TOLERANCE:g} 1/s of equilibrium in {runs} runs")
 
 
-def envelope(path, names, t_start, t_stop):
-    data = xm.load_wrdata(path, names)
-    return data, xm.cycle_amplitudes(data["t"], data["im"], t_start, t_stop)
-
-
-def deck(preset, stop, mode, data_name, names):
+def deck(current, pins, mode, data_name):
     tran, options = OPTIONS[mode]
-    vectors = " ".join(VECTORS[name] for name in names)
+    vectors = " ".join(VECTORS.values())
+    stop, start = CYCLES * PERIOD_S, (CYCLES - MEASURED_CYCLES) * PERIOD_S
+    held = "" if pins is None else f".ic v(xi)={pins[0]:.6g} v(xo)={pins[1]:.6g}\n"
     pdk = Path(os.environ["PDK_ROOT"]) / "sky130A"
     return f"""\
-xo16m steady oscillation from a motional preset of {preset:.6g} V
+xo16m steady oscillation from a motional current of {current:.6g} A
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
 .include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -143,14 +166,16 @@ xo16m steady oscillation from a motional preset of {preset:.6g} V
 
 vsup vsup 0 {{vdd}}
 xc0 xi xo xtal_c0
-xxtal xi xo xtal_motional vc0={preset:.6g}
-
+xxtal xi xo xtal_motional i0={current:.6g}
+{held}
 .option {options}
 .save {vectors}
 
 .control
-{tran.format(stop=f"{stop:.6g}")}
+{tran.format(stop=f"{stop:.6g}", start=f"{start:.6g}")}
 wrdata {data_name} {vectors}
+let rm = @r.xxtal.rm[resistance]
+echo "$&rm" > {data_name}.rm
 .endc
 .end
 """
@@ -188,6 +213,18 @@ def simulate(folder, name, text):
     return seconds
 
 
+def resistance(path):
+    if not path.is_file():
+        raise xm.MeasureError(f"no {path}")
+    try:
+        value = float(path.read_text().split()[0])
+    except (ValueError, IndexError):
+        raise xm.MeasureError(f"{path} holds no number") from None
+    if not value > 0:
+        raise xm.MeasureError(f"{path}: motional resistance {value}")
+    return value
+
+
 class Bench:
     def __init__(self, mode, folder):
         self.mode = mode
@@ -195,24 +232,28 @@ class Bench:
         self.cpu = 0.0
         self.runs = 0
 
-    def measure(self, preset):
-        self.runs += 1
-        name = f"search_{self.runs}"
-        stop = SEARCH_CYCLES * PERIOD_S
-        self.cpu += simulate(self.folder, name, deck(preset, stop, "steady", f"{name}.txt", ["im"]))
-        _, (tc, amplitude) = envelope(self.folder / f"{name}.txt", ["im"], SEARCH_SKIP_CYCLES * PERIOD_S, stop)
-        rate = xm.growth_rate(tc, amplitude)
-        print(f"search: preset {preset:.5g} V, motional {1e3 * amplitude.mean():.5g} mA, "
-              f"envelope {rate:+.4g} 1/s", file=sys.stderr)
-        return float(amplitude.mean()), rate
+    def run(self, current, pins, mode, name):
+        self.cpu += simulate(self.folder, name, deck(current, pins, mode, f"{name}.txt"))
+        data = xm.load_wrdata(self.folder / f"{name}.txt", list(VECTORS))
+        data["rm"] = resistance(self.folder / f"{name}.txt.rm")
+        t = data["t"]
+        stop, start = CYCLES * PERIOD_S, (CYCLES - MEASURED_CYCLES) * PERIOD_S
+        slack = 0.01 * PERIOD_S
+        if t[0] > start + slack or t[-1] < stop - slack:
+            raise xm.MeasureError(f"{name}: record {t[0]:.4g} to {t[-1]:.4g} s does not hold {start:.4g} to {stop:.4g} s")
+        start, stop = max(start, t[0]), min(stop, t[-1])
+        tc, amplitude = xm.cycle_amplitudes(t, data["im"], start, stop)
+        return Point(current, pins, float(amplitude.mean()), xm.growth_rate(tc, amplitude),
+                     xm.window_mean(t, data["xi"], start, stop), xm.window_mean(t, data["xo"], start, stop),
+                     xm.drift_pct(tc, amplitude), (start, stop), data)
 
-    def final(self, preset):
-        stop = CYCLES * PERIOD_S
-        start = (CYCLES - MEASURED_CYCLES) * PERIOD_S
-        names = list(VECTORS)
-        self.cpu += simulate(self.folder, self.mode, deck(preset, stop, self.mode, f"{self.mode}.txt", names))
-        data, (tc, amplitude) = envelope(self.folder / f"{self.mode}.txt", names, start, stop)
-        return data, start, stop, xm.drift_pct(tc, amplitude)
+    def measure(self, current, pins):
+        self.runs += 1
+        point = self.run(current, pins, "steady", f"search_{self.runs}")
+        held = "own operating point" if pins is None else f"pins held at {pins[0]:.4f} / {pins[1]:.4f} V"
+        print(f"search: preset {1e3 * current:.5g} mA, {held}; motional {1e3 * point.amplitude:.5g} mA, "
+              f"envelope {point.rate:+.4g} 1/s, pins {point.xi:.4f} / {point.xo:.4f} V", file=sys.stderr)
+        return point
 
 
 def main(mode):
@@ -222,22 +263,43 @@ def main(mode):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     bench = Bench(mode, folder)
-    preset, _ = search(bench.measure)
-    search_cpu = bench.cpu
-    data, start, stop, drift = bench.final(preset)
-    print(f"{mode}: preset {preset:.5g} V; cpu {search_cpu:.0f} s search, "
-          f"{bench.cpu - search_cpu:.0f} s final run", file=sys.stderr)
+    point, points = search(bench.measure)
+    relaxation = relaxation_rate(points)
+    if relaxation is None:
+        print("relaxation rate: not measured, every run within "
+              f"{100 * RELAXATION_SPAN:g}% in amplitude", file=sys.stderr)
+    elif relaxation < RELAXATION_RATE:
+        print(f"{mode}: the envelope relaxes at {relaxation:.4g} 1/s, slower than the {RELAXATION_RATE:g} 1/s "
+              "that the tolerances assume: no figure", file=sys.stderr)
+        return 1
+    else:
+        print(f"relaxation rate: {relaxation:.4g} 1/s", file=sys.stderr)
 
-    xm.emit("drift_pct", abs(drift))
-    if abs(drift) > DRIFT_LIMIT_PCT:
-        print(f"{mode}: envelope drifts {drift:+.3g}% over the last {MEASURED_CYCLES} cycles, "
-              f"more than {DRIFT_LIMIT_PCT}%: no figure", file=sys.stderr)
+    if mode == "freq":
+        point = bench.run(point.current, point.pins, "freq", "freq")
+    print(f"{mode}: preset {1e3 * point.current:.5g} mA after {bench.runs} search runs; cpu {bench.cpu:.0f} s",
+          file=sys.stderr)
+
+    xm.emit("drift_pct", abs(point.drift))
+    xm.emit("motional_ma", 1e3 * point.amplitude)
+    xm.emit("drive_uw", 1e6 * point.data["rm"] * point.amplitude ** 2 / 2)
+    if abs(point.drift) > DRIFT_LIMIT_PCT:
+        print(f"{mode}: envelope drifts {point.drift:+.3g}% over the last {MEASURED_CYCLES} cycles, "
+              f"more than {DRIFT_LIMIT_PCT:.2g}%: no figure", file=sys.stderr)
         return 1
 
+    data, (start, stop) = point.data, point.window
     t, clk = data["t"], data["clk"]
     if mode == "freq":
-        frequency = xm.frequency_hz(t, clk, vdd / 2, start, stop)
-        xm.emit("freq_error_ppm", 1e6 * (frequency / REFERENCE_HZ - 1))
+        clock = xm.frequency_hz(t, clk, vdd / 2, start, stop)
+        motional = xm.frequency_hz(t, data["im"], 0.0, start, stop)
+        follow = 1e6 * (clock / motional - 1)
+        xm.emit("clk_follow_ppm", abs(follow))
+        if abs(follow) > FOLLOW_PPM:
+            print(f"freq: CLK runs {follow:+.3g} ppm off the motional current, more than {FOLLOW_PPM:g} ppm: "
+                  "no figure", file=sys.stderr)
+            return 1
+        xm.emit("freq_error_ppm", 1e6 * (clock / REFERENCE_HZ - 1))
     else:
         supply = xm.window_mean(t, data["isup"], start, stop)
         xm.emit("duty_pct", xm.duty_pct(t, clk, vdd / 2, start, stop))

@@ -13,44 +13,64 @@ import steady  # noqa: E402
 import xomeasure as xm  # noqa: E402
 
 # synthetic oscillator
-# logistic envelope dA/dt = r (1 - A / A*) A, started at A0 = GAIN * preset
-GAIN = 5e-7
+# logistic envelope dA/dt = r (1 - A / A*) A from the preset current, and pins that
+# settle from their held level (or the operating point's) to their oscillating mean
 RATE = 2500.0
 POINTS_PER_CYCLE = 64
+RM = 60.0
+PIN_OPERATING_V = 0.67
+PIN_OSCILLATING_V = 0.54
+PIN_TAU_S = 3e-6
 
 
-def synthetic(preset, stop, equilibrium_preset, duty=0.47, frequency=16e6, supply=-300e-6, drift=0.0):
-    t = np.arange(0, stop + 1e-15, steady.PERIOD_S / POINTS_PER_CYCLE)
-    start, target = GAIN * preset, GAIN * equilibrium_preset
-    amplitude = target / (1 + (target / start - 1) * np.exp(-RATE * t)) * (1 + drift * t / stop)
-    im = amplitude * np.sin(2 * np.pi * 16e6 * t)
+def synthetic(current, pins, start, stop, equilibrium, duty=0.47, frequency=16e6, supply=-300e-6,
+              drift=0.0, rate=RATE, clock_ppm=0.0):
+    t = np.arange(start, stop + 1e-15, steady.PERIOD_S / POINTS_PER_CYCLE)
+    amplitude = equilibrium / (1 + (equilibrium / current - 1) * np.exp(-rate * t)) * (1 + drift * t / stop)
+    im = amplitude * np.sin(2 * np.pi * frequency * t)
 
     # clock edges are ramps of three samples, so interpolated crossings are exact
     ramp = 3 / POINTS_PER_CYCLE
-    phase = (t * frequency) % 1.0
+    phase = (t * frequency * (1 + 1e-6 * clock_ppm)) % 1.0
     split = (1 + duty) / 2
     ahead = np.where(phase < split, phase, phase - 1)
     rise = np.clip(0.5 + ahead / ramp, 0, 1)
     fall = np.clip(0.5 - (phase - duty) / ramp, 0, 1)
     clk = 1.8 * np.where(phase < split, np.minimum(rise, fall), rise)
     isup = np.full_like(t, supply)
-    return np.column_stack([t, im, t, clk, t, isup])
+
+    held = (PIN_OPERATING_V, PIN_OPERATING_V) if pins is None else pins
+    xi = PIN_OSCILLATING_V + (held[0] - PIN_OSCILLATING_V) * np.exp(-t / PIN_TAU_S)
+    xo = PIN_OSCILLATING_V + (held[1] - PIN_OSCILLATING_V) * np.exp(-t / PIN_TAU_S)
+    return np.column_stack([t, im, t, clk, t, isup, t, xi, t, xo])
 
 
-def fake_simulator(equilibrium_preset, **final):
+def parse(text):
+    current = float(re.search(r"i0=(\S+)", text).group(1))
+    held = re.search(r"^\.ic v\(xi\)=(\S+) v\(xo\)=(\S+)$", text, re.M)
+    pins = None if held is None else (float(held.group(1)), float(held.group(2)))
+    stop, start = (float(x) for x in re.search(r"^tran \S+ (\S+) (\S+)", text, re.M).groups())
+    return current, pins, start, stop
+
+
+def fake_simulator(equilibrium, final_only=False, **options):
     runs = []
 
     def simulate(folder, name, text):
-        preset = float(re.search(r"vc0=(\S+)", text).group(1))
-        stop = float(re.search(r"^tran \S+ (\S+)", text, re.M).group(1))
-        runs.append((name, preset, text))
-        options = final if name in steady.OPTIONS else {}
-        columns = len(re.search(r"^wrdata \S+ (.*)$", text, re.M).group(1).split())
-        record = synthetic(preset, stop, equilibrium_preset, **options)
-        np.savetxt(folder / f"{name}.txt", record[:, : 2 * columns])
+        current, pins, start, stop = parse(text)
+        runs.append((name, current, pins, text))
+        chosen = options if not final_only or name in steady.OPTIONS else {}
+        record = synthetic(current, pins, start, stop, equilibrium, **chosen)
+        np.savetxt(folder / f"{name}.txt", record)
+        (folder / f"{name}.txt.rm").write_text(f"{RM}\n")
         return 0.0
 
     return simulate, runs
+
+
+def figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 @pytest.fixture
@@ -63,99 +83,204 @@ def folder(tmp_path, monkeypatch):
     return tmp_path
 
 
-@pytest.mark.parametrize("equilibrium", [1500.0, 3000.0, 5200.0])
+# search
+
+@pytest.mark.parametrize("equilibrium", [0.8e-3, 1.7e-3, 2.6e-3])
 def test_search_finds_equilibrium(folder, monkeypatch, equilibrium):
     simulate, runs = fake_simulator(equilibrium)
     monkeypatch.setattr(steady, "simulate", simulate)
-    preset, points = steady.search(steady.Bench("steady", folder).measure)
-    assert preset == pytest.approx(equilibrium, rel=0.02)
+    point, points = steady.search(steady.Bench("steady", folder).measure)
+    assert point.amplitude == pytest.approx(equilibrium, rel=steady.AMPLITUDE_TOLERANCE)
+    assert point.settled and abs(point.rate) <= steady.RATE_TOLERANCE
     assert len(runs) <= steady.SEARCH_RUNS
 
 
-def test_measured_rate_has_the_sign_and_size_of_the_envelope(folder, monkeypatch):
-    # 10% above equilibrium the logistic envelope decays at about RATE / 10
-    simulate, _ = fake_simulator(3000.0)
+def test_later_runs_hold_the_pins_at_the_last_means(folder, monkeypatch):
+    simulate, runs = fake_simulator(1.7e-3)
     monkeypatch.setattr(steady, "simulate", simulate)
-    amplitude, rate = steady.Bench("steady", folder).measure(3300.0)
-    assert rate == pytest.approx(-RATE * 0.1 / 1.1, rel=0.15)
-    assert amplitude == pytest.approx(GAIN * 3300.0, rel=0.05)
+    _, points = steady.search(steady.Bench("steady", folder).measure)
+    assert runs[0][2] is None and ".ic" not in runs[0][3]
+    for before, (_, _, pins, _) in zip(points, runs[1:]):
+        assert pins == pytest.approx((before.xi, before.xo), abs=1e-5)
+
+
+def test_run_from_the_operating_point_is_never_taken(folder):
+    # the first run sits at equilibrium, but its pins were not held, so a second run follows
+    calls = []
+
+    def measure(current, pins):
+        calls.append(pins)
+        return steady.Point(current, pins, current, 0.0, 0.54, 0.54)
+
+    point, _ = steady.search(measure)
+    assert calls == [None, (0.54, 0.54)]
+    assert point.pins == (0.54, 0.54)
+
+
+@pytest.mark.parametrize("moved", [0.011, -0.011])
+def test_pins_that_moved_are_not_settled(moved):
+    assert not steady.Point(1e-3, (0.54, 0.54), 1e-3, 0.0, 0.54 + moved, 0.54).settled
+    assert not steady.Point(1e-3, (0.54, 0.54), 1e-3, 0.0, 0.54, 0.54 + moved).settled
+    assert steady.Point(1e-3, (0.54, 0.54), 1e-3, 0.0, 0.54 + moved / 2, 0.54).settled
+
+
+def test_measured_rate_has_the_sign_and_size_of_the_envelope(folder, monkeypatch):
+    # 10% above equilibrium the logistic envelope decays at about RATE / 11
+    simulate, _ = fake_simulator(1.5e-3)
+    monkeypatch.setattr(steady, "simulate", simulate)
+    point = steady.Bench("steady", folder).measure(1.65e-3, None)
+    assert point.rate == pytest.approx(-RATE * 0.1 / 1.1, rel=0.15)
+    assert point.amplitude == pytest.approx(1.65e-3, rel=0.05)
+    assert point.xi == pytest.approx(PIN_OSCILLATING_V, abs=0.002)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_bracket_takes_the_runs_nearest_equilibrium(order):
     points = [
-        steady.Point(1000, 1.0, 900.0),
-        steady.Point(2000, 2.0, 200.0),
-        steady.Point(3000, 3.0, -100.0),
-        steady.Point(4000, 4.0, -700.0),
+        steady.Point(1.0e-3, None, 1.0e-3, 900.0, 0.5, 0.5),
+        steady.Point(2.0e-3, None, 2.0e-3, 200.0, 0.5, 0.5),
+        steady.Point(3.0e-3, None, 3.0e-3, -100.0, 0.5, 0.5),
+        steady.Point(4.0e-3, None, 4.0e-3, -700.0, 0.5, 0.5),
     ][::order]
     low, high = steady.bracket(points)
-    assert (low.preset, high.preset) == (2000, 3000)
-    assert steady.interpolate(low, high) == pytest.approx(2000 + 1000 * 2 / 3)
-    assert steady.interpolate(high, low) == pytest.approx(2000 + 1000 * 2 / 3)
+    assert (low.current, high.current) == (2.0e-3, 3.0e-3)
+    assert steady.interpolate(low, high) == pytest.approx(2.0e-3 + 1.0e-3 * 2 / 3)
+    assert steady.interpolate(high, low) == pytest.approx(2.0e-3 + 1.0e-3 * 2 / 3)
 
 
 def test_no_bracket_fails():
     with pytest.raises(steady.SearchError):
-        steady.search(lambda preset: (preset, 500.0), runs=3)
+        steady.search(lambda current, pins: steady.Point(current, pins, current, 500.0, 0.5, 0.5), runs=3)
 
+
+def test_search_gives_up_after_its_runs():
+    # every settled run decays too fast, and no amount of runs is enough
+    def measure(current, pins):
+        return steady.Point(current, pins, current, -200.0 if current > 1e-3 else 300.0, 0.5, 0.5)
+
+    with pytest.raises(steady.SearchError):
+        steady.search(measure, runs=4)
+
+
+# relaxation and tolerances
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_relaxation_rate_known(order):
+    points = [steady.Point(1.6e-3, None, 1.6e-3, 2700 * np.log(1.7 / 1.6), 0.5, 0.5),
+              steady.Point(1.8e-3, None, 1.8e-3, 2700 * np.log(1.7 / 1.8), 0.5, 0.5)][::order]
+    assert steady.relaxation_rate(points) == pytest.approx(2700.0, rel=1e-9)
+
+
+def test_relaxation_rate_needs_a_span():
+    points = [steady.Point(1.7e-3, None, 1.700e-3, 5.0, 0.5, 0.5),
+              steady.Point(1.7e-3, None, 1.705e-3, -5.0, 0.5, 0.5)]
+    assert steady.relaxation_rate(points) is None
+
+
+def test_drift_limit_catches_one_percent():
+    # 1% off equilibrium at the slowest relaxation, over 100 cycles of 16 MHz
+    assert steady.DRIFT_LIMIT_PCT == pytest.approx(100 * 0.01 * 1500 * 100 / 16e6)
+
+
+def test_slow_relaxation_gives_no_figure(folder, monkeypatch, capsys):
+    simulate, _ = fake_simulator(1.7e-3, rate=1000.0)
+    monkeypatch.setattr(steady, "simulate", simulate)
+    assert steady.main("steady") != 0
+    assert "duty_pct" not in capsys.readouterr().out
+
+
+# figures
 
 @pytest.mark.parametrize("duty", [0.47, 0.53])
 def test_steady_figures(folder, monkeypatch, capsys, duty):
-    simulate, runs = fake_simulator(2500.0, duty=duty, supply=-312e-6)
+    simulate, runs = fake_simulator(1.7e-3, duty=duty, supply=-312e-6)
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main("steady") == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["duty_pct"]) == pytest.approx(100 * duty, abs=0.01)
-    assert float(figures["supply_ua"]) == pytest.approx(312.0, rel=1e-3)
-    assert runs[-1][0] == "steady" and runs[-1][1] == pytest.approx(2500.0, rel=0.02)
+    found = figures(capsys)
+    assert found["duty_pct"] == pytest.approx(100 * duty, abs=0.01)
+    assert found["supply_ua"] == pytest.approx(312.0, rel=1e-3)
+    assert found["motional_ma"] == pytest.approx(1.7, rel=steady.AMPLITUDE_TOLERANCE)
+    assert found["drive_uw"] == pytest.approx(1e6 * RM * found["motional_ma"] ** 2 * 1e-6 / 2, rel=1e-4)
+    assert found["drive_uw"] == pytest.approx(86.7, rel=0.02)
+    assert all(name.startswith("search_") for name, *_ in runs)
 
 
 def test_freq_figure_and_options(folder, monkeypatch, capsys):
-    simulate, runs = fake_simulator(2500.0, frequency=steady.REFERENCE_HZ * (1 - 20e-6))
+    simulate, runs = fake_simulator(1.7e-3, frequency=steady.REFERENCE_HZ * (1 - 20e-6))
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main("freq") == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["freq_error_ppm"]) == pytest.approx(-20.0, abs=0.1)
-    final = runs[-1][2]
-    assert "method=trap" in final and re.search(r"^tran 40p \S+ 0 40p", final, re.M)
-    assert all("0 40p" not in text for name, _, text in runs[:-1])
+    found = figures(capsys)
+    assert found["freq_error_ppm"] == pytest.approx(-20.0, abs=0.1)
+    assert found["clk_follow_ppm"] < 0.1
+    final = runs[-1][3]
+    assert runs[-1][0] == "freq" and "method=trap" in final and re.search(r"^tran 40p \S+ \S+ 40p", final, re.M)
+    assert runs[-1][1:3] == runs[-2][1:3]
+    assert all(" 40p" not in text for _, _, _, text in runs[:-1])
 
 
-def test_drifting_run_gives_no_figure(folder, monkeypatch, capsys):
-    simulate, _ = fake_simulator(2500.0, drift=0.05)
+@pytest.mark.parametrize("ppm", [3.0, -3.0])
+def test_clock_off_the_oscillation_gives_no_freq_figure(folder, monkeypatch, capsys, ppm):
+    simulate, _ = fake_simulator(1.7e-3, final_only=True, clock_ppm=ppm)
     monkeypatch.setattr(steady, "simulate", simulate)
-    assert steady.main("steady") != 0
-    out = capsys.readouterr().out
-    assert "drift_pct" in out
-    assert "duty_pct" not in out and "supply_ua" not in out
+    assert steady.main("freq") != 0
+    found = figures(capsys)
+    assert found["clk_follow_ppm"] == pytest.approx(abs(ppm), rel=0.05)
+    assert "freq_error_ppm" not in found
 
+
+def test_drifting_freq_run_gives_no_figure(folder, monkeypatch, capsys):
+    simulate, _ = fake_simulator(1.7e-3, final_only=True, drift=0.001)
+    monkeypatch.setattr(steady, "simulate", simulate)
+    assert steady.main("freq") != 0
+    found = figures(capsys)
+    assert found["drift_pct"] == pytest.approx(0.1 / 3, rel=0.1)
+    assert "freq_error_ppm" not in found
+
+
+# bad input
 
 def test_missing_output_fails(folder, monkeypatch):
     monkeypatch.setattr(steady, "simulate", lambda folder, name, text: 0.0)
     with pytest.raises(xm.MeasureError):
-        steady.Bench("steady", folder).measure(3000.0)
+        steady.Bench("steady", folder).measure(1.5e-3, None)
 
 
 @pytest.mark.parametrize("content", ["0 1e-3\n1e-9 nan\n", "0 1e-3\ntran simulation aborted\n", "0 1e-3 0\n"])
 def test_garbled_output_fails(folder, monkeypatch, content):
     def simulate(folder, name, text):
         (folder / f"{name}.txt").write_text(content)
+        (folder / f"{name}.txt.rm").write_text(f"{RM}\n")
         return 0.0
 
     monkeypatch.setattr(steady, "simulate", simulate)
     with pytest.raises(xm.MeasureError):
-        steady.Bench("steady", folder).measure(3000.0)
+        steady.Bench("steady", folder).measure(1.5e-3, None)
+
+
+@pytest.mark.parametrize("content", [None, "", "sixty\n", "-60\n"])
+def test_bad_motional_resistance_fails(folder, monkeypatch, content):
+    def simulate(folder, name, text):
+        current, pins, start, stop = parse(text)
+        np.savetxt(folder / f"{name}.txt", synthetic(current, pins, start, stop, 1.5e-3))
+        if content is not None:
+            (folder / f"{name}.txt.rm").write_text(content)
+        return 0.0
+
+    monkeypatch.setattr(steady, "simulate", simulate)
+    with pytest.raises(xm.MeasureError):
+        steady.Bench("steady", folder).measure(1.5e-3, None)
 
 
 def test_short_output_fails(folder, monkeypatch):
     def simulate(folder, name, text):
-        np.savetxt(folder / f"{name}.txt", synthetic(3000.0, 40 * steady.PERIOD_S, 3000.0)[:, :2])
+        current, pins, start, stop = parse(text)
+        np.savetxt(folder / f"{name}.txt", synthetic(current, pins, start, start + 40 * steady.PERIOD_S, 1.5e-3))
+        (folder / f"{name}.txt.rm").write_text(f"{RM}\n")
         return 0.0
 
     monkeypatch.setattr(steady, "simulate", simulate)
     with pytest.raises(xm.MeasureError):
-        steady.Bench("steady", folder).measure(3000.0)
+        steady.Bench("steady", folder).measure(1.5e-3, None)
 
 
 def test_failed_simulation_raises(tmp_path):
@@ -174,23 +299,3 @@ def test_operating_point_fallback_voids_the_run():
 def test_clean_log_passes():
     log = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 100028\n"
     assert steady.log_failures(log) == []
-
-
-def test_search_stops_when_the_bracket_repeats():
-    # after the first bracket every run decays faster than the bracket's own end,
-    # so the bracket never narrows and interpolation gives the same preset again
-    calls = []
-
-    def measure(preset):
-        calls.append(preset)
-        if len(calls) == 1:
-            return 0.177e-3, 8487.0
-        if len(calls) == 2:
-            return 4.256e-3, -2188.0
-        return 4.97e-3, -2470.0
-
-    preset, points = steady.search(measure)
-    assert calls == [3000.0, 6000.0, calls[2]]
-    expected = steady.interpolate(steady.Point(3000.0, 0.177e-3, 8487.0), steady.Point(6000.0, 4.256e-3, -2188.0))
-    assert preset == pytest.approx(expected)
-    assert calls[2] == pytest.approx(expected)

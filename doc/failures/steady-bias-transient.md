@@ -20,3 +20,5 @@ Each search run lasts 160 cycles (10 us) and reads the slope from cycle 96 on, w
 | 12.5 to 13.5 us | +773 1/s | 0.519 V | 0.520 V |
 
 Plain ngspice at tt, the whole circuit with ideal stand-ins for xo_ref and xo_isrc (250 uA into XO), preset 2600 V, 15 us at ngspice's own step.
+
+This fix left about 45 1/s of the transient in the slope, 2.7% of amplitude at tt. The search now starts each run at the peak of the motional current with its pins held at their oscillating means, as the note on the steady amplitude above equilibrium describes.

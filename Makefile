@@ -3,7 +3,7 @@ CONFIG := signoff/xo16m.toml
 CORNER ?= tt
 TABLES := build/tables
 
-.PHONY: setup tables sizes run test sim signoff clean
+.PHONY: setup tables sizes run test sim signoff crossings clean
 
 setup: build/.setup
 
@@ -32,6 +32,11 @@ sim: build/.setup
 
 signoff: build/.setup
 	signoff run $(CONFIG)
+
+# each block's short benches at the crossings of the ranges, outside CI
+CROSSING_BENCHES := rneg headroom refnodeset slicer
+crossings: build/.setup
+	$(PYTHON) tools/crossings.py signoff/crossings/xo16m.toml doc/crossings.md $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build spec

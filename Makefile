@@ -3,7 +3,9 @@ CONFIG := signoff/xo16m.toml
 CORNER ?= tt
 TABLES := build/tables
 
-.PHONY: setup tables sizes run test sim signoff clean
+GDS := build/gds/xo_core.gds
+
+.PHONY: setup tables sizes layout png run test sim signoff clean
 
 setup: build/.setup
 
@@ -19,11 +21,20 @@ $(TABLES)/gmid_%.csv: tools/gmid.py build/.setup
 sizes: tables
 	$(PYTHON) tools/size.py $(TABLES)
 
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/sky130.py build/.setup
+	$(PYTHON) layout/$*.py $@
+
+# committed picture, rendered from the GDS
+png: $(GDS)
+	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd png=doc/xo_core.png
+
 # the oscillator at the typical corner
 run: build/.setup
 	signoff sim $(CONFIG) rneg growth steady --corner tt --samples 0
 
-test: tables
+test: tables layout
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) tools/size.py $(TABLES) --check
 

@@ -1,0 +1,193 @@
+import gdstk
+
+LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "poly": (66, 20),
+    "npc": (95, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "m1": (68, 20),
+    "m1.pin": (68, 16),
+    "m1.label": (68, 5),
+    "rpm": (86, 20),
+    "polyres": (66, 13),
+}
+
+GRID = 0.005
+
+# cut size and least spacing
+LICON = (0.17, 0.17)
+MCON = (0.17, 0.19)
+
+# diffusion strip between gates: licon plus 0.06 on each side
+STRIP = 0.29
+ENDCAP = 0.13
+BREAK = 0.3
+SD_IMPLANT = 0.125
+
+# res_high_po head: poly beyond the marker, slot licon, li and m1 on the head
+HEAD = 2.1
+SLOT = (0.19, 2.0)
+RES_PSDM = 0.11
+RES_NPC = 0.095
+RES_RPM = 0.2
+
+RING_WIDTH = 0.41
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=datatype))
+    return box
+
+
+def cuts(cell, layer, box, cut, enclosure=(0.0, 0.0)):
+    """Fill box with square cuts (size, space), centred, keeping enclosure (x, y)."""
+    size, space = cut
+    x0, y0, x1, y1 = box
+    pitch = size + space
+    columns = int((x1 - x0 - 2 * enclosure[0] + space) / pitch + 1e-6)
+    rows = int((y1 - y0 - 2 * enclosure[1] + space) / pitch + 1e-6)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {layer} cut fits in {box}")
+    left = snap((x0 + x1 - columns * pitch + space) / 2)
+    bottom = snap((y0 + y1 - rows * pitch + space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            rect(cell, layer, x, y, x + size, y + size)
+    return columns * rows
+
+
+def label(cell, net, box):
+    rect(cell, "m1.pin", *box)
+    number, texttype = LAYERS["m1.label"]
+    centre = (snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2))
+    cell.add(gdstk.Label(net, centre, layer=number, texttype=texttype))
+
+
+def mos_row(cell, x, y, width, length, fingers, implant="nsdm"):
+    """Fingers on one diffusion, with a dummy gate at each end.
+
+    Returns the device's strips and gates as (x0, x1) from left to right, and
+    the dummies as (gate, strips to tie to the source net). The left dummy
+    shares the first source strip. With an odd finger count the right end is
+    a drain, so the right dummy gets a diffusion of its own beyond a break,
+    because a dummy with a drain beside it is a real device to lvs.
+    """
+    def advance(position, size):
+        return (snap(position), snap(position + size)), position + size
+
+    outer, position = advance(x, STRIP)
+    left_gate, position = advance(position, length)
+    strips, gates = [], []
+    for index in range(fingers + 1):
+        strip, position = advance(position, STRIP)
+        strips.append(strip)
+        if index < fingers:
+            gate, position = advance(position, length)
+            gates.append(gate)
+    right_strips = []
+    if fingers % 2:
+        rect(cell, "diff", x, y, position, y + width)
+        position += BREAK
+        start = position
+        inner, position = advance(position, STRIP)
+        right_strips.append(inner)
+    else:
+        start = x
+    right_gate, position = advance(position, length)
+    last, position = advance(position, STRIP)
+    right_strips.append(last)
+    rect(cell, "diff", start, y, position, y + width)
+    rect(cell, implant, x - SD_IMPLANT, y - SD_IMPLANT, position + SD_IMPLANT, y + width + SD_IMPLANT)
+    for x0, x1 in [left_gate] + gates + [right_gate]:
+        rect(cell, "poly", x0, y - ENDCAP, x1, y + width + ENDCAP)
+    dummies = [(left_gate, [outer]), (right_gate, right_strips)]
+    return strips, gates, dummies
+
+
+def strip_contacts(cell, x0, x1, y0, y1):
+    """Licon column and li on one diffusion strip."""
+    cuts(cell, "licon", (x0, y0, x1, y1), LICON, (0.06, 0.06))
+    return rect(cell, "li", x0, y0 + 0.025, x1, y1 - 0.025)
+
+
+def poly_contact(cell, box):
+    """Licons on a poly box, with li over them and npc around."""
+    x0, y0, x1, y1 = box
+    rect(cell, "poly", *box)
+    cuts(cell, "licon", box, LICON, (0.05, 0.08))
+    rect(cell, "npc", x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
+    rect(cell, "li", *box)
+
+
+def hipo_strip(cell, x, y, length, width=0.35, metal=True):
+    """Horizontal res_high_po strip, body length between the two heads.
+
+    Implants (rpm, psdm, npc) are drawn over the whole array by hipo_implants.
+    Returns the left and right heads, each as its li box and its m1 box (or None).
+    """
+    body = (x + HEAD, x + HEAD + length)
+    top = y + width / 2
+    bottom = y - width / 2
+    rect(cell, "poly", x, bottom, body[1] + HEAD, top)
+    rect(cell, "polyres", body[0], bottom, body[1], top)
+    heads = []
+    for outer, inner in ((x, body[0]), (body[1] + HEAD, body[1])):
+        sign = 1 if inner > outer else -1
+        rect(cell, "licon", outer + sign * 0.08, y - SLOT[0] / 2, outer + sign * (0.08 + SLOT[1]), y + SLOT[0] / 2)
+        li = rect(cell, "li", outer, bottom, inner + sign * 0.06, top)
+        m1 = None
+        if metal:
+            m1 = rect(cell, "m1", outer + sign * 0.03, y - 0.125, inner + sign * 0.035, y + 0.125)
+            cuts(cell, "mcon", m1, MCON, (0.06, 0.0))
+        heads.append((li, m1))
+    return heads
+
+
+def hipo_implants(cell, box):
+    """P+ implant, rpm and npc around every strip of a res_high_po array; box is the poly."""
+    x0, y0, x1, y1 = box
+    rect(cell, "psdm", x0 - RES_PSDM, y0 - RES_PSDM, x1 + RES_PSDM, y1 + RES_PSDM)
+    rect(cell, "npc", x0 - RES_NPC, y0 - RES_NPC, x1 + RES_NPC, y1 + RES_NPC)
+    rect(cell, "rpm", x0 - RES_RPM, y0 - RES_RPM, x1 + RES_RPM, y1 + RES_RPM)
+
+
+def guard_ring(cell, inner):
+    """P+ tap ring around inner, contacted to li and strapped in m1."""
+    x0, y0, x1, y1 = inner
+    width = RING_WIDTH
+    sides = [
+        (x0 - width, y0 - width, x1 + width, y0),
+        (x0 - width, y1, x1 + width, y1 + width),
+        (x0 - width, y0, x0, y1),
+        (x1, y0, x1 + width, y1),
+    ]
+    for side in sides:
+        rect(cell, "tap", *side)
+        rect(cell, "li", *side)
+        rect(cell, "m1", *side)
+    # side cuts keep clear of the rows of cuts in the corners
+    for index, side in enumerate(sides):
+        sx0, sy0, sx1, sy1 = side
+        if index >= 2:
+            sy0, sy1 = sy0 + 0.2, sy1 - 0.2
+        cuts(cell, "licon", (sx0, sy0, sx1, sy1), LICON, (0.12, 0.12))
+        cuts(cell, "mcon", (sx0, sy0, sx1, sy1), MCON, (0.06, 0.06))
+    grown = SD_IMPLANT + width
+    rect(cell, "psdm", x0 - grown, y0 - grown, x1 + grown, y0 + SD_IMPLANT)
+    rect(cell, "psdm", x0 - grown, y1 - SD_IMPLANT, x1 + grown, y1 + grown)
+    rect(cell, "psdm", x0 - grown, y0, x0 + SD_IMPLANT, y1)
+    rect(cell, "psdm", x1 - SD_IMPLANT, y0, x1 + grown, y1)
+    return (x0 - width, y0 - width, x1 + width, y1 + width)

@@ -5,6 +5,12 @@ rneg: negative resistance between the crystal pins at 16 MHz, motional branch re
 .include benches/lib/crystal.spice
 .include benches/lib/dut.spice
 
+* the blocks that a configuration of one drawn block does not list
+.include cells/xo_ref.spice
+.include cells/xo_isrc.spice
+.include cells/xo_cload.spice
+.include cells/xo_slicer.spice
+
 vsup vsup 0 {vdd}
 xc0 xi xo xtal_c0
 

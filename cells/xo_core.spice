@@ -9,8 +9,4 @@ xm1 xo xi vss vss sky130_fd_pr__nfet_01v8 w=162.5 l=0.5 nf=25 ad=24.5 as=24.5 pd
 * gate bias
 * 160 kohm at tt costs about 4 ohm of negative resistance and puts the bias loop pole near 0.5 us
 xrb xo xi vss sky130_fd_pr__res_high_po w=0.35 l=160
-
-* estimated wire loads, until drawn
-cw_xi xi vss 20f
-cw_xo xo vss 20f
 .ends xo_core

@@ -85,9 +85,9 @@ The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, Python 3 and `sig
 | Command | What it does |
 |---|---|
 | `make run` | installs the Python packages, then runs the oscillator at tt and prints its figures (rneg, growth and steady, without mismatch samples) |
-| `make test` | installs the Python packages, builds the gm/ID tables and runs the project's tests, as CI does |
+| `make test` | installs the Python packages, builds the gm/ID tables and the GDS of the drawn blocks, and runs the project's tests, as CI does |
 
-CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`.
+CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`. `make layout` writes the GDS of the drawn blocks to build/gds, and `make png` renders doc/xo_core.png from it with KLayout.
 
 ## Verification
 
@@ -113,6 +113,8 @@ Benches are plain ngspice decks in benches/, except steady and freq, which are c
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt. The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line, and two fault entries apply it: one must fail the startup row, the other the reference_degenerate_states row.
 
+xo_core is drawn by a gdstk script (layout/xo_core.py). In signoff/xo16m.toml its entry has a layout, so every row simulates the core as Magic extracts it, with capacitance only. signoff/xo_core.toml, of kind analog, lists xo_core alone, runs its DRC (KLayout and Magic), LVS and extraction, and holds neg_resistance on the extracted core at the four corners. The rneg deck includes the schematics of the other blocks for that configuration, and signoff drops those copies where it supplies the blocks itself. The planted fault tests/faults/core_contact.patch leaves out the mcons between the gate bar and the xi strap, and must fail lvs.
+
 CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BENCH --corner ss_cold --samples 0 -j 1`, user and system time, this machine), from which each bench's time-out in signoff/xo16m.toml is set at four times, and at least 2 minutes:
 
 | Bench | CPU s | Bench | CPU s | Bench | CPU s |
@@ -129,4 +131,4 @@ The design review of the plan is kept in doc/design_review.rst, and each design 
 
 ## Status
 
-Every block is a schematic: no layout is drawn yet, so every figure above comes from the schematic with estimated wire loads. The Verilog-A model, the layout of xo_ref, xo_isrc and xo_core, and the datasheet are not built yet, and stand on the pending list with every row not met.
+xo_core is drawn and `signoff run signoff/xo_core.toml` ends with SIGNOFF PASS. Its layout, rules and figures are described in doc/xo_core-layout.md. The table above predates the layout and comes from the schematic with estimated wire loads. The other blocks are still schematics. The Verilog-A model, the layout of xo_ref and xo_isrc, and the datasheet are not built yet, and stand on the pending list with every row not met.

@@ -44,7 +44,7 @@ Each port has a pin box on 68/16 and its text on 68/5, in the top cell.
 | pin_cap_xo | tt | 0.37831 pF | 0.38511 pF |
 | pin_cap_xo | ss_hot | 0.42557 pF | 0.43226 pF |
 
-DRC, LVS, the extraction, the extracted Rneg and the fault come from `signoff run signoff/xo_core.toml -j 2`, which ended with SIGNOFF PASS. The extracted pin capacitances come from `signoff sim signoff/xo16m.toml rneg pincap --corner tt -j 2` and the same at ss_hot. The schematic columns come from the same benches on the schematic of xo_core before the layout, with its estimated loads, in a scratch copy of each configuration. The extracted wiring is read from the netlist that the pex check writes, and Rb from an operating point in plain ngspice with the kit's tt models. Against the estimated loads, the drawn core puts about 6.7 fF more on XO and 2 fF more on XI, and costs under 1 ohm of negative resistance at every corner.
+DRC, LVS, the extraction, the extracted Rneg and the fault come from `signoff run signoff/xo_core.toml -j 2`, which ended with SIGNOFF PASS. The extracted pin capacitances come from `signoff sim signoff/xo16m.toml rneg pincap --corner tt -j 2` and the same at ss_hot. The schematic columns come from the same benches on the schematic of xo_core before the layout, with its estimated loads, in a scratch copy of each configuration. The extracted wiring is read from the netlist that the pex check writes, and Rb from an operating point in plain ngspice with the kit's tt models. Against the estimated loads, the drawn core puts about 6.7 fF more on XO and 2 fF more on XI, and costs under 1 ohm of negative resistance at every corner. The whole `signoff run signoff/xo16m.toml -j 2` with the core extracted ended with SIGNOFF OPEN, every row met but the two that stand on the pending list (source_loop and model_agreement, whose benches are not built), and both startup_gate faults caught.
 
 ## Rules used
 

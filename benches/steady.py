@@ -2,8 +2,6 @@
 """Steady oscillation of the whole circuit: duty cycle, supply current, drive level and frequency."""
 
 import os
-import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import xomeasure as xm  # noqa: E402
+from spicerun import SPICEINIT, SimulationError, simulate  # noqa: E402
 
 PERIOD_S = 1 / 16e6
 # the crystal's resonance with its 3 pF shunt and the 10 pF load,
@@ -49,7 +48,6 @@ RELAXATION_SPAN = 0.01
 # CLK must run at the motional current's own frequency over the measured cycles
 FOLLOW_PPM = 1.0
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 OPTIONS = {
     # ngspice's own step control
@@ -59,10 +57,6 @@ OPTIONS = {
 }
 
 VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)", "isup": "i(vsup)", "xi": "v(xi)", "xo": "v(xo)"}
-
-
-class SimulationError(Exception):
-    pass
 
 
 class SearchError(Exception):
@@ -179,38 +173,6 @@ echo "$&rm" > {data_name}.rm
 .endc
 .end
 """
-
-
-def log_failures(text):
-    """Lines of an ngspice log that void the run.
-
-    Once source stepping has failed too, ngspice falls back to a pseudo-transient
-    operating point that can leave the bias unsettled, so that counts as a failure.
-    """
-    return [
-        line
-        for line in text.splitlines()
-        if line.lstrip().lower().startswith("error")
-        or "aborted" in line
-        or "timestep too small" in line
-        or "source stepping failed" in line
-    ]
-
-
-def simulate(folder, name, text):
-    """Run one deck in folder; returns the CPU seconds it took."""
-    (folder / f"{name}.sp").write_text(text)
-    data = folder / f"{name}.txt"
-    if data.exists():
-        data.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    failed = log_failures((folder / f"{name}.log").read_text(errors="replace"))
-    if result.returncode != 0 or failed:
-        raise SimulationError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(failed[:3])}")
-    return seconds
 
 
 def resistance(path):

@@ -149,6 +149,27 @@ def settle_error_pct(t, x, reference, t_from):
     return float(100.0 * np.max(np.abs(tail - reference)) / abs(reference))
 
 
+def settle_time(t, x, reference, tolerance):
+    """Time from which |x - reference| stays within tolerance |reference|, interpolated.
+
+    Returns None when the last point still lies outside the band.
+    """
+    t, x = _arrays(t, x)
+    if not math.isfinite(reference) or reference == 0:
+        raise MeasureError(f"reference {reference} is zero or not finite")
+    excess = np.abs(x - reference) / abs(reference) - tolerance
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last == t.size - 1:
+        return None
+
+    # the band edge lies between the last point outside and the next one
+    share = excess[last] / (excess[last] - excess[last + 1])
+    return float(t[last] + share * (t[last + 1] - t[last]))
+
+
 def window_mean(t, x, t_start, t_stop):
     """Time average over the window (trapezoidal, so uneven steps weigh right)."""
     t, x = _arrays(t, x)

@@ -17,8 +17,13 @@ WINDOWS = {
 # a running copy below this never started, and no figure is given against it
 LEAST_RUNNING_A = 20e-6
 
+# band of the settle time
+TOLERANCE = 0.10
+
 
 def settle(folder, bench):
+    """Largest error from the window's start, in %, and the time from which the
+    current stays within TOLERANCE of the running copy, in s (None if never)."""
     name, t_from = WINDOWS[bench]
     data = xm.load_wrdata(folder / name, ["ramped", "running"])
     t = data["t"]
@@ -27,14 +32,23 @@ def settle(folder, bench):
     running = xm.window_mean(t, abs(data["running"]), t_from, t[-1])
     if running < LEAST_RUNNING_A:
         raise xm.MeasureError(f"the running copy carries only {running:.3g} A")
-    return xm.settle_error_pct(t, abs(data["ramped"]), running, t_from)
+    ramped = abs(data["ramped"])
+    error = xm.settle_error_pct(t, ramped, running, t_from)
+    return error, xm.settle_time(t, ramped, running, TOLERANCE)
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in WINDOWS:
         sys.exit(f"usage: bias_settle.py {'|'.join(WINDOWS)}")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    xm.emit("settle_error_pct", settle(folder, sys.argv[1]))
+    error, time = settle(folder, sys.argv[1])
+    xm.emit("settle_error_pct", error)
+
+    # a current that never settles has no settle time, and its error says so
+    if time is None:
+        print(f"bias_settle: the current is not within {TOLERANCE:.0%} at the end of the record", file=sys.stderr)
+    else:
+        xm.emit("settle_time_us", time * 1e6)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-xo16m bias headroom, least vds - vdsat over every device of xo_ref and xo_isrc
+xo16m bias headroom, least vds - max(vdsat, 4 kT/q) over every device of xo_ref and xo_isrc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/lib/dut.spice
 .include benches/lib/board.spice
@@ -9,71 +9,43 @@ xc0 xi xo xtal_c0
 xmotional xi xo xtal_motional vc0=0
 .probe i(xisrc,4)
 
+* the run's temperature in C, for 4 kT/q
+btemperature celsius 0 v=temper
+rtemperature celsius 0 1meg
+
 .control
 op
 let core = abs(i(xisrc:out))
+let thermal = 4 * 1.380649e-23 * (v(celsius) + 273.15) / 1.602176634e-19
+echo "4kT/q $&thermal V"
 let least = 10
 
-* every transistor of xo_ref and xo_isrc, one each
-let margin = abs(@m.xref.xloop.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xref.xloop.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xmp1 margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xref.xloop.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xref.xloop.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xmp2 margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xref.xloop.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xref.xloop.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xmp3 margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xref.xloop.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xref.xloop.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xmp4 margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xref.xloop.xmp6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xref.xloop.xmp6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xmp6 margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xref.xloop.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xref.xloop.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "xm1 margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xref.xloop.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xref.xloop.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-echo "xm2 margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xref.xloop.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xref.xloop.xmn3.msky130_fd_pr__nfet_01v8[vdsat])
-echo "xmn3 margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xref.xloop.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xref.xloop.xmn4.msky130_fd_pr__nfet_01v8[vdsat])
-echo "xmn4 margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xref.xloop.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xref.xloop.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-echo "xms margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xisrc.xmc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xisrc.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xmc margin $&margin"
-if margin < least
-  let least = margin
-end
-let margin = abs(@m.xisrc.xmk.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xisrc.xmk.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xmk margin $&margin"
-if margin < least
-  let least = margin
+* BSIM's vdsat falls to a few tens of mV in weak inversion, where a device
+* still needs about 4 kT/q to saturate, so the margin is taken from the
+* larger of the two.
+set devices = ( xref.xloop.xmp1.msky130_fd_pr__pfet_01v8_lvt xref.xloop.xmp2.msky130_fd_pr__pfet_01v8_lvt
++ xref.xloop.xmp3.msky130_fd_pr__pfet_01v8_lvt xref.xloop.xmp4.msky130_fd_pr__pfet_01v8_lvt
++ xref.xloop.xmp6.msky130_fd_pr__pfet_01v8_lvt xref.xloop.xm1.msky130_fd_pr__nfet_01v8
++ xref.xloop.xm2.msky130_fd_pr__nfet_01v8 xref.xloop.xmn3.msky130_fd_pr__nfet_01v8
++ xref.xloop.xmn4.msky130_fd_pr__nfet_01v8 xref.xloop.xms.msky130_fd_pr__nfet_01v8_lvt
++ xisrc.xloop.xmc.msky130_fd_pr__pfet_01v8_lvt xisrc.xloop.xmk.msky130_fd_pr__pfet_01v8_lvt
++ xisrc.xloop.xnref.msky130_fd_pr__nfet_01v8 xisrc.xloop.xnfb.msky130_fd_pr__nfet_01v8
++ xisrc.xloop.xnt.msky130_fd_pr__nfet_01v8 xisrc.xloop.xntc.msky130_fd_pr__nfet_01v8
++ xisrc.xloop.xpref.msky130_fd_pr__pfet_01v8_lvt xisrc.xloop.xpfb.msky130_fd_pr__pfet_01v8_lvt
++ xisrc.xloop.xpcref.msky130_fd_pr__pfet_01v8_lvt xisrc.xloop.xpcfb.msky130_fd_pr__pfet_01v8_lvt
++ xisrc.xloop.xnmref.msky130_fd_pr__nfet_01v8 xisrc.xloop.xnmfb.msky130_fd_pr__nfet_01v8
++ xisrc.xloop.xncref.msky130_fd_pr__nfet_01v8 xisrc.xloop.xncfb.msky130_fd_pr__nfet_01v8 )
+
+* an unknown name gives an ngspice error, which voids the run
+foreach device $devices
+  let vds = abs(@m.{$device}[vds])
+  let vdsat = abs(@m.{$device}[vdsat])
+  let margin = vds - (vdsat + thermal + abs(vdsat - thermal)) / 2
+  echo "$device vds $&vds vdsat $&vdsat margin $&margin"
+  if margin < least
+    let least = margin
+  end
+  unlet vds vdsat margin
 end
 
 * a dead reference has no headroom to speak of, so it gets no figure

@@ -8,8 +8,8 @@ xo_ref positive-feedback loop gain, opened at the gate of m2
 .include cells/xo_ref.spice
 
 vsup vdd 0 {vdd}
-xopen vdd 0 vbp vbpc vbn gate2 xo_ref_open
-xisrc vdd vbp vbpc xo xo_isrc
+xopen vdd 0 vbp vbpc vbn gate2 vbnc vmirror xo_ref_open
+xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror xo_isrc
 xcore xi xo 0 xo_core
 
 lcut vbn gate2 1g

@@ -17,11 +17,11 @@ xmotional xi xo xtal_motional vc0=0
 
 * running copy of the bias chain and its load
 vrun vddrun 0 {vdd}
-xrefrun vddrun 0 vbprun vbpcrun xo_ref
-xisrcrun vddrun vbprun vbpcrun xorun xo_isrc
+xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun xo_ref
+xisrcrun vddrun vbprun vbpcrun xorun 0 vbnrun vbncrun vmirrorrun xo_isrc
 xcorerun xirun xorun 0 xo_core
 xcloadrun xirun xorun 0 xo_cload
-.nodeset v(vbprun)={vdd-0.6} v(vbpcrun)={vdd-0.85} v(xrefrun.vbn)=0.68 v(xrefrun.xloop.vbnc)=0.95
+.nodeset v(vbprun)={vdd-0.6} v(vbpcrun)={vdd-0.85} v(vbnrun)=0.68 v(vbncrun)=0.95
 
 .probe i(xisrc,4) i(xisrcrun,4)
 

@@ -1,15 +1,15 @@
-.subckt xo_ref vdd vss vbp vbpc
-xloop vdd vss vbp vbpc vbn vbn xo_ref_open
+.subckt xo_ref vdd vss vbp vbpc vbn vbnc vmirror
+xloop vdd vss vbp vbpc vbn vbn vbnc vmirror xo_ref_open
 .ends xo_ref
 
 * the reference with the gate of m2 on a port of its own, so that the loop
 * can be opened there; xo_ref ties it back to vbn
-.subckt xo_ref_open vdd vss vbp vbpc vbn gate2
+.subckt xo_ref_open vdd vss vbp vbpc vbn gate2 vbnc vmirror
 
 * pmos mirror, unit 40/1 at 10 uA: gm/id 14 at tt, 17 at ss_cold
 * the same unit and cascode as the copies in xo_isrc
-xmp1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
-xmp3 vbnc vbpc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
+xmp1 vmirror vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
+xmp3 vbnc vbpc vmirror vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
 xmp2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
 xmp4 d2 vbpc p2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
 
@@ -28,9 +28,10 @@ xrs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=14.5
 * each line sits one i*r drop beyond the drain of its diode side's cascode, so
 * the cascodes come up with the current and no bias branch has a zero state of
 * its own.
-* rcn of about 4 rs on the nmos side gives m1 about 0.24 V and m2 about 0.15 V
-* of vds at tt
-xrcn vbnc vbn vss sky130_fd_pr__res_high_po w=1.41 l=60
+* rcn of 4.7 rs on the nmos side gives m1 about 0.27 V and m2 about
+* 0.18 V of vds at tt. m2 runs in weak inversion, so it is held at least 4 kT/q
+* plus 60 mV above its source at every corner rather than above bsim's vdsat.
+xrcn vbnc vbn vss sky130_fd_pr__res_high_po w=1.41 l=68
 xrcp d2 vbpc vss sky130_fd_pr__res_high_po w=1.41 l=19
 
 * level-shifted diode connection
@@ -55,7 +56,7 @@ cw_vbp vbp vss 50f
 cw_vbpc vbpc vss 50f
 cw_vbn vbn vss 20f
 cw_vbnc vbnc vss 20f
-cw_p1 p1 vss 5f
+cw_vmirror vmirror vss 5f
 cw_p2 p2 vss 5f
 cw_d2 d2 vss 5f
 cw_n1 n1 vss 5f

@@ -107,3 +107,39 @@ def test_core_gate_without_capacitance_fails():
     tables = {("nfet_01v8", 0.5, 0.0): size.Table(linear_rows())}
     with pytest.raises(ValueError):
         size.core_checks(tables, size.Size("xo_core", "xm1", 162.5, 0.5, 25, ""))
+
+
+def test_amplifier_sizes_follow_the_units():
+    sizes = {s.instance: s for s in size.amplifier_sizes(40.0)}
+    assert set(sizes) == {"xnref", "xnfb", "xnt", "xntc", "xpref", "xpfb", "xpcref", "xpcfb",
+                          "xnmref", "xnmfb", "xncref", "xncfb"}
+    # 4 uA tail and 3 uA cascodes against 10 uA units of 6.5/0.5 and 40/1
+    assert (sizes["xnt"].w, sizes["xnt"].l) == (2.6, 0.5)
+    assert (sizes["xpref"].w, sizes["xpref"].l) == (20.0, 1.0)
+    assert (sizes["xpcfb"].w, sizes["xpcfb"].l) == (12.0, 1.0)
+    assert (sizes["xncfb"].w, sizes["xncfb"].l) == (1.95, 0.5)
+    assert sizes["xnref"].w == sizes["xnfb"].w
+
+
+def test_amplifier_sizes_scale_with_the_pmos_unit():
+    small = {s.instance: s.w for s in size.amplifier_sizes(20.0)}
+    large = {s.instance: s.w for s in size.amplifier_sizes(40.0)}
+    assert large["xpref"] == 2 * small["xpref"]
+    assert large["xnt"] == small["xnt"]
+
+
+def test_cascode_gm_id_at_the_budget_current():
+    # gm/ID = 30 - 10 vgs; 250 uA over 1000 um is 0.25 uA/um = 1e-9 exp(10 vgs), so vgs = ln(250) / 10
+    tables = constant_density_tables("pfet_01v8_lvt", 1.0, lambda v: 30 - 10 * v, lambda v: 1e-9 * math.exp(10 * v))
+    tables[("pfet_01v8_lvt", 1.0, size.CASCODE_VSB)] = tables.pop(("pfet_01v8_lvt", 1.0, 0.0))
+    line = size.cascode_check(tables, size.Size("xo_isrc", "xmk", 1000.0, 1.0, 25, ""))
+    gm_id = 30 - math.log(250.0)
+    assert f"gm/ID {gm_id:.1f} at ss_cold and 250 uA" in line
+    assert f"2V* {4 / gm_id:.2f} V" in line
+
+
+def test_cell_sizes_read_every_transistor_name():
+    found = size.cell_sizes("xo_isrc")
+    assert found["xncfb"] == (1.95, 0.5, 1)
+    assert found["xmk"] == (1000.0, 1.0, 25)
+    assert "xcbp" not in found

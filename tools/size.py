@@ -37,6 +37,15 @@ RB_LOSS_PER_SIEMENS = 585e3
 CLK_LOAD_F = 50e-15
 HALF_PERIOD_S = 0.5 / 16e6
 
+# regulation amplifier of xo_isrc, currents at the unit densities
+AMPLIFIER_TAIL = 4e-6
+AMPLIFIER_FOLD = 5e-6
+AMPLIFIER_INPUT_W = 10.0
+AMPLIFIER_INPUT_L = 1.0
+AMPLIFIER_INPUT_FINGERS = 2
+# the copy's vsd, which sets the cascode's vsb
+CASCODE_VSB = 0.2
+
 
 @dataclass
 class Size:
@@ -159,6 +168,37 @@ def pmos_sizes(tables, unit_current):
     return sizes
 
 
+def amplifier_sizes(unit_w):
+    """Folded cascode of xo_isrc: every device a fraction of the reference's unit of its type."""
+    unit_current = I_BRANCH / BRANCH_UNITS
+    cascode = AMPLIFIER_FOLD - AMPLIFIER_TAIL / 2
+    nmos_fraction = AMPLIFIER_TAIL / unit_current
+    sizes = [Size("xo_isrc", name, AMPLIFIER_INPUT_W, AMPLIFIER_INPUT_L, AMPLIFIER_INPUT_FINGERS,
+                  f"{AMPLIFIER_INPUT_W * AMPLIFIER_INPUT_L:g} um2 of gate for an offset near 1.5 mV")
+             for name in ("xnref", "xnfb")]
+    sizes += [Size("xo_isrc", name, round(nmos_fraction * CORE_FINGER_W, 4), CORE_L, 1,
+                   f"tail of {AMPLIFIER_TAIL * 1e6:g} uA, {nmos_fraction:g} of a core unit")
+              for name in ("xnt", "xntc")]
+    sizes += [Size("xo_isrc", name, round(AMPLIFIER_FOLD / unit_current * unit_w, 4), PMOS_L, 1,
+                   f"folding source of {AMPLIFIER_FOLD * 1e6:g} uA, {AMPLIFIER_FOLD / unit_current:g} of a mirror unit")
+              for name in ("xpref", "xpfb")]
+    sizes += [Size("xo_isrc", name, round(cascode / unit_current * unit_w, 4), PMOS_L, 1,
+                   f"{cascode * 1e6:g} uA left by the folding source, {cascode / unit_current:g} of a mirror unit")
+              for name in ("xpcref", "xpcfb")]
+    sizes += [Size("xo_isrc", name, round(cascode / unit_current * CORE_FINGER_W, 4), CORE_L, 1,
+                   f"mirror of {cascode * 1e6:g} uA, {cascode / unit_current:g} of a core unit")
+              for name in ("xnmref", "xnmfb", "xncref", "xncfb")]
+    return sizes
+
+
+def cascode_check(tables, cascode):
+    """gm/ID of the source's cascode at the budget current, from the ss table at -40 C."""
+    table = tables[("pfet_01v8_lvt", cascode.l, CASCODE_VSB)]
+    gm_id = table.gm_id_at_density(I_CORE / cascode.w)
+    return f"cascode {cascode.w:g}/{cascode.l:g}: gm/ID {gm_id:.1f} at ss_cold and {I_CORE * 1e6:.0f} uA, " \
+           f"2V* {4 / gm_id:.2f} V"
+
+
 def core_checks(tables, core):
     """Gate capacitance against the pin budget, and Rb from its share of the loss."""
     table = tables[("nfet_01v8", CORE_L, 0.0)]
@@ -186,7 +226,7 @@ def cell_sizes(cell):
     found = {}
     for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
         fields = line.split()
-        if not fields or not fields[0].lower().startswith("xm") or "fet_" not in line:
+        if not fields or not fields[0].lower().startswith("x") or not any("fet_" in field for field in fields[1:]):
             continue
         params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
         found[fields[0].lower()] = (float(params["w"]), float(params["l"]), int(float(params.get("nf", 1))))
@@ -199,14 +239,17 @@ def main():
     parser.add_argument("--check", action="store_true")
     args = parser.parse_args()
     tables = load_tables(Path(args.tables) / "gmid_tt.csv")
+    slow_cold = load_tables(Path(args.tables) / "gmid_ss.csv", "ss")
     with open(Path(args.tables) / "inverter_tt.csv") as handle:
         inverters = list(csv.DictReader(handle))
     sizes, rs, drop = core_sizes(tables)
     sizes += pmos_sizes(tables, I_BRANCH / 2)
+    unit_w = next(size.w for size in sizes if size.instance == "xmp1") / BRANCH_UNITS
+    sizes += amplifier_sizes(unit_w)
 
     misses = 0
     for size in sizes:
-        print(f"{size.cell:9} {size.instance:5} w={size.w:<7.4g} l={size.l:<5g} nf={size.nf:<3} {size.reason}")
+        print(f"{size.cell:9} {size.instance:7} w={size.w:<7.4g} l={size.l:<5g} nf={size.nf:<3} {size.reason}")
         if args.check:
             actual = cell_sizes(size.cell).get(size.instance)
             if actual != (size.w, size.l, size.nf):
@@ -215,7 +258,8 @@ def main():
     print(f"RS = {rs / 1e3:.2f} kohm ({drop * 1e3:.0f} mV at {I_BRANCH * (1 + LEVEL_SHIFT_SHARE) * 1e6:.0f} uA), "
           f"{rs / RES_HIGH_PO_SHEET:.1f} squares of res_high_po")
     core = next(size for size in sizes if size.cell == "xo_core")
-    for line in core_checks(tables, core) + [buffer_check(inverters)]:
+    cascode = next(size for size in sizes if size.instance == "xmk")
+    for line in core_checks(tables, core) + [cascode_check(slow_cold, cascode), buffer_check(inverters)]:
         print(line)
     if misses:
         sys.exit(f"{misses} sizes differ from the cells")

@@ -34,7 +34,8 @@ set devices = ( xref.xloop.xmp1.msky130_fd_pr__pfet_01v8_lvt xref.xloop.xmp2.msk
 + xisrc.xloop.xpref.msky130_fd_pr__pfet_01v8_lvt xisrc.xloop.xpfb.msky130_fd_pr__pfet_01v8_lvt
 + xisrc.xloop.xpcref.msky130_fd_pr__pfet_01v8_lvt xisrc.xloop.xpcfb.msky130_fd_pr__pfet_01v8_lvt
 + xisrc.xloop.xnmref.msky130_fd_pr__nfet_01v8 xisrc.xloop.xnmfb.msky130_fd_pr__nfet_01v8
-+ xisrc.xloop.xncref.msky130_fd_pr__nfet_01v8 xisrc.xloop.xncfb.msky130_fd_pr__nfet_01v8 )
++ xisrc.xloop.xncref.msky130_fd_pr__nfet_01v8 xisrc.xloop.xncfb.msky130_fd_pr__nfet_01v8
++ xisrc.xloop.xnclamp.msky130_fd_pr__nfet_01v8 )
 
 * an unknown name gives an ngspice error, which voids the run
 foreach device $devices

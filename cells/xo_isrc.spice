@@ -9,11 +9,16 @@ xloop vdd vbp vbpc out vss vbn vbnc vmirror gate gate xo_isrc_open
 * copy and cascode, 25 units of the reference's 40/1 against its 2 (12.5 x)
 * the amplifier holds the copy's vsd at the reference unit's own, and the
 * cascode keeps gm/id 18 at ss_cold within the 0.5 pF budget of XO
-xmc mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=25 ad=150.8 as=150.8 pd=47.54 ps=47.54
+xmc mid copy_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=25 ad=150.8 as=150.8 pd=47.54 ps=47.54
 xmk out gate mid vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=25 ad=150.8 as=150.8 pd=47.54 ps=47.54
 
-* line decoupling, to vdd only, so that the gate drive holds under supply ripple
-xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* copy gate filter
+* vbp follows vdd only to about 1% at 2 MHz, so the copy's gate takes it
+* through about 100 kohm and holds vdd through its own 8 pF and the mim. The
+* resistor is drawn over an n-well at vdd, so that its plate capacitance
+* goes to vdd too. It costs about 0.15 us of start-up at ss_cold.
+xrfilter vbp copy_gate vdd sky130_fd_pr__res_high_po w=0.35 l=100
+xcfilter copy_gate vdd sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * regulation amplifier
 * Folded cascode that holds mid at vmirror, the drain of the reference's own
@@ -46,8 +51,16 @@ xnmfb mirror_fb diode vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.5 ad=0.5655 as=
 xncref diode vbnc mirror_ref vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.5 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
 xncfb amplifier vbnc mirror_fb vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.5 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
 
+* gate clamp
+* While XO overshoots to vdd at start-up, mid follows it and the amplifier
+* drives the gate to 0. This follower holds the gate near vbnc - vt instead,
+* which shortens the recovery by about 0.4 us at ss_cold. It stays 0.3 V or
+* more below its threshold at every corner in operation.
+xnclamp vdd vbnc amplifier vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * estimated wire loads, until drawn; the lines' own loads are in xo_ref
 cw_mid mid vdd 10f
+cw_copy_gate copy_gate vss 10f
 cw_amplifier amplifier vss 10f
 cw_fold_ref fold_ref vss 5f
 cw_fold_fb fold_fb vss 5f

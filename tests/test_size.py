@@ -112,7 +112,7 @@ def test_core_gate_without_capacitance_fails():
 def test_amplifier_sizes_follow_the_units():
     sizes = {s.instance: s for s in size.amplifier_sizes(40.0)}
     assert set(sizes) == {"xnref", "xnfb", "xnt", "xntc", "xpref", "xpfb", "xpcref", "xpcfb",
-                          "xnmref", "xnmfb", "xncref", "xncfb"}
+                          "xnmref", "xnmfb", "xncref", "xncfb", "xnclamp"}
     # 4 uA tail and 3 uA cascodes against 10 uA units of 6.5/0.5 and 40/1
     assert (sizes["xnt"].w, sizes["xnt"].l) == (2.6, 0.5)
     assert (sizes["xpref"].w, sizes["xpref"].l) == (20.0, 1.0)
@@ -140,6 +140,6 @@ def test_cascode_gm_id_at_the_budget_current():
 
 def test_cell_sizes_read_every_transistor_name():
     found = size.cell_sizes("xo_isrc")
-    assert found["xncfb"] == (1.95, 0.5, 1)
+    assert found["xnclamp"] == (4.0, 0.5, 1)
     assert found["xmk"] == (1000.0, 1.0, 25)
-    assert "xcbp" not in found
+    assert "xrfilter" not in found

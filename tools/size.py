@@ -43,6 +43,7 @@ AMPLIFIER_FOLD = 5e-6
 AMPLIFIER_INPUT_W = 10.0
 AMPLIFIER_INPUT_L = 1.0
 AMPLIFIER_INPUT_FINGERS = 2
+CLAMP_W = 4.0
 # the copy's vsd, which sets the cascode's vsb
 CASCODE_VSB = 0.2
 
@@ -188,6 +189,7 @@ def amplifier_sizes(unit_w):
     sizes += [Size("xo_isrc", name, round(cascode / unit_current * CORE_FINGER_W, 4), CORE_L, 1,
                    f"mirror of {cascode * 1e6:g} uA, {cascode / unit_current:g} of a core unit")
               for name in ("xnmref", "xnmfb", "xncref", "xncfb")]
+    sizes.append(Size("xo_isrc", "xnclamp", CLAMP_W, CORE_L, 1, "gate clamp, off in operation"))
     return sizes
 
 

@@ -40,7 +40,7 @@ xcload_run xi_run xo_run 0 xo_cload
 .probe i(xisrc_high,4) i(xisrc_low,4) i(xisrc_run,4)
 
 .control
-save v(vdd) i(xisrc_high:out) i(xisrc_low:out) i(xisrc_run:out) v(xisrc_high.gate) v(xisrc_low.gate) v(xisrc_run.gate)
+save v(vdd) i(xisrc_high:out) i(xisrc_low:out) i(xisrc_run:out) v(xisrc_high.gate) v(xisrc_low.gate) v(xisrc_run.gate) v(xisrc_run.xloop.mid) v(vmirror_run)
 tran 50n 30u
 let last = length(time) - 1
 let running = abs(i(xisrc_run:out)[last])
@@ -65,6 +65,13 @@ if start > 0.05 * running
 end
 if running < 50u
   echo "the running copy reads $&running A"
+  let held = 0
+end
+
+* the running copy must regulate, or a latched loop would be the reference
+let offset = v(xisrc_run.xloop.mid)[last] - v(vmirror_run)[last]
+if abs(offset) > 0.02
+  echo "the running copy holds mid $&offset V away from vmirror"
   let held = 0
 end
 

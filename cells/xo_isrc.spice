@@ -54,8 +54,8 @@ xncfb amplifier vbnc mirror_fb vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.5 ad=0.565
 * gate clamp
 * While XO overshoots to vdd at start-up, mid follows it and the amplifier
 * drives the gate to 0. This follower holds the gate near vbnc - vt instead,
-* which shortens the recovery by about 0.4 us at ss_cold. It stays 0.3 V or
-* more below its threshold at every corner in operation.
+* which shortens the recovery by about 0.4 us at ss_cold. In operation it
+* carries at most 20 pA (ss_hot).
 xnclamp vdd vbnc amplifier vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads, until drawn; the lines' own loads are in xo_ref

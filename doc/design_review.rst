@@ -145,3 +145,62 @@ comes from that CI run.
        ripple gave 20 full-swing CLK edges in 10 us. Fixed in the port
        table: 3 ms, an estimate from the lowest negative resistance until
        the model gives a record
+
+Review of the regulated source
+------------------------------
+
+The revision that made xo_isrc a regulated wide-swing cascode was reviewed
+in the same way before it was built. Its four findings are below, with the
+result of the runs named in the failure notes on the source's output
+resistance, its supply ripple and its start-up, and of the whole
+``signoff run signoff/xo16m.toml`` on the schematic at the commit that added
+the copy's gate filter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 15 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - RC1
+     - A five-transistor amplifier cannot hold its output device in
+       saturation with its inputs near vdd - 0.15 V and its output at the
+       cascode's gate, near 0.7 V at ss_cold.
+     - blocker
+     - A folded cascode: NMOS input pair folding into PMOS sources at vdd,
+       NMOS cascode mirror below, every device at the density of the
+       reference's unit of its type.
+     - headroom (row bias_headroom), isrcloop (row
+       source_amplifier_gain), rout (row source_rout)
+     - met: every amplifier device keeps 88 mV or more over max(VDS,sat,
+       4 kT/q) at every corner, and 92 mV at sf, -40 C, 1.62 V (a one-off
+       plain ngspice run of the headroom deck); DC gain 53.9 to 56.1 dB;
+       rout 29.5 Mohm at ss_cold
+   * - RC2
+     - A larger copy brings back the start-up failure at ss_cold, because
+       its gate's displacement current outweighs the pull on vbp.
+     - major
+     - The pair keeps the first cut's 1000/1 devices and the amplifier
+       supplies the gain. A clamp on the cascode's gate shortens the
+       recovery from XO's overshoot.
+     - startup (settle_time_us), refstart, refnodeset, isrcnodeset (row
+       source_gate_states)
+     - met: the core current enters 10% at 16.53 us (ss_cold) and 10.64 us
+       (ss_hot), 3.5 us and 9.4 us before the row's 20 us
+   * - RC3
+     - A cascode at gm/ID 20 at ss_cold cannot fit XO's 0.5 pF.
+     - minor
+     - A 1000/1 cascode at gm/ID near 18 at ss_cold.
+     - pincap (row pin_cap_xo), ``make sizes``
+     - met: gm/ID 18.0 at ss_cold in the operating point (16.8 from the
+       gm/ID table at 250 uA); XO carries 0.449 pF at most (ss_hot)
+   * - RC4
+     - No pfet_01v8_lvt model bin is wider than 1000 um.
+     - minor
+     - No instance is wider than 1000 um.
+     - every bench's operating point at the four corners
+     - met: the widest instances are the 1000 um copy and cascode

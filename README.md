@@ -1,6 +1,6 @@
 # xo16m
 
-xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management chip its reference clock. A single nfet_01v8 drives the crystal between XI and XO, with its gate self-biased from its drain through a res_high_po resistor. Its 250 uA comes from a constant-gm beta-multiplier reference through a wide-swing cascode PMOS current source, so the core's gm, and with it the negative resistance at the pins, tracks 1/R of a res_high_po resistor rather than the transistor corner. An AC-coupled slicer, biased from a replica of its own first inverter, turns the pin voltage into a rail-to-rail clock whose duty cycle does not depend on the core's DC level. The IP runs from 1.62 to 1.98 V and from -40 to 125 C on 1.8 V devices, and nothing is trimmed.
+xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management chip its reference clock. A single nfet_01v8 drives the crystal between XI and XO, with its gate self-biased from its drain through a res_high_po resistor. Its 250 uA comes from a constant-gm beta-multiplier reference through a regulated wide-swing cascode PMOS current source, so the core's gm, and with it the negative resistance at the pins, tracks 1/R of a res_high_po resistor rather than the transistor corner. An AC-coupled slicer, biased from a replica of its own first inverter, turns the pin voltage into a rail-to-rail clock whose duty cycle does not depend on the core's DC level. The IP runs from 1.62 to 1.98 V and from -40 to 125 C on 1.8 V devices, and nothing is trimmed.
 
 ```
                      VDD
@@ -8,8 +8,9 @@ xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management
    +----+----+  vbp  +-+-------+              +-----+-----+
    | xo_ref  |------>| xo_isrc |              | xo_slicer |---> CLK
    | K=8, RS |------>| 25 : 2  |              +-----+-----+
-   +----+----+ vbpc  +-+-------+                    | in
-        |              | out                        |
+   +----+----+ vbpc, +-+-------+                    | in
+        |   vbn, vbnc, | out                        |
+        |   vmirror    |                            |
         |          XO  o------- crystal ------------o  XI
         |              |                            |
         |        +-----+----------------------------+-----+
@@ -30,14 +31,14 @@ xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management
 | XO | analog | crystal pin, core drain, current-source output |
 | CLK | output | clock at the crystal frequency, VDD swing, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 
-CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 3 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 3 ms is an estimate, not a simulated record. The small-signal growth from the crystal's thermal noise (0.5 nA of motional current) to the steady 1.7 mA takes 15 time constants of 2 Lm / (Rneg - Rm), which is 1.6 ms at the lowest negative resistance of the run below (441 ohm, ss_hot, mismatch sample 9). The rest covers the slower growth near the final amplitude. A long record made with the behavioural model will replace this estimate.
+CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 3 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 3 ms is an estimate, not a simulated record. The small-signal growth from the crystal's thermal noise (0.5 nA of motional current) to the steady 1.7 mA takes 15 time constants of 2 Lm / (Rneg - Rm), which is 1.6 ms at the lowest negative resistance of the run below (439 ohm, ss_hot, mismatch sample 9). The rest covers the slower growth near the final amplitude. A long record made with the behavioural model will replace this estimate.
 
 ## Blocks
 
 | Block | Contents | Supply current at tt |
 |---|---|---|
-| xo_ref | beta multiplier with K = 8 (M1 of 2 core units, M2 of 18 carrying 1.14 times M1's current over RS of res_high_po), low-voltage cascodes biased by an I R drop in each main branch, a level-shifted diode connection on the PMOS mirror, and an lvt follower start-up that acts on both loops | 43 uA |
-| xo_isrc | 25 units of the reference's 40/1 pfet_01v8_lvt mirror unit and its cascode, with 1 pF MIMs from vbp and vbpc to VDD | 250 uA out |
+| xo_ref | beta multiplier with K = 8 (M1 of 2 core units, M2 of 18 carrying 1.14 times M1's current over RS of res_high_po), low-voltage cascodes biased by an I R drop in each main branch, a level-shifted diode connection on the PMOS mirror, and an lvt follower start-up that acts on both loops. Its lines vbp, vbpc, vbn and vbnc and its mirror drain vmirror are ports | 43 uA |
+| xo_isrc | 25 units of the reference's 40/1 pfet_01v8_lvt mirror unit and its cascode. A folded-cascode amplifier holds the copy's drain at vmirror, the drain of the reference's own mirror unit, by driving the cascode's gate. The copy's gate takes vbp through 100 kohm of res_high_po, with a 1 pF MIM to VDD | 250 uA out, 10 uA in the amplifier |
 | xo_core | nfet_01v8 of 25 core units of 6.5/0.5 um, and Rb of 160 kohm at tt | carries the source's current |
 | xo_cload | two 18 pF cap_mim_m3_1, top plate on the pin | none |
 | xo_slicer | 1 pF MIM coupling, replica-biased first inverter through 1 Mohm, second inverter and buffer | 20 uA quiescent, 14 uA at 0.2 V of input |
@@ -46,24 +47,25 @@ The currents are from an operating point at tt with each block on a supply of it
 
 ## Results
 
-The table below is the one that `signoff run signoff/xo16m.toml` wrote in the CI run (.ci/run in a fresh clone) of commit 528077e, on 2026-12-25. Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or the model. The run ended with SIGNOFF OPEN: the model row is not measured yet and stands on the pending list, and the two stretch rows are missed and gate nothing.
+The table below is the one that `signoff run signoff/xo16m.toml -j 2` wrote for the circuit of commit 66b9109, run in a working copy on this machine rather than by CI in a fresh clone. Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or the model. The run ended with SIGNOFF OPEN: the model row is not measured yet and stands on the pending list. Both stretch rows are met and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Negative resistance at the crystal pins at 16 MHz | at least 300 | 449.7 | ohm | ss_hot | 449.7 | 726.5 | met on the schematic |
-| Negative resistance under device mismatch | at least 300 | 440.89 | ohm | ss_hot sample 9 | 440.89 | 618.86 | met on the schematic |
-| Quiescent core current change from 1.62 to 1.98 V | at most 1.5 | 0.73674 | % | ss_cold | 0.43651 | 0.73674 | met on the schematic |
-| Core current error from 20 us after the start of a 10 us supply ramp | at most 10 | 0.069999 | % | ss_cold | 0.00079523 | 0.069999 | met on the schematic |
-| Clock duty cycle, steady oscillation | at least 45, at most 55 | 49.024 | % | ss_cold | 49.024 | 49.97 | met on the schematic |
-| Clock duty cycle under device mismatch | at least 45, at most 55 | 49.727 | % | tt sample 7 | 49.727 | 50.21 | met on the schematic |
-| Supply current, steady oscillation | at most 400 | 304.49 | uA | tt | 304.49 | 304.49 | met on the schematic |
-| Clock frequency against the crystal's resonance with a 10 pF load | at least -30, at most 30 | 8.5793 | ppm | ff_hot | -7.2148 | 8.5793 | met on the schematic |
-| Negative resistance from the growth of the oscillation, whole circuit | at least 300 | 593.45 | ohm | tt | 593.45 | 593.45 | met on the schematic |
-| Peak gain of the reference's positive-feedback loop | at most 0.8 | 0.46975 |  | ff_hot | 0.42438 | 0.46975 | met on the schematic |
-| Reference current error 20 us after the end of a 1 ms supply ramp | at most 10 | 5.733e-05 | % | ss_cold | 1.9396e-06 | 5.733e-05 | met on the schematic |
+| Negative resistance at the crystal pins at 16 MHz | at least 300 | 449.02 | ohm | ss_hot | 449.02 | 725.57 | met on the schematic |
+| Negative resistance under device mismatch | at least 300 | 438.68 | ohm | ss_hot sample 9 | 438.68 | 623 | met on the schematic |
+| Quiescent core current change from 1.62 to 1.98 V | at most 1.5 | 0.81737 | % | ss_cold | 0.53227 | 0.81737 | met on the schematic |
+| Core current error from 20 us after the start of a 10 us supply ramp | at most 10 | 0.016491 | % | ss_cold | 0.0034844 | 0.016491 | met on the schematic |
+| Clock duty cycle, steady oscillation | at least 45, at most 55 | 49.025 | % | ss_cold | 49.025 | 49.966 | met on the schematic |
+| Clock duty cycle under device mismatch | at least 45, at most 55 | 49.598 | % | tt sample 8 | 49.598 | 50.178 | met on the schematic |
+| Supply current, steady oscillation | at most 400 | 314.45 | uA | tt | 314.45 | 314.45 | met on the schematic |
+| Clock frequency against the crystal's resonance with a 10 pF load | at least -30, at most 30 | 8.5251 | ppm | ff_hot | -7.3206 | 8.5251 | met on the schematic |
+| Negative resistance from the growth of the oscillation, whole circuit | at least 300 | 592.93 | ohm | tt | 592.93 | 592.93 | met on the schematic |
+| Peak gain of the reference's positive-feedback loop | at most 0.8 | 0.44734 |  | ff_hot | 0.40429 | 0.44734 | met on the schematic |
+| Reference current error 20 us after the end of a 1 ms supply ramp | at most 10 | 0.0058588 | % | ss_cold | 1.2629e-06 | 0.0058588 | met on the schematic |
+| Phase margin of the current source's regulation loop | at least 60 | 88.879 | deg | ff_hot | 88.879 | 89.328 | met on the schematic |
 | Model negative resistance against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Current-source output resistance with 300 mV across it | at least 1 | 0.078612 | MOhm | ss_cold | 0.078612 | 0.078612 | missed on the schematic (stretch) |
-| Core current ripple under 50 mV of 2 MHz supply ripple | at most 1 | 1.7772 | % | tt | 1.7772 | 1.7772 | missed on the schematic (stretch) |
+| Current-source output resistance with 300 mV across it | at least 1 | 29.477 | MOhm | ss_cold | 29.477 | 29.477 | met on the schematic (stretch) |
+| Core current ripple under 50 mV of 2 MHz supply ripple | at most 1 | 0.91744 | % | tt | 0.91744 | 0.91744 | met on the schematic (stretch) |
 | Slicer alone, duty cycle at 0.2 V of 16 MHz sine | at least 48, at most 52 | 49.433 | % | ss_cold | 49.433 | 49.932 | met on the schematic |
 | Slicer alone, duty cycle at 0.5 V of 16 MHz sine | at least 48, at most 52 | 49.385 | % | ss_cold | 49.385 | 50.133 | met on the schematic |
 | Slicer alone, duty cycle at 1.0 V of 16 MHz sine | at least 48, at most 52 | 49.425 | % | ss_cold | 49.425 | 50.224 | met on the schematic |
@@ -71,12 +73,14 @@ The table below is the one that `signoff run signoff/xo16m.toml` wrote in the CI
 | Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, freq's integration options | at most 1 | 0.00012498 | ohm | ff_hot | 7.9128e-07 | 0.00012498 | met on the schematic |
 | Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, growth's integration options | at most 2 | 1.7054 | ppm | ff_hot | 1.7052 | 1.7054 | met on the schematic |
 | Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, growth's integration options | at most 1 | 0.00032481 | ohm | tt | 6.8851e-05 | 0.00032481 | met on the schematic |
-| The IP's own capacitance on XI, load capacitor excluded | at most 0.8 | 0.59936 | pF | tt | 0.57602 | 0.59936 | met on the schematic |
-| The IP's own capacitance on XO, load capacitor excluded | at most 0.5 | 0.42555 | pF | ss_hot | 0.35264 | 0.42555 | met on the schematic |
-| Least VDS - VDS,sat over every device of xo_ref and xo_isrc | at least 50 | 79.526 | mV | ss_cold | 79.526 | 110.97 | met on the schematic |
-| Reference current error of an operating point started from each degenerate state | at most 10 | 0.19303 | % | tt | 0.0022733 | 0.19303 | met on the schematic |
+| The IP's own capacitance on XI, load capacitor excluded | at most 0.8 | 0.59938 | pF | tt | 0.57602 | 0.59938 | met on the schematic |
+| The IP's own capacitance on XO, load capacitor excluded | at most 0.5 | 0.44867 | pF | ss_hot | 0.38755 | 0.44867 | met on the schematic |
+| Least VDS - max(VDS,sat, 4 kT/q) over every device of xo_ref and xo_isrc | at least 50 | 64.899 | mV | ss_cold | 64.899 | 91.147 | met on the schematic |
+| DC gain of the current source's regulation amplifier | at least 40 | 53.944 | dB | ff_hot | 53.944 | 56.122 | met on the schematic |
+| Core current error 30 us after the cascode's gate is released from each rail | at most 10 | 1.5913e-09 | % | ss_hot | 2.4642e-10 | 1.5913e-09 | met on the schematic |
+| Reference current error of an operating point started from each degenerate state | at most 10 | 0.044174 | % | tt | 0.018187 | 0.044174 | met on the schematic |
 
-The supply current is the mean over the last 100 cycles of steady oscillation and includes the clkbuf_4 that loads CLK. Rows below the model's row are the design review's rows of the project's own and the two stretch rows.
+The supply current is the mean over the last 100 cycles of steady oscillation and includes the clkbuf_4 that loads CLK. Rows below the model's row are the two stretch rows and the design review's rows of the project's own.
 
 ## Getting started
 
@@ -108,8 +112,10 @@ Benches are plain ngspice decks in benches/, except steady and freq, which are c
 | slicer | the slicer alone at 0.2, 0.5 and 1.0 V of 16 MHz sine | duty cycle |
 | xtalring | the crystal and loads alone, ringing at freq's and growth's step | frequency and decay errors against the analytic values |
 | pincap | the IP without xo_cload at its operating point, .ac | each pin's own capacitance |
-| headroom | operating point | least VDS - VDS,sat over xo_ref and xo_isrc |
+| headroom | operating point | least VDS - max(VDS,sat, 4 kT/q) over xo_ref and xo_isrc |
 | refnodeset | each degenerate state of the reference held through the operating point, then released for 30 us | worst reference current error |
+| isrcloop | the source's regulation loop opened at the cascode's gate, .ac | phase margin, unity-gain frequency, loop and amplifier gain |
+| isrcnodeset | the cascode's gate held at vdd and at 0 through the operating point, then released for 30 us | worst core current error |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt. The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line, and two fault entries apply it: one must fail the startup row, the other the reference_degenerate_states row.
 
@@ -119,11 +125,14 @@ CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BE
 |---|---|---|---|---|---|
 | freq | 112.4 | slicer | 40.8 | refstart | 2.5 |
 | growth | 69.2 | ripple | 3.9 | refloop | 2.0 |
-| steady | 66.1 | startup | 3.3 | headroom | 2.0 |
-| xtalring | 45.5 | linereg | 3.2 | refnodeset | 1.7 |
+| steady | 66.1 | startup | 3.6 | headroom | 1.5 |
+| xtalring | 45.5 | linereg | 3.2 | refnodeset | 2.2 |
 | rneg | 1.8 | pincap | 1.8 | rout | 1.7 |
+| isrcloop | 1.7 | isrcnodeset | 1.9 | | |
 
-The steady and freq runs spend about 20 s of this in the search for the equilibrium amplitude. The whole CI run in a fresh clone of commit 528077e took 4 min 58 s of wall time on 8 cores; its CPU time was not recorded (an earlier CI run of the first cut took 48 min of CPU time).
+The startup, headroom, refnodeset, isrcloop and isrcnodeset times were taken again with the regulated source; the others are from the first cut.
+
+The steady and freq runs spend about 20 s of this in the search for the equilibrium amplitude. The whole CI run in a fresh clone of commit 528077e took 4 min 58 s of wall time on 8 cores; its CPU time was not recorded (an earlier CI run of the first cut took 48 min of CPU time). The run above took 26 min 16 s of wall time and 52 min of CPU time on 2 cores.
 
 The design review of the plan is kept in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
 

@@ -15,7 +15,7 @@ xo_isrc regulation loop gain, opened at the cascode's gate
 
 vsup vsup 0 {vdd}
 xref vdd 0 vbp vbpc vbn vbnc vmirror xo_ref
-xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror amplifier gate xo_isrc_open
+xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror amplifier gate xo_isrc
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload
 xslicer vdd 0 xi clk xo_slicer

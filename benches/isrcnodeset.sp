@@ -16,23 +16,23 @@ vsup vdd 0 {vdd}
 
 * gate at vdd, cascode off
 xref_high vdd 0 vbp_high vbpc_high vbn_high vbnc_high vmirror_high xo_ref
-xisrc_high vdd vbp_high vbpc_high xo_high 0 vbn_high vbnc_high vmirror_high xo_isrc
+xisrc_high vdd vbp_high vbpc_high xo_high 0 vbn_high vbnc_high vmirror_high gate_high gate_high xo_isrc
 xcore_high xi_high xo_high 0 xo_core
 xcload_high xi_high xo_high 0 xo_cload
 .nodeset v(vbp_high)={vdd-0.6} v(vbpc_high)={vdd-0.85} v(vbn_high)=0.68 v(vbnc_high)=0.95
-.ic v(xisrc_high.gate)={vdd}
+.ic v(gate_high)={vdd}
 
 * gate at 0, cascode fully on
 xref_low vdd 0 vbp_low vbpc_low vbn_low vbnc_low vmirror_low xo_ref
-xisrc_low vdd vbp_low vbpc_low xo_low 0 vbn_low vbnc_low vmirror_low xo_isrc
+xisrc_low vdd vbp_low vbpc_low xo_low 0 vbn_low vbnc_low vmirror_low gate_low gate_low xo_isrc
 xcore_low xi_low xo_low 0 xo_core
 xcload_low xi_low xo_low 0 xo_cload
 .nodeset v(vbp_low)={vdd-0.6} v(vbpc_low)={vdd-0.85} v(vbn_low)=0.68 v(vbnc_low)=0.95
-.ic v(xisrc_low.gate)=0
+.ic v(gate_low)=0
 
 * running, the reference point
 xref_run vdd 0 vbp_run vbpc_run vbn_run vbnc_run vmirror_run xo_ref
-xisrc_run vdd vbp_run vbpc_run xo_run 0 vbn_run vbnc_run vmirror_run xo_isrc
+xisrc_run vdd vbp_run vbpc_run xo_run 0 vbn_run vbnc_run vmirror_run gate_run gate_run xo_isrc
 xcore_run xi_run xo_run 0 xo_core
 xcload_run xi_run xo_run 0 xo_cload
 .nodeset v(vbp_run)={vdd-0.6} v(vbpc_run)={vdd-0.85} v(vbn_run)=0.68 v(vbnc_run)=0.95
@@ -40,7 +40,7 @@ xcload_run xi_run xo_run 0 xo_cload
 .probe i(xisrc_high,4) i(xisrc_low,4) i(xisrc_run,4)
 
 .control
-save v(vdd) i(xisrc_high:out) i(xisrc_low:out) i(xisrc_run:out) v(xisrc_high.gate) v(xisrc_low.gate) v(xisrc_run.gate) v(xisrc_run.xloop.mid) v(vmirror_run)
+save v(vdd) i(xisrc_high:out) i(xisrc_low:out) i(xisrc_run:out) v(gate_high) v(gate_low) v(gate_run) v(xisrc_run.mid) v(vmirror_run)
 tran 50n 30u
 let last = length(time) - 1
 let running = abs(i(xisrc_run:out)[last])
@@ -48,8 +48,8 @@ let supply = v(vdd)[0]
 
 * each copy must begin at its rail, and the high one with its cascode off
 let held = 1
-let high0 = v(xisrc_high.gate)[0]
-let low0 = v(xisrc_low.gate)[0]
+let high0 = v(gate_high)[0]
+let low0 = v(gate_low)[0]
 if abs(high0 - supply) > 0.01
   echo "the copy held at vdd has its gate at $&high0 V at t = 0"
   let held = 0
@@ -69,7 +69,7 @@ if running < 50u
 end
 
 * the running copy must regulate, or a latched loop would be the reference
-let offset = v(xisrc_run.xloop.mid)[last] - v(vmirror_run)[last]
+let offset = v(xisrc_run.mid)[last] - v(vmirror_run)[last]
 if abs(offset) > 0.02
   echo "the running copy holds mid $&offset V away from vmirror"
   let held = 0
@@ -78,7 +78,7 @@ end
 let worst = 0
 foreach copy high low
   let error = 100 * abs(abs(i(xisrc_$copy:out)[last]) - running) / running
-  let gate_error = v(xisrc_{$copy}.gate)[last] - v(xisrc_run.gate)[last]
+  let gate_error = v(gate_{$copy})[last] - v(gate_run)[last]
   echo "$copy error $&error gate $&gate_error V"
   if error > worst
     let worst = error

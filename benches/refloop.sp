@@ -9,7 +9,7 @@ xo_ref positive-feedback loop gain, opened at the gate of m2
 
 vsup vdd 0 {vdd}
 xopen vdd 0 vbp vbpc vbn gate2 vbnc vmirror xo_ref_open
-xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror xo_isrc
+xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
 
 lcut vbn gate2 1g

@@ -18,7 +18,7 @@ xmotional xi xo xtal_motional vc0=0
 * running copy of the bias chain and its load
 vrun vddrun 0 {vdd}
 xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun xo_ref
-xisrcrun vddrun vbprun vbpcrun xorun 0 vbnrun vbncrun vmirrorrun xo_isrc
+xisrcrun vddrun vbprun vbpcrun xorun 0 vbnrun vbncrun vmirrorrun isrc_gaterun isrc_gaterun xo_isrc
 xcorerun xirun xorun 0 xo_core
 xcloadrun xirun xorun 0 xo_cload
 .nodeset v(vbprun)={vdd-0.6} v(vbpcrun)={vdd-0.85} v(vbnrun)=0.68 v(vbncrun)=0.95

@@ -1,10 +1,6 @@
-.subckt xo_isrc vdd vbp vbpc out vss vbn vbnc vmirror
-xloop vdd vbp vbpc out vss vbn vbnc vmirror gate gate xo_isrc_open
-.ends xo_isrc
-
-* the source with the amplifier's output on a port of its own, so that the
-* regulation loop can be opened at the cascode's gate; xo_isrc ties them
-.subckt xo_isrc_open vdd vbp vbpc out vss vbn vbnc vmirror amplifier gate
+* The amplifier's output and the cascode's gate are ports of their own, so that
+* the regulation loop can be opened between them; the level above ties them.
+.subckt xo_isrc vdd vbp vbpc out vss vbn vbnc vmirror amplifier gate
 
 * copy and cascode, 25 units of the reference's 40/1 against its 2 (12.5 x)
 * the amplifier holds the copy's vsd at the reference unit's own, and the
@@ -65,4 +61,4 @@ cw_amplifier amplifier vss 10f
 cw_fold_ref fold_ref vss 5f
 cw_fold_fb fold_fb vss 5f
 cw_diode diode vss 5f
-.ends xo_isrc_open
+.ends xo_isrc

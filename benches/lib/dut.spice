@@ -2,7 +2,7 @@
 * .probe i(xisrc,4) can read the core current (ngspice drops a .probe that
 * names the port; the vector is xisrc:out#branch, read as i(xisrc:out))
 xref vdd 0 vbp vbpc vbn vbnc vmirror xo_ref
-xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror xo_isrc
+xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload
 xslicer vdd 0 xi clk xo_slicer

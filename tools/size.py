@@ -44,6 +44,8 @@ AMPLIFIER_INPUT_W = 10.0
 AMPLIFIER_INPUT_L = 1.0
 AMPLIFIER_INPUT_FINGERS = 2
 CLAMP_W = 4.0
+# the folding sources and the nmos mirror pair are drawn in common centroid
+MIRROR_FINGERS = 2
 # the copy's vsd, which sets the cascode's vsb
 CASCODE_VSB = 0.2
 
@@ -180,15 +182,15 @@ def amplifier_sizes(unit_w):
     sizes += [Size("xo_isrc", name, round(nmos_fraction * CORE_FINGER_W, 4), CORE_L, 1,
                    f"tail of {AMPLIFIER_TAIL * 1e6:g} uA, {nmos_fraction:g} of a core unit")
               for name in ("xnt", "xntc")]
-    sizes += [Size("xo_isrc", name, round(AMPLIFIER_FOLD / unit_current * unit_w, 4), PMOS_L, 1,
+    sizes += [Size("xo_isrc", name, round(AMPLIFIER_FOLD / unit_current * unit_w, 4), PMOS_L, MIRROR_FINGERS,
                    f"folding source of {AMPLIFIER_FOLD * 1e6:g} uA, {AMPLIFIER_FOLD / unit_current:g} of a mirror unit")
               for name in ("xpref", "xpfb")]
     sizes += [Size("xo_isrc", name, round(cascode / unit_current * unit_w, 4), PMOS_L, 1,
                    f"{cascode * 1e6:g} uA left by the folding source, {cascode / unit_current:g} of a mirror unit")
               for name in ("xpcref", "xpcfb")]
-    sizes += [Size("xo_isrc", name, round(cascode / unit_current * CORE_FINGER_W, 4), CORE_L, 1,
+    sizes += [Size("xo_isrc", name, round(cascode / unit_current * CORE_FINGER_W, 4), CORE_L, fingers,
                    f"mirror of {cascode * 1e6:g} uA, {cascode / unit_current:g} of a core unit")
-              for name in ("xnmref", "xnmfb", "xncref", "xncfb")]
+              for name, fingers in (("xnmref", MIRROR_FINGERS), ("xnmfb", MIRROR_FINGERS), ("xncref", 1), ("xncfb", 1))]
     sizes.append(Size("xo_isrc", "xnclamp", CLAMP_W, CORE_L, 1, "gate clamp, off in operation"))
     return sizes
 

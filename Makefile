@@ -3,7 +3,8 @@ CONFIG := signoff/xo16m.toml
 CORNER ?= tt
 TABLES := build/tables
 
-GDS := build/gds/xo_core.gds
+BLOCKS := xo_core xo_isrc
+GDS := $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: setup tables sizes layout png run test sim signoff crossings clean
 
@@ -26,9 +27,11 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/sky130.py build/.setup
 	$(PYTHON) layout/$*.py $@
 
-# committed picture, rendered from the GDS
+# committed pictures, rendered from the GDS
 png: $(GDS)
-	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd png=doc/xo_core.png
+	for block in $(BLOCKS); do \
+		klayout -zz -r layout/render.py -rd gds=build/gds/$$block.gds -rd png=doc/$$block.png || exit 1; \
+	done
 
 # the oscillator at the typical corner
 run: build/.setup

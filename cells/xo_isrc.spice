@@ -63,11 +63,4 @@ xncfb amplifier vbnc mirror_fb vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.5 ad=0.565
 * carries at most 20 pA (ss_hot).
 xnclamp vdd vbnc amplifier vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads, until drawn; the lines' own loads are in xo_ref
-cw_mid mid vdd 10f
-cw_copy_gate copy_gate vss 10f
-cw_amplifier amplifier vss 10f
-cw_fold_ref fold_ref vss 5f
-cw_fold_fb fold_fb vss 5f
-cw_diode diode vss 5f
 .ends xo_isrc

@@ -15,6 +15,21 @@ LAYERS = {
     "m1.label": (68, 5),
     "rpm": (86, 20),
     "polyres": (66, 13),
+    "nwell": (64, 20),
+    "lvtn": (125, 44),
+    "via": (68, 44),
+    "m2": (69, 20),
+    "m2.pin": (69, 16),
+    "m2.label": (69, 5),
+    "via2": (69, 44),
+    "m3": (70, 20),
+    "m3.pin": (70, 16),
+    "m3.label": (70, 5),
+    "via3": (70, 44),
+    "m4": (71, 20),
+    "m4.pin": (71, 16),
+    "m4.label": (71, 5),
+    "capm": (89, 44),
 }
 
 GRID = 0.005
@@ -22,6 +37,15 @@ GRID = 0.005
 # cut size and least spacing
 LICON = (0.17, 0.17)
 MCON = (0.17, 0.19)
+
+# cut (size, space), lower and upper metal, and each metal's least pad (x, y)
+# around a lone cut, for a lower metal that runs in y and an upper one in x
+VIAS = {
+    "mcon": ((0.17, 0.19), "li", "m1", (0.17, 0.17), (0.23, 0.29)),
+    "via": ((0.15, 0.17), "m1", "m2", (0.26, 0.32), (0.32, 0.26)),
+    "via2": ((0.2, 0.2), "m2", "m3", (0.37, 0.28), (0.33, 0.37)),
+    "via3": ((0.2, 0.2), "m3", "m4", (0.32, 0.38), (0.33, 0.33)),
+}
 
 # diffusion strip between gates: licon plus 0.06 on each side
 STRIP = 0.29
@@ -37,6 +61,15 @@ RES_NPC = 0.095
 RES_RPM = 0.2
 
 RING_WIDTH = 0.41
+TAP_IMPLANT = 0.125
+NWELL_ENCLOSURE = 0.18
+
+# cap_mim_m3_1 as the kit's generator draws it: m4 inside capm, m3 beyond it,
+# and an m4 strip over the m3 on the right for the bottom plate
+MIM_M4_INSET = 0.195
+MIM_M3_BEYOND = 0.2
+MIM_STRIP_GAP = 1.355
+MIM_STRIP = 0.48
 
 
 def snap(value):
@@ -69,9 +102,9 @@ def cuts(cell, layer, box, cut, enclosure=(0.0, 0.0)):
     return columns * rows
 
 
-def label(cell, net, box):
-    rect(cell, "m1.pin", *box)
-    number, texttype = LAYERS["m1.label"]
+def label(cell, net, box, metal="m1"):
+    rect(cell, f"{metal}.pin", *box)
+    number, texttype = LAYERS[f"{metal}.label"]
     centre = (snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2))
     cell.add(gdstk.Label(net, centre, layer=number, texttype=texttype))
 
@@ -117,6 +150,47 @@ def mos_row(cell, x, y, width, length, fingers, implant="nsdm"):
     return strips, gates, dummies
 
 
+def finger_row(cell, x, y, width, length, islands, implant):
+    """Islands of fingers on one line, a break between islands.
+
+    Each island is (strip nets, gate nets) from left to right, with one strip
+    more than gates; a dummy is an island whose nets are all its rail.
+    Returns the strips and the gates as (x0, x1, net).
+    """
+    strips, gates = [], []
+    position = x
+    for index, (strip_nets, gate_nets) in enumerate(islands):
+        if index:
+            position += BREAK
+        start = position
+        for finger, net in enumerate(strip_nets):
+            strips.append((snap(position), snap(position + STRIP), net))
+            position += STRIP
+            if finger < len(gate_nets):
+                gates.append((snap(position), snap(position + length), gate_nets[finger]))
+                position += length
+        rect(cell, "diff", start, y, position, y + width)
+    for x0, x1, net in gates:
+        rect(cell, "poly", x0, y - ENDCAP, x1, y + width + ENDCAP)
+    rect(cell, implant, x - SD_IMPLANT, y - SD_IMPLANT, position + SD_IMPLANT, y + width + SD_IMPLANT)
+    return strips, gates
+
+
+def via(cell, name, x, y):
+    """One cut centred at (x, y), with the least pad of each metal."""
+    (size, space), lower, upper, lower_pad, upper_pad = VIAS[name]
+    for metal, (width, height) in ((lower, lower_pad), (upper, upper_pad)):
+        rect(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(cell, x, y, bottom, top):
+    """Cuts from metal bottom up to metal top at one point."""
+    metals = ["li", "m1", "m2", "m3", "m4"]
+    for name in list(VIAS)[metals.index(bottom):metals.index(top)]:
+        via(cell, name, x, y)
+
+
 def strip_contacts(cell, x0, x1, y0, y1):
     """Licon column and li on one diffusion strip."""
     cuts(cell, "licon", (x0, y0, x1, y1), LICON, (0.06, 0.06))
@@ -132,26 +206,30 @@ def poly_contact(cell, box):
     rect(cell, "li", *box)
 
 
-def hipo_strip(cell, x, y, length, width=0.35, metal=True):
-    """Horizontal res_high_po strip, body length between the two heads.
+def hipo_strip(cell, x, y, length, width=0.35, metal=True, vertical=False):
+    """res_high_po strip along x, or along y if vertical, body length between the two heads.
 
+    x is where the strip starts along its length and y its centre across it.
     Implants (rpm, psdm, npc) are drawn over the whole array by hipo_implants.
-    Returns the left and right heads, each as its li box and its m1 box (or None).
+    Returns the heads at the start and the end, each as its li box and its m1 box (or None).
     """
+    def draw(layer, u0, v0, u1, v1):
+        return rect(cell, layer, v0, u0, v1, u1) if vertical else rect(cell, layer, u0, v0, u1, v1)
+
     body = (x + HEAD, x + HEAD + length)
     top = y + width / 2
     bottom = y - width / 2
-    rect(cell, "poly", x, bottom, body[1] + HEAD, top)
-    rect(cell, "polyres", body[0], bottom, body[1], top)
+    draw("poly", x, bottom, body[1] + HEAD, top)
+    draw("polyres", body[0], bottom, body[1], top)
     heads = []
     for outer, inner in ((x, body[0]), (body[1] + HEAD, body[1])):
         sign = 1 if inner > outer else -1
-        rect(cell, "licon", outer + sign * 0.08, y - SLOT[0] / 2, outer + sign * (0.08 + SLOT[1]), y + SLOT[0] / 2)
-        li = rect(cell, "li", outer, bottom, inner + sign * 0.06, top)
+        draw("licon", outer + sign * 0.08, y - SLOT[0] / 2, outer + sign * (0.08 + SLOT[1]), y + SLOT[0] / 2)
+        li = draw("li", outer, bottom, inner + sign * 0.06, top)
         m1 = None
         if metal:
-            m1 = rect(cell, "m1", outer + sign * 0.03, y - 0.125, inner + sign * 0.035, y + 0.125)
-            cuts(cell, "mcon", m1, MCON, (0.06, 0.0))
+            m1 = draw("m1", outer + sign * 0.03, y - 0.125, inner + sign * 0.035, y + 0.125)
+            cuts(cell, "mcon", m1, MCON, (0.0, 0.06) if vertical else (0.06, 0.0))
         heads.append((li, m1))
     return heads
 
@@ -162,6 +240,36 @@ def hipo_implants(cell, box):
     rect(cell, "psdm", x0 - RES_PSDM, y0 - RES_PSDM, x1 + RES_PSDM, y1 + RES_PSDM)
     rect(cell, "npc", x0 - RES_NPC, y0 - RES_NPC, x1 + RES_NPC, y1 + RES_NPC)
     rect(cell, "rpm", x0 - RES_RPM, y0 - RES_RPM, x1 + RES_RPM, y1 + RES_RPM)
+
+
+def ntap(cell, box, trim=0.0):
+    """N+ tap strip on li and m1; the n-well is the caller's.
+
+    trim keeps the cuts that far from both ends along the strip, clear of
+    the cuts of a strip that it meets.
+    """
+    x0, y0, x1, y1 = box
+    rect(cell, "tap", *box)
+    rect(cell, "li", *box)
+    rect(cell, "m1", *box)
+    along = (trim, 0.0) if x1 - x0 > y1 - y0 else (0.0, trim)
+    inner = (x0 + along[0], y0 + along[1], x1 - along[0], y1 - along[1])
+    cuts(cell, "licon", inner, LICON, (0.12, 0.12))
+    cuts(cell, "mcon", inner, MCON, (0.06, 0.06))
+    rect(cell, "nsdm", x0 - TAP_IMPLANT, y0 - TAP_IMPLANT, x1 + TAP_IMPLANT, y1 + TAP_IMPLANT)
+
+
+def mim(cell, x, y, size):
+    """Square cap_mim_m3_1 with its capm at (x, y); returns the top plate's and the bottom plate's boxes."""
+    rect(cell, "capm", x, y, x + size, y + size)
+    top = (x + MIM_M4_INSET, y + MIM_M4_INSET, x + size - MIM_M4_INSET, y + size - MIM_M4_INSET)
+    rect(cell, "m4", *top)
+    cuts(cell, "via3", top, VIAS["via3"][0], (0.09, 0.065))
+    strip_x = top[2] + MIM_STRIP_GAP
+    bottom = rect(cell, "m3", x - MIM_M3_BEYOND, y - MIM_M3_BEYOND, strip_x + MIM_STRIP + 0.02, y + size + MIM_M3_BEYOND)
+    strip = rect(cell, "m4", strip_x, bottom[1] + 0.06, strip_x + MIM_STRIP, bottom[3] - 0.06)
+    cuts(cell, "via3", strip, VIAS["via3"][0], (0.09, 0.065))
+    return top, bottom
 
 
 def guard_ring(cell, inner):

@@ -91,7 +91,7 @@ The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, Python 3 and `sig
 | `make run` | installs the Python packages, then runs the oscillator at tt and prints its figures (rneg, growth and steady, without mismatch samples) |
 | `make test` | installs the Python packages, builds the gm/ID tables and the GDS of the drawn blocks, and runs the project's tests, as CI does |
 
-CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`. `make layout` writes the GDS of the drawn blocks to build/gds, and `make png` renders doc/xo_core.png from it with KLayout.
+CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`. `make layout` writes the GDS of the drawn blocks to build/gds, and `make png` renders doc/xo_core.png and doc/xo_isrc.png from them with KLayout.
 
 ## Verification
 
@@ -121,6 +121,8 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
 
 xo_core is drawn by a gdstk script (layout/xo_core.py). In signoff/xo16m.toml its entry has a layout, so every row simulates the core as Magic extracts it, with capacitance only. signoff/xo_core.toml, of kind analog, lists xo_core alone, runs its DRC (KLayout and Magic), LVS and extraction, and holds neg_resistance on the extracted core at the four corners. The rneg deck includes the schematics of the other blocks for that configuration, and signoff drops those copies where it supplies the blocks itself. The planted fault tests/faults/core_contact.patch leaves out the mcons between the gate bar and the xi strap, and must fail lvs.
 
+xo_isrc is drawn by layout/xo_isrc.py and is extracted in the same way in signoff/xo16m.toml. Its amplifier's output and its cascode's gate are ports of their own (amplifier and gate), which xo16m and every bench tie together, so that isrcloop opens the loop between them on the extracted layout. signoff/xo_isrc.toml lists xo_isrc alone, runs its DRC, LVS and extraction, and holds supply_regulation on the extracted source at the four corners; linereg includes the schematics of the other blocks for that configuration.
+
 CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BENCH --corner ss_cold --samples 0 -j 1`, user and system time, this machine), from which each bench's time-out in signoff/xo16m.toml is set at four times, and at least 2 minutes:
 
 | Bench | CPU s | Bench | CPU s | Bench | CPU s |
@@ -140,4 +142,4 @@ The design review of the plan is kept in doc/design_review.rst, and each design 
 
 ## Status
 
-xo_core is drawn and `signoff run signoff/xo_core.toml` ends with SIGNOFF PASS. Its layout, rules and figures are described in doc/xo_core-layout.md. The table above predates the layout and comes from the schematic with estimated wire loads. The other blocks are still schematics. The Verilog-A model, the layout of xo_ref and xo_isrc, and the datasheet are not built yet, and stand on the pending list with every row not met.
+xo_core and xo_isrc are drawn, and `signoff run` on signoff/xo_core.toml and on signoff/xo_isrc.toml ends with SIGNOFF PASS. Their layouts, rules and figures are described in doc/xo_core-layout.md and doc/xo_isrc-layout.md. With the source extracted, the IP's capacitance on XO reads 0.526 pF at ss_hot against 0.5 pF, and pin_cap_xo stands on the pending list. The table above predates both layouts and comes from the schematic with estimated wire loads. The other blocks are still schematics. The Verilog-A model, the layout of xo_ref and the datasheet are not built yet, and stand on the pending list with every row not met.

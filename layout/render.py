@@ -16,7 +16,7 @@ view.max_hier()
 view.zoom_fit()
 
 # the implants and markers hide the devices, so only masks that shape them are shown
-shown = {(65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (66, 13), (68, 5)}
+shown = {(65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (66, 13), (68, 5), (69, 5)}
 layer = view.begin_layers()
 while not layer.at_end():
     properties = layer.current()

@@ -1,6 +1,8 @@
 import gdstk
 
 LAYERS = {
+    "nwell": (64, 20),
+    "lvtn": (125, 44),
     "diff": (65, 20),
     "tap": (65, 44),
     "nsdm": (93, 44),
@@ -13,6 +15,10 @@ LAYERS = {
     "m1": (68, 20),
     "m1.pin": (68, 16),
     "m1.label": (68, 5),
+    "via": (68, 44),
+    "m2": (69, 20),
+    "m2.pin": (69, 16),
+    "m2.label": (69, 5),
     "rpm": (86, 20),
     "polyres": (66, 13),
 }
@@ -22,6 +28,9 @@ GRID = 0.005
 # cut size and least spacing
 LICON = (0.17, 0.17)
 MCON = (0.17, 0.19)
+VIA = (0.15, 0.17)
+# one via with 0.085 of m1 and m2 all round
+VIA_PAD = 0.32
 
 # diffusion strip between gates: licon plus 0.06 on each side
 STRIP = 0.29
@@ -69,9 +78,9 @@ def cuts(cell, layer, box, cut, enclosure=(0.0, 0.0)):
     return columns * rows
 
 
-def label(cell, net, box):
-    rect(cell, "m1.pin", *box)
-    number, texttype = LAYERS["m1.label"]
+def label(cell, net, box, metal="m1"):
+    rect(cell, f"{metal}.pin", *box)
+    number, texttype = LAYERS[f"{metal}.label"]
     centre = (snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2))
     cell.add(gdstk.Label(net, centre, layer=number, texttype=texttype))
 
@@ -117,6 +126,37 @@ def mos_row(cell, x, y, width, length, fingers, implant="nsdm"):
     return strips, gates, dummies
 
 
+def finger_row(cell, x, y, width, length, groups, implant="nsdm"):
+    """Fingers on one or more diffusions, left to right, a break apart.
+
+    Each group lists its nets from left to right, strip, gate, strip, ..., strip.
+    Returns the strips and the gates as ((x0, x1), net) from left to right.
+    """
+    strips, gates = [], []
+    position = x
+    for group in groups:
+        start = position
+        for index, net in enumerate(group):
+            size = STRIP if index % 2 == 0 else length
+            (strips if index % 2 == 0 else gates).append(((snap(position), snap(position + size)), net))
+            position += size
+        rect(cell, "diff", start, y, position, y + width)
+        position += BREAK
+    end = position - BREAK
+    rect(cell, implant, x - SD_IMPLANT, y - SD_IMPLANT, end + SD_IMPLANT, y + width + SD_IMPLANT)
+    for (x0, x1), net in gates:
+        rect(cell, "poly", x0, y - ENDCAP, x1, y + width + ENDCAP)
+    return strips, gates
+
+
+def via(cell, x, y):
+    """One via between m1 and m2, centred on (x, y)."""
+    half = VIA_PAD / 2
+    rect(cell, "m1", x - half, y - half, x + half, y + half)
+    rect(cell, "m2", x - half, y - half, x + half, y + half)
+    rect(cell, "via", x - VIA[0] / 2, y - VIA[0] / 2, x + VIA[0] / 2, y + VIA[0] / 2)
+
+
 def strip_contacts(cell, x0, x1, y0, y1):
     """Licon column and li on one diffusion strip."""
     cuts(cell, "licon", (x0, y0, x1, y1), LICON, (0.06, 0.06))
@@ -143,14 +183,20 @@ def hipo_strip(cell, x, y, length, width=0.35, metal=True):
     bottom = y - width / 2
     rect(cell, "poly", x, bottom, body[1] + HEAD, top)
     rect(cell, "polyres", body[0], bottom, body[1], top)
+    # slots at the pitch that the kit's model counts, floor(0.5 + (w - 0.33) / 0.36)
+    slots = max(1, int(0.5 + (width - 0.33) / 0.36))
+    pitch = SLOT[0] + 0.17
+    centres = [y + (index - (slots - 1) / 2) * pitch for index in range(slots)]
     heads = []
     for outer, inner in ((x, body[0]), (body[1] + HEAD, body[1])):
         sign = 1 if inner > outer else -1
-        rect(cell, "licon", outer + sign * 0.08, y - SLOT[0] / 2, outer + sign * (0.08 + SLOT[1]), y + SLOT[0] / 2)
+        for centre in centres:
+            rect(cell, "licon", outer + sign * 0.08, centre - SLOT[0] / 2, outer + sign * (0.08 + SLOT[1]), centre + SLOT[0] / 2)
         li = rect(cell, "li", outer, bottom, inner + sign * 0.06, top)
         m1 = None
         if metal:
-            m1 = rect(cell, "m1", outer + sign * 0.03, y - 0.125, inner + sign * 0.035, y + 0.125)
+            half = (width - 0.1) / 2
+            m1 = rect(cell, "m1", outer + sign * 0.03, y - half, inner + sign * 0.035, y + half)
             cuts(cell, "mcon", m1, MCON, (0.06, 0.0))
         heads.append((li, m1))
     return heads
@@ -164,8 +210,12 @@ def hipo_implants(cell, box):
     rect(cell, "rpm", x0 - RES_RPM, y0 - RES_RPM, x1 + RES_RPM, y1 + RES_RPM)
 
 
-def guard_ring(cell, inner):
-    """P+ tap ring around inner, contacted to li and strapped in m1."""
+def guard_ring(cell, inner, implant="psdm", metal=(True, True, True, True)):
+    """Tap ring around inner, contacted to li and strapped in m1.
+
+    metal names the sides (bottom, top, left, right) that carry m1; a side
+    without it lets m1 wires cross the ring.
+    """
     x0, y0, x1, y1 = inner
     width = RING_WIDTH
     sides = [
@@ -174,20 +224,22 @@ def guard_ring(cell, inner):
         (x0 - width, y0, x0, y1),
         (x1, y0, x1 + width, y1),
     ]
-    for side in sides:
+    for side, strapped in zip(sides, metal):
         rect(cell, "tap", *side)
         rect(cell, "li", *side)
-        rect(cell, "m1", *side)
+        if strapped:
+            rect(cell, "m1", *side)
     # side cuts keep clear of the rows of cuts in the corners
     for index, side in enumerate(sides):
         sx0, sy0, sx1, sy1 = side
         if index >= 2:
             sy0, sy1 = sy0 + 0.2, sy1 - 0.2
         cuts(cell, "licon", (sx0, sy0, sx1, sy1), LICON, (0.12, 0.12))
-        cuts(cell, "mcon", (sx0, sy0, sx1, sy1), MCON, (0.06, 0.06))
+        if metal[index]:
+            cuts(cell, "mcon", (sx0, sy0, sx1, sy1), MCON, (0.06, 0.06))
     grown = SD_IMPLANT + width
-    rect(cell, "psdm", x0 - grown, y0 - grown, x1 + grown, y0 + SD_IMPLANT)
-    rect(cell, "psdm", x0 - grown, y1 - SD_IMPLANT, x1 + grown, y1 + grown)
-    rect(cell, "psdm", x0 - grown, y0, x0 + SD_IMPLANT, y1)
-    rect(cell, "psdm", x1 - SD_IMPLANT, y0, x1 + grown, y1)
+    rect(cell, implant, x0 - grown, y0 - grown, x1 + grown, y0 + SD_IMPLANT)
+    rect(cell, implant, x0 - grown, y1 - SD_IMPLANT, x1 + grown, y1 + grown)
+    rect(cell, implant, x0 - grown, y0, x0 + SD_IMPLANT, y1)
+    rect(cell, implant, x1 - SD_IMPLANT, y0, x1 + grown, y1)
     return (x0 - width, y0 - width, x1 + width, y1 + width)

@@ -1,15 +1,12 @@
-.subckt xo_ref vdd vss vbp vbpc
-xloop vdd vss vbp vbpc vbn vbn xo_ref_open
-.ends xo_ref
+.subckt xo_ref vdd vss vbp vbpc vbn vbnc vmirror gate2
 
-* the reference with the gate of m2 on a port of its own, so that the loop
-* can be opened there; xo_ref ties it back to vbn
-.subckt xo_ref_open vdd vss vbp vbpc vbn gate2
+* gate2 is the gate of m2 on a port of its own, so that the loop can be opened
+* there on the drawn cell; the level above ties it to vbn
 
 * pmos mirror, unit 40/1 at 10 uA: gm/id 14 at tt, 17 at ss_cold
 * the same unit and cascode as the copies in xo_isrc
-xmp1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
-xmp3 vbnc vbpc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
+xmp1 vmirror vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
+xmp3 vbnc vbpc vmirror vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
 xmp2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
 xmp4 d2 vbpc p2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=41.16 ps=41.16
 
@@ -21,17 +18,42 @@ xm2 n2 gate2 ns vss sky130_fd_pr__nfet_01v8 w=117 l=0.5 nf=18 ad=18.85 as=18.85 
 xmn3 vbn vbnc n1 vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 nf=2 ad=3.77 as=3.77 pd=7.66 ps=7.66
 xmn4 vbpc vbnc n2 vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 nf=2 ad=3.77 as=3.77 pd=7.66 ps=7.66
 
-* rs, set for 20 uA in m1's branch at tt (22.7 uA in m2)
-xrs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=14.5
+* resistors
+* rs, rcn and rcp are series strips of one unit, 1.41 by 4.03 um, as drawn, so
+* their ratios hold with the heads included. rx keeps the narrow 0.35 um strip,
+* 4.15 um long, because at 1.41 um it would take four times the strips.
+
+* rs: 3 units, set for 20 uA in m1's branch at tt (22.7 uA in m2)
+xrs1 ns rs1 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrs3 rs2 vss vss sky130_fd_pr__res_high_po_1p41 l=4.03
 
 * cascode bias from the branch currents
 * each line sits one i*r drop beyond the drain of its diode side's cascode, so
 * the cascodes come up with the current and no bias branch has a zero state of
 * its own.
-* rcn of about 4 rs on the nmos side gives m1 about 0.24 V and m2 about 0.15 V
-* of vds at tt
-xrcn vbnc vbn vss sky130_fd_pr__res_high_po w=1.41 l=60
-xrcp d2 vbpc vss sky130_fd_pr__res_high_po w=1.41 l=19
+* rcn of 13 units, 4.33 rs, gives m1 about 0.26 V and m2 about 0.18 V of vds at
+* tt. m2 runs in weak inversion, so it is held at least 4 kT/q plus 60 mV above
+* its source at every corner rather than above bsim's vdsat.
+xrcn1 vbnc rcn1 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn2 rcn1 rcn2 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn3 rcn2 rcn3 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn4 rcn3 rcn4 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn5 rcn4 rcn5 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn6 rcn5 rcn6 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn7 rcn6 rcn7 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn8 rcn7 rcn8 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn9 rcn8 rcn9 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn10 rcn9 rcn10 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn11 rcn10 rcn11 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn12 rcn11 rcn12 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcn13 rcn12 vbn vss sky130_fd_pr__res_high_po_1p41 l=4.03
+
+* rcp of 4 units
+xrcp1 d2 rcp1 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcp2 rcp1 rcp2 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcp3 rcp2 rcp3 vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcp4 rcp3 vbpc vss sky130_fd_pr__res_high_po_1p41 l=4.03
 
 * level-shifted diode connection
 * The mirror gate vbp sits xmp6's current times rx above the drain of xmp4,
@@ -41,7 +63,18 @@ xrcp d2 vbpc vss sky130_fd_pr__res_high_po w=1.41 l=19
 * xmp6 is a quarter unit, an eighth of the branch, uncascoded: its vsd is
 * vsg(xmp2), which holds with vdd.
 xmp6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrx vbp d2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+* rx: 10 narrow units
+xrx1 vbp rx1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx2 rx1 rx2 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx3 rx2 rx3 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx4 rx3 rx4 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx5 rx4 rx5 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx6 rx5 rx6 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx7 rx6 rx7 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx8 rx7 rx8 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx9 rx8 rx9 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx10 rx9 d2 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 
 * start-up
 * vbpc - vbnc is near vdd while the loops are dead and below 0.35 V once they
@@ -49,16 +82,4 @@ xrx vbp d2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 * lvt, because with the standard device the reference starts only near 1.55 V
 * at ss_cold; it leaks about 15 nA into vbnc at ff_hot
 xms vdd vbpc vbnc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-
-* estimated wire loads, until drawn
-cw_vbp vbp vss 50f
-cw_vbpc vbpc vss 50f
-cw_vbn vbn vss 20f
-cw_vbnc vbnc vss 20f
-cw_p1 p1 vss 5f
-cw_p2 p2 vss 5f
-cw_d2 d2 vss 5f
-cw_n1 n1 vss 5f
-cw_n2 n2 vss 10f
-cw_ns ns vss 5f
-.ends xo_ref_open
+.ends xo_ref

@@ -3,7 +3,7 @@ CONFIG := signoff/xo16m.toml
 CORNER ?= tt
 TABLES := build/tables
 
-GDS := build/gds/xo_core.gds
+GDS := build/gds/xo_core.gds build/gds/xo_ref.gds
 
 .PHONY: setup tables sizes layout png run test sim signoff crossings clean
 
@@ -26,9 +26,11 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/sky130.py build/.setup
 	$(PYTHON) layout/$*.py $@
 
-# committed picture, rendered from the GDS
+# committed pictures, rendered from the GDS
 png: $(GDS)
-	klayout -zz -r layout/render.py -rd gds=$(GDS) -rd png=doc/xo_core.png
+	for cell in $(basename $(notdir $(GDS))); do \
+		klayout -zz -r layout/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
 
 # the oscillator at the typical corner
 run: build/.setup

@@ -87,7 +87,7 @@ The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, Python 3 and `sig
 | `make run` | installs the Python packages, then runs the oscillator at tt and prints its figures (rneg, growth and steady, without mismatch samples) |
 | `make test` | installs the Python packages, builds the gm/ID tables and the GDS of the drawn blocks, and runs the project's tests, as CI does |
 
-CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`. `make layout` writes the GDS of the drawn blocks to build/gds, and `make png` renders doc/xo_core.png from it with KLayout.
+CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`. `make layout` writes the GDS of the drawn blocks to build/gds, and `make png` renders doc/xo_core.png and doc/xo_ref.png from it with KLayout.
 
 ## Verification
 
@@ -131,4 +131,4 @@ The design review of the plan is kept in doc/design_review.rst, and each design 
 
 ## Status
 
-xo_core is drawn and `signoff run signoff/xo_core.toml` ends with SIGNOFF PASS. Its layout, rules and figures are described in doc/xo_core-layout.md. The table above predates the layout and comes from the schematic with estimated wire loads. The other blocks are still schematics. The Verilog-A model, the layout of xo_ref and xo_isrc, and the datasheet are not built yet, and stand on the pending list with every row not met.
+xo_core is drawn and `signoff run signoff/xo_core.toml` ends with SIGNOFF PASS. Its layout, rules and figures are described in doc/xo_core-layout.md. The table above predates the layout and comes from the schematic with estimated wire loads. xo_ref is drawn with M2's gate on a port of its own (gate2) and is clean in DRC and LVS in signoff/xo_ref.toml (doc/xo_ref-layout.md), but the top level still simulates its schematic. The other blocks are still schematics. The Verilog-A model, the layout of xo_isrc, and the datasheet are not built yet, and stand on the pending list with every row not met.

@@ -1,0 +1,91 @@
+# xo_ref layout
+
+The reference is drawn by layout/xo_ref.py with gdstk, on the helpers in layout/sky130.py, and `make layout` writes build/gds/xo_ref.gds. The cell is 33.2 by 60.6 um with its implants (2009.1 um2 as lvs measures it). The PMOS devices sit in an n-well at the upper left, the poly resistors in one column at the right, and the NMOS devices in one row along the bottom. Ten m2 tracks between the NMOS row and the n-well carry the nets that join the three groups. The picture below shows diffusion, poly, contacts, li, metal 1, vias and metal 2, and is rendered from the GDS by `make png`.
+
+![xo_ref](xo_ref.png)
+
+The drawn cell is the reference in its open form. The gate of M2 is a port of its own, gate2, and the level above ties it to vbn, so that refloop can open the loop on the extracted layout as well as on the schematic.
+
+## Placement
+
+| Devices | Place | Arrangement |
+|---|---|---|
+| xmp1, xmp2, xmp3, xmp4 | n-well, one diffusion of 8 fingers of 40/1 | xmp3 xmp1 xmp2 xmp4 xmp4 xmp2 xmp1 xmp3, each cascode in series with its mirror device on a shared strip, with a dummy finger on vdd at each end |
+| xmp6 | n-well, right of the row, top aligned | one finger of 10/1, gate and drain joined in li above the row |
+| xm1, xm2 | bottom row | dummy, 9 units of M2, 2 units of M1, 9 units of M2, dummy, each group on its own diffusion |
+| xmn3, xmn4 | bottom row, right of the pair | one diffusion each, gates joined below the row |
+| xms | bottom row, right end | one lvt finger of 4/1 |
+| rs, rcn, rcp | resistor column | one array of 20 strips of 1.41 by 4.03 um from the bottom: dummy, rs, rcn, rcp, dummy |
+| rx | resistor column, above the array | 10 strips of 0.35 by 4.15 um between two dummies |
+
+The mirror devices xmp1 and xmp2 take the ABBA pattern inside the row and the cascodes xmp3 and xmp4 the same pattern around them, so both pairs share one centroid. M1 sits between the two halves of M2, so the pair has a common centroid along the row. A dummy ties all its terminals to one supply, which lvs drops. The M1 group, each M2 half and each outer dummy have diffusions of their own, because no two of them share a source or drain net.
+
+Source and drain strips are 0.29 um wide, each with a licon column, li, an mcon column and a metal 1 strip, as in xo_core. Strips on a supply run in metal 1 to their ring, and every other strip runs in metal 1 to its m2 track, where it ends in a via. Metal 1 runs only vertically and metal 2 only horizontally, except for the stubs at the resistor heads.
+
+The gates of M2 join a poly bar below the row, which carries the gate2 pad. The gates of M1 join a bar above the row, whose li reaches over the source strip beside it, where a metal 1 riser goes up to the vbn track. The cascode gates join a bar below their diffusions whose li runs on to the source of xms, so vbnc reaches the cascodes without metal. On the PMOS row the vbp gates pair up over the vdd strips and are contacted above the row, and the vbpc gates are contacted below it.
+
+The n-well carries an n+ tap ring on vdd, strapped in metal 1 on three sides. Its lower side has tap and li only, so that the strips of the PMOS row cross it in metal 1 on their way to the tracks, and the ring's right side reaches down to the vdd track that feeds the drain of xms. A p+ tap ring on vss, strapped in metal 1 all round, encloses the whole cell.
+
+## Resistors
+
+Every poly resistor is a chain of unit strips in series, linked in metal 1 at alternate ends, and the schematic gives each strip as its own instance of the fixed-width kit device, so that the schematic and the extraction simulate the same model. rs, rcn and rcp share the 1.41 um width and the 4.03 um unit length, so their ratios are whole numbers of units and hold with the heads included. rx keeps the 0.35 um width of the earlier schematic with a unit of its own. At 1.41 um it would need 42 units for its 50 kohm, twice the strips of the other three resistors together.
+
+| Resistor | Between | Units | Value at tt | Single strip of the earlier schematic |
+|---|---|---|---|---|
+| rs | ns, vss | 3 of 1.41 by 4.03 um | 3.62 kohm | 3.62 kohm (14.5 um) |
+| rcn | vbnc, vbn | 13 of 1.41 by 4.03 um | 15.68 kohm | 15.94 kohm (68 um) |
+| rcp | d2, vbpc | 4 of 1.41 by 4.03 um | 4.82 kohm | 4.65 kohm (19 um) |
+| rx | vbp, d2 | 10 of 0.35 by 4.15 um | 50.9 kohm | 50.7 kohm (50 um) |
+
+The values come from operating points in plain ngspice with the kit's tt models. One unit reads 1.206 kohm, of which the head takes about a fifth, so the three units of rs are 18% above one strip of their total length (12.09 um, 3.06 kohm). The unit length was set for 20.0 uA in M1's branch at tt (19.999 uA, plain ngspice, schematic alone at 1.8 V), and the unit counts give rcn 4.33 and rcp 1.33 times rs, against 4.41 and 1.29 before. Both cascode drops move by under 4%, and a scan of every device's VDS - VDS,sat over the four corners (plain ngspice, schematic alone) moved by 7 mV at most, the least being 80.5 mV on xmp4 at ff_hot against 84.4 mV before.
+
+The rs end of the array lies at the bottom, nearest the source strips of M2, and rcp at the top, nearest d2 and rx. The left heads carry ns, vbnc, vbpc, d2 and vbp to metal 1 trunks between the n-well and the column, which run down to the tracks. vbn leaves from a right head down a trunk beside the ring. Each dummy strip has its right head tied to the ring in li and its left head tied to an li rail on vss that runs up the left of the column to the ring.
+
+## Ports
+
+| Port | Layer | Shape |
+|---|---|---|
+| vdd | metal 1 | the n-well tap ring, top, left and right sides |
+| vss | metal 1 | the outer p+ tap ring |
+| vbp | metal 2 | track above the PMOS row, from the mirror gates to the top of rx |
+| vbpc | metal 2 | track from the PMOS cascode gates to xmn4, rcp and the gate of xms |
+| vbnc | metal 2 | track from the drains of xmp3 to rcn and the source of xms |
+| vbn | metal 2 | track from the gate of M1 to the drain of xmn3 and rcn |
+| vmirror | metal 2 | track between the two drain strips of xmp1 |
+| gate2 | metal 1 | pad on the M2 gate bar, below the NMOS row |
+
+Each port has a pin box on 68/16 or 69/16 and its text on 68/5 or 69/5, in the top cell. Both rings close in metal 1 or in tap and li, so a level above reaches vdd, vss and gate2 on metal 2.
+
+## Results
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS | match, 10 transistors, 4 resistors and 13 nets after merging |
+| Cell area, as lvs measures it | 2009.1 um2 |
+| M1's branch at tt, schematic | 19.999 uA |
+| M2's source (rs drop) at tt, schematic and extracted | 82.22 mV and 82.43 mV |
+
+DRC and LVS come from `signoff run signoff/xo_ref.toml --only drc,lvs -j 2`, which ended with SIGNOFF PARTIAL and both checks passed, and the extraction from `signoff extract signoff/xo_ref.toml`. The rs drops come from operating points of the reference alone at tt in plain ngspice, on the schematic and on the extracted netlist, which puts M1's branch about 0.3% higher extracted. The extracted wiring adds 26 fF on vbp, 39 fF on vbpc, 38 fF on vbnc, 10 fF on vbn, 20 fF on vmirror, 29 fF on n2, 27 fF on ns, 20 fF each on d2 and p2, 14 fF on gate2 and 8 fF on n1, summed over every neighbour of the net in the netlist that `signoff extract` writes.
+
+## Rules used
+
+The rules of xo_core's layout note hold here too. These were added for the PMOS row, the vias and the wide resistor:
+
+| Item | Value |
+|---|---|
+| N-well around p+ diffusion and around an n+ tap | 0.18 um |
+| N-well to n+ diffusion | 0.34 um |
+| Lvtn around an lvt gate, and from an lvt gate to a gate without it | 0.18 and 0.36 um |
+| Psdm to psdm | 0.38 um; xmp6's implant is bridged to the row's |
+| Via | 0.15 um, 0.17 um apart, with 0.085 um of metal 1 and metal 2 round it |
+| Metal 2 width and spacing | 0.14 um |
+| res_high_po head of 1.41 um | three licon slots 0.17 um apart, the count the kit's model assumes; metal 1 of w - 0.1 on the head |
+| res_high_po strips | 0.35 um apart in the 1.41 um array, 0.3 um in the rx array |
+
+## Traps
+
+- `make layout` builds only the GDS files listed in the Makefile, so a new block must join that list, or a stale layout is signed off.
+- Magic extracts a 1.41 um strip as sky130_fd_pr__res_high_po_1p41 and a 0.35 um strip as sky130_fd_pr__res_high_po_0p35, not as the width-parametrised sky130_fd_pr__res_high_po. The schematic uses the fixed-width devices, so both views name the same model. With the kit's combined library the two forms give the same current in M1's branch at tt to five digits.
+- A tap ring strapped in metal 1 all round cannot be crossed by metal 1. The n-well ring leaves its metal off the side facing the tracks.
+- The trunks and the strips that rise to the tracks must not share an x range over the same heights. The first cut shorted ns to vbn this way (failure note 'xo_ref: ns trunk on the drain of xmn3').

@@ -5,7 +5,7 @@ TABLES := build/tables
 
 GDS := build/gds/xo_core.gds
 
-.PHONY: setup tables sizes layout png run test sim signoff crossings clean
+.PHONY: setup tables sizes layout png run test sim signoff crossings mismatch-bound clean
 
 setup: build/.setup
 
@@ -45,9 +45,13 @@ signoff: build/.setup
 	signoff run $(CONFIG)
 
 # each block's short benches at the crossings of the ranges, outside CI
-CROSSING_BENCHES := rneg headroom refnodeset slicer
-crossings: build/.setup
+CROSSING_BENCHES := rneg headroom refnodeset isrcloop isrcnodeset slicer
+crossings: build/.setup layout
 	$(PYTHON) tools/crossings.py signoff/crossings/xo16m.toml doc/crossings.md $(CROSSING_BENCHES)
+
+# rneg's mismatch samples with the model cards' larger PMOS Vth coefficient, outside CI
+mismatch-bound: build/.setup layout
+	$(PYTHON) tools/mismatch_bound.py doc/mismatch-bound.md
 
 clean:
 	rm -rf build spec

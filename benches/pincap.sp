@@ -6,7 +6,7 @@ pincap: the IP's own capacitance on each crystal pin at 16 MHz, load capacitors 
 vsup vsup 0 {vdd}
 
 * the IP as xo16m wires it, without xo_cload
-xref vdd 0 vbp vbpc vbn vbnc vmirror xo_ref
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror xo_isrc
 xcore xi xo 0 xo_core
 xslicer vdd 0 xi clk xo_slicer

@@ -1,14 +1,13 @@
 xo_ref positive-feedback loop gain, opened at the gate of m2
 
-* The loop is cut between vbn and the gate of m2 (gate2). A 1 GH choke keeps
-* the DC path closed, so that the operating point is the running one, and a
-* 1 F capacitor carries the test signal onto gate2 above a few mHz. A replica
-* of m2 on vbn, with drain and source held at m2's own, keeps the gate load
-* that the cut removed.
-.include cells/xo_ref.spice
+* The loop is cut between vbn and gate2, the port that xo_ref gives the gate
+* of m2 and that xo16m ties to vbn. A 1 GH choke keeps the DC path closed, so
+* that the operating point is the running one, and a 1 F capacitor carries the
+* test signal onto gate2 above a few mHz. A replica of m2 on vbn, with drain
+* and source held at m2's own, keeps the gate load that the cut removed.
 
 vsup vdd 0 {vdd}
-xopen vdd 0 vbp vbpc vbn gate2 vbnc vmirror xo_ref_open
+xref vdd 0 vbp vbpc vbn vbnc vmirror gate2 xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror xo_isrc
 xcore xi xo 0 xo_core
 
@@ -17,8 +16,8 @@ ccut gate2 drive 1
 vtest drive 0 dc 0 ac 1
 
 * replica load of m2
-ed2 d2 0 xopen.n2 0 1
-es2 s2 0 xopen.ns 0 1
+ed2 d2 0 xref.n2 0 1
+es2 s2 0 xref.ns 0 1
 xm2load d2 vbn s2 0 sky130_fd_pr__nfet_01v8 w=117 l=0.5 nf=18 ad=18.85 as=18.85 pd=12.3 ps=12.3
 
 .control

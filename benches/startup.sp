@@ -10,6 +10,12 @@ xo16m start-up on a 10 us supply ramp, whole circuit
 .include benches/lib/board.spice
 .include benches/lib/crystal.spice
 
+* the blocks that a configuration of one drawn block does not list
+.include cells/xo_isrc.spice
+.include cells/xo_core.spice
+.include cells/xo_cload.spice
+.include cells/xo_slicer.spice
+
 * ramped circuit, every node at 0 before the ramp
 vsup vsup 0 pwl(0 0 10u {vdd})
 xc0 xi xo xtal_c0
@@ -17,7 +23,7 @@ xmotional xi xo xtal_motional vc0=0
 
 * running copy of the bias chain and its load
 vrun vddrun 0 {vdd}
-xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun xo_ref
+xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun xo_ref
 xisrcrun vddrun vbprun vbpcrun xorun 0 vbnrun vbncrun vmirrorrun xo_isrc
 xcorerun xirun xorun 0 xo_core
 xcloadrun xirun xorun 0 xo_cload

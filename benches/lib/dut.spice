@@ -1,7 +1,7 @@
 * the blocks wired exactly as xo16m wires them, at deck level so that
 * .probe i(xisrc,4) can read the core current (ngspice drops a .probe that
 * names the port; the vector is xisrc:out#branch, read as i(xisrc:out))
-xref vdd 0 vbp vbpc vbn vbnc vmirror xo_ref
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror xo_isrc
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload

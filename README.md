@@ -106,7 +106,7 @@ Benches are plain ngspice decks in benches/, except steady and freq, which are c
 | linereg | supply ramped to 1.62 V, then stepped to 1.98 V | core current change |
 | startup | 0 to VDD in 10 us from all nodes at 0 | core current error from 20 us, against a running copy in the same deck |
 | refstart | 0 to VDD in 1 ms | reference current error 20 us after the ramp, against a running copy |
-| refloop | reference loop opened at the gate of M2, .ac | peak loop gain |
+| refloop | reference loop opened at gate2, the gate of M2 on a port of xo_ref, .ac | peak loop gain |
 | rout | XO held 300 mV below VDD, .dc | output resistance of xo_isrc |
 | ripple | 50 mV of 2 MHz on VDD | core current ripple |
 | slicer | the slicer alone at 0.2, 0.5 and 1.0 V of 16 MHz sine | duty cycle |
@@ -117,9 +117,11 @@ Benches are plain ngspice decks in benches/, except steady and freq, which are c
 | isrcloop | the source's regulation loop opened at the cascode's gate, .ac | phase margin, unity-gain frequency, loop and amplifier gain |
 | isrcnodeset | the cascode's gate held at vdd and at 0 through the operating point, then released for 30 us | worst core current error |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt. The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line, and two fault entries apply it: one must fail the startup row, the other the reference_degenerate_states row.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt. The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line in the schematic and the layout of xo_ref alike, and two fault entries apply it and rebuild the GDS: one must fail the startup row, the other the reference_degenerate_states row.
 
 xo_core is drawn by a gdstk script (layout/xo_core.py). In signoff/xo16m.toml its entry has a layout, so every row simulates the core as Magic extracts it, with capacitance only. signoff/xo_core.toml, of kind analog, lists xo_core alone, runs its DRC (KLayout and Magic), LVS and extraction, and holds neg_resistance on the extracted core at the four corners. The rneg deck includes the schematics of the other blocks for that configuration, and signoff drops those copies where it supplies the blocks itself. The planted fault tests/faults/core_contact.patch leaves out the mcons between the gate bar and the xi strap, and must fail lvs.
+
+xo_ref is drawn the same way (layout/xo_ref.py) and is simulated extracted in signoff/xo16m.toml too. The drawn cell has the gate of M2 on a port of its own, gate2, which xo16m and every bench tie to vbn, except refloop, which opens the loop there. signoff/xo_ref.toml lists xo_ref alone, runs its DRC, LVS and extraction, and holds the startup row on the extracted reference at the four corners. The startup deck includes the schematics of the other blocks for that configuration.
 
 CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BENCH --corner ss_cold --samples 0 -j 1`, user and system time, this machine), from which each bench's time-out in signoff/xo16m.toml is set at four times, and at least 2 minutes:
 
@@ -140,4 +142,4 @@ The design review of the plan is kept in doc/design_review.rst, and each design 
 
 ## Status
 
-xo_core is drawn and `signoff run signoff/xo_core.toml` ends with SIGNOFF PASS. Its layout, rules and figures are described in doc/xo_core-layout.md. The table above predates the layout and comes from the schematic with estimated wire loads. xo_ref is drawn with M2's gate on a port of its own (gate2) and is clean in DRC and LVS in signoff/xo_ref.toml (doc/xo_ref-layout.md), but the top level still simulates its schematic. The other blocks are still schematics. The Verilog-A model, the layout of xo_isrc, and the datasheet are not built yet, and stand on the pending list with every row not met.
+xo_core is drawn and `signoff run signoff/xo_core.toml` ends with SIGNOFF PASS. Its layout, rules and figures are described in doc/xo_core-layout.md. The table above predates the layout and comes from the schematic with estimated wire loads. xo_ref is drawn and `signoff run signoff/xo_ref.toml` ends with SIGNOFF PASS. Its layout, rules and figures, with the whole xo16m run on both drawn blocks extracted, are described in doc/xo_ref-layout.md. The other blocks are still schematics. The Verilog-A model, the layout of xo_isrc, and the datasheet are not built yet, and stand on the pending list with every row not met.

@@ -4,7 +4,7 @@ The reference is drawn by layout/xo_ref.py with gdstk, on the helpers in layout/
 
 ![xo_ref](xo_ref.png)
 
-The drawn cell is the reference in its open form. The gate of M2 is a port of its own, gate2, and the level above ties it to vbn, so that refloop can open the loop on the extracted layout as well as on the schematic.
+The drawn cell is the reference in its open form. The gate of M2 is a port of its own, gate2, which cells/xo16m.spice and every bench tie to vbn. refloop leaves it open and drives it, so the loop gain is measured on the extracted layout as well as on the schematic.
 
 ## Placement
 
@@ -61,12 +61,52 @@ Each port has a pin box on 68/16 or 69/16 and its text on 68/5 or 69/5, in the t
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS | match, 10 transistors, 4 resistors and 13 nets after merging |
+| LVS | match, 10 transistors, 4 resistors and 13 nets after merging (40 devices before) |
 | Cell area, as lvs measures it | 2009.1 um2 |
+| Extracted wiring | 290.3 fF |
 | M1's branch at tt, schematic | 19.999 uA |
 | M2's source (rs drop) at tt, schematic and extracted | 82.22 mV and 82.43 mV |
 
-DRC and LVS come from `signoff run signoff/xo_ref.toml --only drc,lvs -j 2`, which ended with SIGNOFF PARTIAL and both checks passed, and the extraction from `signoff extract signoff/xo_ref.toml`. The rs drops come from operating points of the reference alone at tt in plain ngspice, on the schematic and on the extracted netlist, which puts M1's branch about 0.3% higher extracted. The extracted wiring adds 26 fF on vbp, 39 fF on vbpc, 38 fF on vbnc, 10 fF on vbn, 20 fF on vmirror, 29 fF on n2, 27 fF on ns, 20 fF each on d2 and p2, 14 fF on gate2 and 8 fF on n1, summed over every neighbour of the net in the netlist that `signoff extract` writes.
+DRC, LVS, the extraction and the startup row come from `signoff run signoff/xo_ref.toml -j 2`, which ended with SIGNOFF PASS. The rs drops come from operating points of the reference alone at tt in plain ngspice, on the schematic and on the netlist that `signoff extract signoff/xo_ref.toml` writes, which puts M1's branch about 0.3% higher extracted. Of the wiring, 26 fF is on vbp, 39 fF on vbpc, 38 fF on vbnc, 10 fF on vbn, 20 fF on vmirror, 29 fF on n2, 27 fF on ns, 20 fF each on d2 and p2, 14 fF on gate2 and 8 fF on n1, each summed over all the net's neighbours in that netlist. The earlier schematic's estimates were 50 fF on vbp and vbpc, 20 fF on vbn and vbnc and 5 to 10 fF on the inner nets.
+
+The startup row of signoff/xo_ref.toml, with the other blocks as schematics:
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt | 0.0021% | 0.0097% |
+| ss_cold | 0.0380% | 0.0388% |
+| ss_hot | 0.0052% | 0.0009% |
+| ff_hot | 0.0045% | 0.0053% |
+
+The extracted column is the run above, and the schematic column comes from `signoff sim signoff/xo_ref.toml startup --corner C --schematic -j 2 --samples 0` at each corner. The limit is 10%.
+
+The reference's rows in signoff/xo16m.toml, from `signoff sim signoff/xo16m.toml startup refloop refstart refnodeset rneg --corner C -j 2 --samples 0` at tt and ss_cold, with xo_ref and xo_core extracted, and from the same command with `--schematic`, where every block is a schematic and xo_ref has no wire loads:
+
+| Row | Corner | Schematic | Extracted | Limit |
+|---|---|---|---|---|
+| neg_resistance | tt | 593.79 ohm | 592.55 ohm | at least 300 |
+| neg_resistance | ss_cold | 474.68 ohm | 472.21 ohm | at least 300 |
+| startup | tt | 0.0021% | 0.0036% | at most 10 |
+| startup | ss_cold | 0.0380% | 0.0194% | at most 10 |
+| reference_loop | tt | 0.473 | 0.450 | at most 0.8 |
+| reference_loop | ss_cold | 0.466 | 0.445 | at most 0.8 |
+| reference_startup | tt | 0.000015% | 0.00015% | at most 10 |
+| reference_startup | ss_cold | 0.0157% | 0.0056% | at most 10 |
+| reference_degenerate_states | tt | 0.026% | 0.035% | at most 10 |
+| reference_degenerate_states | ss_cold | 0.00035% | 0.053% | at most 10 |
+
+Every row is met at both corners. The core current reads 250.69 uA at tt either way, and 185.63 uA extracted against 186.44 uA at ss_cold.
+
+The headroom bench reads every transistor from the netlist it simulates, so with xo_ref extracted it reads the 34 fingers that are not shorted dummies (`signoff sim signoff/xo16m.toml headroom --corner C -j 2 --samples 0`, and with `--schematic`):
+
+| Corner | Schematic | Extracted | Least device |
+|---|---|---|---|
+| tt | 73.99 mV | 73.99 mV | M2 |
+| ss_cold | 61.59 mV | 60.72 mV | M2 |
+| ss_hot | 84.89 mV | 84.04 mV | M2 |
+| ff_hot | 80.88 mV | 80.56 mV | xmp4 |
+
+The whole `signoff run signoff/xo16m.toml -j 2` with xo_ref and xo_core extracted ended with SIGNOFF OPEN. Every row was met but model_agreement, whose bench is not built and which stands on the pending list. Both startup_gate faults were caught, by the startup and reference_degenerate_states rows at tt, ss_cold and ss_hot, while ff_hot still passed, as the patch states. The run took 61 min 32 s of wall time and 123 min of CPU time on 2 cores, with other work on the machine. `signoff run signoff/xo_core.toml -j 2` still ended with SIGNOFF PASS after the change of xo_ref's ports.
 
 ## Rules used
 
@@ -81,11 +121,12 @@ The rules of xo_core's layout note hold here too. These were added for the PMOS 
 | Via | 0.15 um, 0.17 um apart, with 0.085 um of metal 1 and metal 2 round it |
 | Metal 2 width and spacing | 0.14 um |
 | res_high_po head of 1.41 um | three licon slots 0.17 um apart, the count the kit's model assumes; metal 1 of w - 0.1 on the head |
-| res_high_po strips | 0.35 um apart in the 1.41 um array, 0.3 um in the rx array |
+| res_high_po strips | 0.21 um apart at least; 0.35 um in the 1.41 um array, 0.3 um in the rx array |
 
 ## Traps
 
 - `make layout` builds only the GDS files listed in the Makefile, so a new block must join that list, or a stale layout is signed off.
 - Magic extracts a 1.41 um strip as sky130_fd_pr__res_high_po_1p41 and a 0.35 um strip as sky130_fd_pr__res_high_po_0p35, not as the width-parametrised sky130_fd_pr__res_high_po. The schematic uses the fixed-width devices, so both views name the same model. With the kit's combined library the two forms give the same current in M1's branch at tt to five digits.
 - A tap ring strapped in metal 1 all round cannot be crossed by metal 1. The n-well ring leaves its metal off the side facing the tracks.
+- A fault planted in a drawn block's schematic alone leaves its extracted netlist as it was, so the startup_gate patch changes the gate connection of xms in cells/xo_ref.spice and in layout/xo_ref.py alike, lvs still matches, and its fault entries rebuild the GDS with `make layout`.
 - The trunks and the strips that rise to the tracks must not share an x range over the same heights. The first cut shorted ns to vbn this way (failure note 'xo_ref: ns trunk on the drain of xmn3').

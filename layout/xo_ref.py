@@ -6,12 +6,12 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sky130 as sky  # noqa: E402
 
-N_W = 6.5
-N_L = 0.5
-P_W = 40.0
-P_L = 1.0
-P_X = 1.0
-P_Y = 15.2
+NMOS_W = 6.5
+NMOS_L = 0.5
+PMOS_W = 40.0
+PMOS_L = 1.0
+PMOS_X = 1.0
+PMOS_Y = 15.2
 CASCODE_X = 21.5
 XMS_X = 26.5
 XMS_W = 4.0
@@ -76,7 +76,7 @@ def contacts(cell, x0, x1, y0, y1):
 
 
 def nmos(cell, tracks):
-    # m2 in two halves of 9 around m1 and outer dummies, then the cascodes
+    # xm2 in two halves of 9 around xm1, dummies at both ends
     m2_left = ["ns" if index % 4 == 0 else "n2" if index % 4 == 2 else "gate2" for index in range(19)]
     m2_right = ["n2" if index % 4 == 0 else "ns" if index % 4 == 2 else "gate2" for index in range(19)]
     groups = [
@@ -86,22 +86,22 @@ def nmos(cell, tracks):
         m2_right,
         ["vss", "vss", "vss"],
     ]
-    strips, gates = sky.finger_row(cell, 0.0, 0.0, N_W, N_L, groups)
+    strips, gates = sky.finger_row(cell, 0.0, 0.0, NMOS_W, NMOS_L, groups)
     cascodes = [["n1", "vbnc", "vbn", "vbnc", "n1"], ["n2", "vbnc", "vbpc", "vbnc", "n2"]]
-    more_strips, more_gates = sky.finger_row(cell, CASCODE_X, 0.0, N_W, N_L, cascodes)
+    more_strips, more_gates = sky.finger_row(cell, CASCODE_X, 0.0, NMOS_W, NMOS_L, cascodes)
     strips += more_strips
     gates += more_gates
     ring_top = RING[1]
 
     # strips: vss down to the ring, the rest up to their tracks
     for (x0, x1), net in strips:
-        contacts(cell, x0, x1, 0.0, N_W)
+        contacts(cell, x0, x1, 0.0, NMOS_W)
         if net == "vss":
-            sky.rect(cell, "m1", x0, ring_top - 0.2, x1, N_W - 0.225)
+            sky.rect(cell, "m1", x0, ring_top - 0.2, x1, NMOS_W - 0.225)
         else:
             tracks.drop(cell, net, x0, x1, 0.225)
 
-    # m2 gates: one bar below the row, gate2 pad on its left half
+    # xm2 gates: one bar below the row, gate2 pad on its left half
     bar = (-0.73, -0.4)
     m2_gates = [x for x, net in gates if net == "gate2"]
     for x0, x1 in m2_gates:
@@ -110,11 +110,11 @@ def nmos(cell, tracks):
     gate2 = sky.rect(cell, "m1", 3.9, bar[0] - 0.06, 5.1, bar[1] + 0.06)
     sky.cuts(cell, "mcon", gate2, sky.MCON, (0.06, 0.06))
 
-    # m1 gates: bar above the row, li over the left vss strip, pad up to vbn
+    # xm1 gates: bar above the row, li over the left vss strip, pad up to vbn
     m1_gates = [x for x, net in gates if net == "vbn"]
-    top_bar = (N_W + 0.3, N_W + 0.63)
+    top_bar = (NMOS_W + 0.3, NMOS_W + 0.63)
     for x0, x1 in m1_gates:
-        sky.rect(cell, "poly", x0, N_W, x1, top_bar[0])
+        sky.rect(cell, "poly", x0, NMOS_W, x1, top_bar[0])
     sky.poly_contact(cell, (m1_gates[0][0], top_bar[0], m1_gates[-1][1], top_bar[1]))
     source = max(x for x, net in strips if net == "vss" and x[1] <= m1_gates[0][0])
     sky.rect(cell, "li", source[0], top_bar[0], m1_gates[0][0], top_bar[1])
@@ -159,22 +159,22 @@ def pmos(cell, tracks):
     main = ["vbnc", "vbpc", "vmirror", "vbp", "vdd", "vbp", "p2", "vbpc", "d2",
             "vbpc", "p2", "vbp", "vdd", "vbp", "vmirror", "vbpc", "vbnc"]
     dummy = ["vdd", "vdd", "vdd"]
-    strips, gates = sky.finger_row(cell, P_X, P_Y, P_W, P_L, [dummy, main, dummy], implant="psdm")
-    top = P_Y + P_W
+    strips, gates = sky.finger_row(cell, PMOS_X, PMOS_Y, PMOS_W, PMOS_L, [dummy, main, dummy], implant="psdm")
+    top = PMOS_Y + PMOS_W
     ring_top = NWELL_RING[3] + sky.RING_WIDTH / 2
 
     # strips: vdd up to the ring, the rest down to their tracks
     for (x0, x1), net in strips:
-        contacts(cell, x0, x1, P_Y, top)
+        contacts(cell, x0, x1, PMOS_Y, top)
         if net == "vdd":
-            sky.rect(cell, "m1", x0, P_Y + 0.225, x1, ring_top)
+            sky.rect(cell, "m1", x0, PMOS_Y + 0.225, x1, ring_top)
         else:
-            sky.rect(cell, "m1", x0, P_Y + 0.225, x1, top - 0.225)
-            tracks.drop(cell, net, x0, x1, P_Y + 0.225)
+            sky.rect(cell, "m1", x0, PMOS_Y + 0.225, x1, top - 0.225)
+            tracks.drop(cell, net, x0, x1, PMOS_Y + 0.225)
 
     # vbp gates in pairs above, vbpc gates below
     above = (top + 0.3, top + 0.63)
-    below = (P_Y - 0.63, P_Y - 0.3)
+    below = (PMOS_Y - 0.63, PMOS_Y - 0.3)
     pairs = {"vbp": [], "vbpc": [], "vdd": []}
     for x, net in gates:
         pairs[net].append(x)
@@ -190,7 +190,7 @@ def pmos(cell, tracks):
                 if net == "vbp":
                     sky.rect(cell, "poly", x0, top, x1, ends[0])
                 else:
-                    sky.rect(cell, "poly", x0, ends[1], x1, P_Y)
+                    sky.rect(cell, "poly", x0, ends[1], x1, PMOS_Y)
             sky.poly_contact(cell, (run[0][0], ends[0], run[-1][1], ends[1]))
             centre = (run[0][0] + run[0][1]) / 2
             pad = (centre - 0.16, centre + 0.16)
@@ -206,7 +206,7 @@ def pmos(cell, tracks):
 
     # level-shift diode xmp6, top aligned, gate and drain joined in li
     x6 = strips[-1][0][1] + 0.6
-    strips6, gates6 = sky.finger_row(cell, x6, top - 10.0, 10.0, P_L, [["vdd", "vbp", "vbp"]], implant="psdm")
+    strips6, gates6 = sky.finger_row(cell, x6, top - 10.0, 10.0, PMOS_L, [["vdd", "vbp", "vbp"]], implant="psdm")
     (gx0, gx1), _ = gates6[0]
     (sx0, sx1), _ = strips6[0]
     (dx0, dx1), _ = strips6[1]
@@ -220,7 +220,7 @@ def pmos(cell, tracks):
     tracks.drop(cell, "vbp", dx0, dx1, top - 9.775)
 
     # lvt marker over every gate, one psdm over the row and the diode
-    sky.rect(cell, "lvtn", P_X - 0.18, P_Y - sky.ENDCAP - 0.18, dx1 + 0.18, top + sky.ENDCAP + 0.18)
+    sky.rect(cell, "lvtn", PMOS_X - 0.18, PMOS_Y - sky.ENDCAP - 0.18, dx1 + 0.18, top + sky.ENDCAP + 0.18)
     sky.rect(cell, "psdm", strips[-1][0][1], top - 10.0 - sky.SD_IMPLANT, x6, top + sky.SD_IMPLANT)
 
     # n-well tap ring, open in m1 on the side that the strips cross

@@ -49,11 +49,10 @@ xrcn11 rcn10 rcn11 vss sky130_fd_pr__res_high_po_1p41 l=4.03
 xrcn12 rcn11 rcn12 vss sky130_fd_pr__res_high_po_1p41 l=4.03
 xrcn13 rcn12 vbn vss sky130_fd_pr__res_high_po_1p41 l=4.03
 
-* rcp of 4 units
+* rcp of 2 units; at fs, 125 C the lvt cascode xmp4 keeps only vsg less
+* the rcp drop, so rcp is short and rx carries the rest of the level shift
 xrcp1 d2 rcp1 vss sky130_fd_pr__res_high_po_1p41 l=4.03
-xrcp2 rcp1 rcp2 vss sky130_fd_pr__res_high_po_1p41 l=4.03
-xrcp3 rcp2 rcp3 vss sky130_fd_pr__res_high_po_1p41 l=4.03
-xrcp4 rcp3 vbpc vss sky130_fd_pr__res_high_po_1p41 l=4.03
+xrcp2 rcp1 vbpc vss sky130_fd_pr__res_high_po_1p41 l=4.03
 
 * level-shifted diode connection
 * The mirror gate vbp sits xmp6's current times rx above the drain of xmp4,
@@ -64,7 +63,7 @@ xrcp4 rcp3 vbpc vss sky130_fd_pr__res_high_po_1p41 l=4.03
 * vsg(xmp2), which holds with vdd.
 xmp6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* rx: 10 narrow units
+* rx: 14 narrow units
 xrx1 vbp rx1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 xrx2 rx1 rx2 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 xrx3 rx2 rx3 vss sky130_fd_pr__res_high_po_0p35 l=4.15
@@ -74,7 +73,11 @@ xrx6 rx5 rx6 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 xrx7 rx6 rx7 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 xrx8 rx7 rx8 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 xrx9 rx8 rx9 vss sky130_fd_pr__res_high_po_0p35 l=4.15
-xrx10 rx9 d2 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx10 rx9 rx10 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx11 rx10 rx11 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx12 rx11 rx12 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx13 rx12 rx13 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xrx14 rx13 d2 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 
 * start-up
 * vbpc - vbnc is near vdd while the loops are dead and below 0.35 V once they

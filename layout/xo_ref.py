@@ -23,6 +23,10 @@ UNIT_PITCH = 1.76
 RX_W = 0.35
 RX_L = 4.15
 RX_PITCH = 0.65
+RS_UNITS = 3
+RCN_UNITS = 13
+RCP_UNITS = 2
+RX_UNITS = 14
 COLUMN_X = 22.0
 COLUMN_Y = 11.0
 RAIL = (21.3, 21.6)
@@ -234,13 +238,13 @@ def pmos(cell, tracks):
 
 
 def resistors(cell, tracks):
-    main = ["dummy"] + ["rs"] * 3 + ["rcn"] * 13 + ["rcp"] * 4 + ["dummy"]
+    main = ["dummy"] + ["rs"] * RS_UNITS + ["rcn"] * RCN_UNITS + ["rcp"] * RCP_UNITS + ["dummy"]
     rows = []
     for index, name in enumerate(main):
         y = COLUMN_Y + index * UNIT_PITCH
         rows.append((name, y, UNIT_W, sky.hipo_strip(cell, COLUMN_X, y, UNIT_L, width=UNIT_W, metal=name != "dummy")))
     base = rows[-1][1] + UNIT_W / 2 + 0.4 + RX_W / 2
-    extra = ["dummy"] + ["rx"] * 10 + ["dummy"]
+    extra = ["dummy"] + ["rx"] * RX_UNITS + ["dummy"]
     for index, name in enumerate(extra):
         y = base + index * RX_PITCH
         rows.append((name, y, RX_W, sky.hipo_strip(cell, COLUMN_X, y, RX_L, width=RX_W, metal=name != "dummy")))
@@ -262,17 +266,22 @@ def resistors(cell, tracks):
             sky.rect(cell, "m1", head[0], head[1], head[2], after[3])
             side = 1 - side
 
-    link(1, 3, 1)          # rs: ns at L1, vss at R3
-    link(4, 13, 0)         # rcn: vbn at R4, vbnc at L16
-    link(17, 4, 1)         # rcp: vbpc at L17, d2 at L20
-    link(23, 10, 1)        # rx: d2 at L23, vbp at L32
+    # first strip of each chain
+    rs, rcn = 1, 1 + RS_UNITS
+    rcp = rcn + RCN_UNITS
+    rx = rcp + RCP_UNITS + 2
+    link(rs, RS_UNITS, 1)          # rs: ns on the left, vss on the right
+    link(rcn, RCN_UNITS, 0)        # rcn: vbn on the right, vbnc on the left
+    # even counts, so that both ends of rcp and of rx lie on the left
+    link(rcp, RCP_UNITS, 1)        # rcp: vbpc on the left, d2 on the left
+    link(rx, RX_UNITS, 1)          # rx: d2 on the left, vbp on the left
 
     # dummies and the vss end of rs: right heads to the ring, left heads to the rail
     ring_right = RING[2] + 0.2
     for index, (name, y, width, heads) in enumerate(rows):
         if name == "dummy":
             sky.rect(cell, "li", RAIL[0], y - width / 2, COLUMN_X + 0.1, y + width / 2)
-        if name == "dummy" or index == 3:
+        if name == "dummy" or index == rcn - 1:
             li = heads[1][0]
             sky.rect(cell, "li", li[2] - 0.1, y - width / 2, ring_right, y + width / 2)
     sky.rect(cell, "li", RAIL[0], bottom, RAIL[1], RING[3] + 0.2)
@@ -288,20 +297,21 @@ def resistors(cell, tracks):
             sky.rect(cell, "m1", m1[2] - 0.1, y - half, x + half, y + half)
         return y
 
-    for net, index in (("ns", 1), ("vbnc", 16), ("vbpc", 17), ("d2", 20)):
+    d2 = rcp + RCP_UNITS - 1
+    for net, index in (("ns", rs), ("vbnc", rcp - 1), ("vbpc", rcp), ("d2", d2)):
         x = TRUNKS[net]
         y = stub(index, 0, x)
         tracks.drop(cell, net, x - 0.16, x + 0.16, y + 0.16)
     x = TRUNKS["d2"]
-    y = stub(23, 0, x)
-    sky.rect(cell, "m1", x - 0.16, rows[20][1], x + 0.16, y + 0.16)
+    y = stub(rx, 0, x)
+    sky.rect(cell, "m1", x - 0.16, rows[d2][1], x + 0.16, y + 0.16)
 
-    y = stub(4, 1, VBN_TRUNK)
+    y = stub(rcn, 1, VBN_TRUNK)
     tracks.drop(cell, "vbn", VBN_TRUNK - 0.16, VBN_TRUNK + 0.16, y + 0.16)
 
     # vbp from the top rx strip up to its track, above the end of the ns trunk
     x = TRUNKS["ns"]
-    y = stub(32, 0, x)
+    y = stub(rx + RX_UNITS - 1, 0, x)
     tracks.drop(cell, "vbp", x - 0.16, x + 0.16, y - 0.16)
 
 

@@ -37,7 +37,7 @@ DRIFT_LIMIT_PCT = 100 * RATE_TOLERANCE * MEASURED_CYCLES * PERIOD_S
 # pins are held through the operating point at the means of the run before. A run whose
 # pins then move further than this still carried a bias transient.
 SEARCH_RUNS = 6
-FIRST_CURRENT_A = 1.5e-3
+FIRST_CURRENT_A = 1.65e-3
 PIN_TOLERANCE_V = 0.01
 LARGEST_STEP = 1.5
 # relaxation rate of the first step, before two runs measure it

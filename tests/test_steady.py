@@ -233,7 +233,8 @@ def test_drifting_freq_run_gives_no_figure(folder, monkeypatch, capsys):
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main("freq") != 0
     found = figures(capsys)
-    assert found["drift_pct"] == pytest.approx(0.1 / 3, rel=0.1)
+    # the planted drift, plus at most the relaxation that the search accepted
+    assert found["drift_pct"] == pytest.approx(0.1 / 3, abs=steady.DRIFT_LIMIT_PCT)
     assert "freq_error_ppm" not in found
 
 

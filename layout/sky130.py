@@ -37,6 +37,9 @@ GRID = 0.005
 # cut size and least spacing
 LICON = (0.17, 0.17)
 MCON = (0.17, 0.19)
+VIA = (0.15, 0.17)
+# one via with 0.085 of m1 and m2 all round
+VIA_PAD = 0.32
 
 # cut (size, space), lower and upper metal, and each metal's least pad (x, y)
 # around a lone cut, for a lower metal that runs in y and an upper one in x
@@ -70,6 +73,7 @@ MIM_M4_INSET = 0.195
 MIM_M3_BEYOND = 0.2
 MIM_STRIP_GAP = 1.355
 MIM_STRIP = 0.48
+
 
 
 def snap(value):
@@ -150,34 +154,39 @@ def mos_row(cell, x, y, width, length, fingers, implant="nsdm"):
     return strips, gates, dummies
 
 
-def finger_row(cell, x, y, width, length, islands, implant):
-    """Islands of fingers on one line, a break between islands.
+def finger_row(cell, x, y, width, length, groups, implant="nsdm"):
+    """Fingers on one or more diffusions, left to right, a break apart.
 
-    Each island is (strip nets, gate nets) from left to right, with one strip
-    more than gates; a dummy is an island whose nets are all its rail.
-    Returns the strips and the gates as (x0, x1, net).
+    Each group lists its nets from left to right, strip, gate, strip, ..., strip.
+    Returns the strips and the gates as ((x0, x1), net) from left to right.
     """
     strips, gates = [], []
     position = x
-    for index, (strip_nets, gate_nets) in enumerate(islands):
-        if index:
-            position += BREAK
+    for group in groups:
         start = position
-        for finger, net in enumerate(strip_nets):
-            strips.append((snap(position), snap(position + STRIP), net))
-            position += STRIP
-            if finger < len(gate_nets):
-                gates.append((snap(position), snap(position + length), gate_nets[finger]))
-                position += length
+        for index, net in enumerate(group):
+            size = STRIP if index % 2 == 0 else length
+            (strips if index % 2 == 0 else gates).append(((snap(position), snap(position + size)), net))
+            position += size
         rect(cell, "diff", start, y, position, y + width)
-    for x0, x1, net in gates:
+        position += BREAK
+    end = position - BREAK
+    rect(cell, implant, x - SD_IMPLANT, y - SD_IMPLANT, end + SD_IMPLANT, y + width + SD_IMPLANT)
+    for (x0, x1), net in gates:
         rect(cell, "poly", x0, y - ENDCAP, x1, y + width + ENDCAP)
-    rect(cell, implant, x - SD_IMPLANT, y - SD_IMPLANT, position + SD_IMPLANT, y + width + SD_IMPLANT)
     return strips, gates
 
 
-def via(cell, name, x, y):
-    """One cut centred at (x, y), with the least pad of each metal."""
+def via(cell, x, y):
+    """One via between m1 and m2, centred on (x, y)."""
+    half = VIA_PAD / 2
+    rect(cell, "m1", x - half, y - half, x + half, y + half)
+    rect(cell, "m2", x - half, y - half, x + half, y + half)
+    rect(cell, "via", x - VIA[0] / 2, y - VIA[0] / 2, x + VIA[0] / 2, y + VIA[0] / 2)
+
+
+def contact(cell, name, x, y):
+    """One cut of the named layer centred at (x, y), with the least pad of each metal."""
     (size, space), lower, upper, lower_pad, upper_pad = VIAS[name]
     for metal, (width, height) in ((lower, lower_pad), (upper, upper_pad)):
         rect(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
@@ -188,7 +197,7 @@ def stack(cell, x, y, bottom, top):
     """Cuts from metal bottom up to metal top at one point."""
     metals = ["li", "m1", "m2", "m3", "m4"]
     for name in list(VIAS)[metals.index(bottom):metals.index(top)]:
-        via(cell, name, x, y)
+        contact(cell, name, x, y)
 
 
 def strip_contacts(cell, x0, x1, y0, y1):
@@ -221,14 +230,20 @@ def hipo_strip(cell, x, y, length, width=0.35, metal=True, vertical=False):
     bottom = y - width / 2
     draw("poly", x, bottom, body[1] + HEAD, top)
     draw("polyres", body[0], bottom, body[1], top)
+    # slots at the pitch that the kit's model counts, floor(0.5 + (w - 0.33) / 0.36)
+    slots = max(1, int(0.5 + (width - 0.33) / 0.36))
+    pitch = SLOT[0] + 0.17
+    centres = [y + (index - (slots - 1) / 2) * pitch for index in range(slots)]
     heads = []
     for outer, inner in ((x, body[0]), (body[1] + HEAD, body[1])):
         sign = 1 if inner > outer else -1
-        draw("licon", outer + sign * 0.08, y - SLOT[0] / 2, outer + sign * (0.08 + SLOT[1]), y + SLOT[0] / 2)
+        for centre in centres:
+            draw("licon", outer + sign * 0.08, centre - SLOT[0] / 2, outer + sign * (0.08 + SLOT[1]), centre + SLOT[0] / 2)
         li = draw("li", outer, bottom, inner + sign * 0.06, top)
         m1 = None
         if metal:
-            m1 = draw("m1", outer + sign * 0.03, y - 0.125, inner + sign * 0.035, y + 0.125)
+            half = (width - 0.1) / 2
+            m1 = draw("m1", outer + sign * 0.03, y - half, inner + sign * 0.035, y + half)
             cuts(cell, "mcon", m1, MCON, (0.0, 0.06) if vertical else (0.06, 0.0))
         heads.append((li, m1))
     return heads
@@ -272,8 +287,12 @@ def mim(cell, x, y, size):
     return top, bottom
 
 
-def guard_ring(cell, inner):
-    """P+ tap ring around inner, contacted to li and strapped in m1."""
+def guard_ring(cell, inner, implant="psdm", metal=(True, True, True, True)):
+    """Tap ring around inner, contacted to li and strapped in m1.
+
+    metal names the sides (bottom, top, left, right) that carry m1; a side
+    without it lets m1 wires cross the ring.
+    """
     x0, y0, x1, y1 = inner
     width = RING_WIDTH
     sides = [
@@ -282,20 +301,22 @@ def guard_ring(cell, inner):
         (x0 - width, y0, x0, y1),
         (x1, y0, x1 + width, y1),
     ]
-    for side in sides:
+    for side, strapped in zip(sides, metal):
         rect(cell, "tap", *side)
         rect(cell, "li", *side)
-        rect(cell, "m1", *side)
+        if strapped:
+            rect(cell, "m1", *side)
     # side cuts keep clear of the rows of cuts in the corners
     for index, side in enumerate(sides):
         sx0, sy0, sx1, sy1 = side
         if index >= 2:
             sy0, sy1 = sy0 + 0.2, sy1 - 0.2
         cuts(cell, "licon", (sx0, sy0, sx1, sy1), LICON, (0.12, 0.12))
-        cuts(cell, "mcon", (sx0, sy0, sx1, sy1), MCON, (0.06, 0.06))
+        if metal[index]:
+            cuts(cell, "mcon", (sx0, sy0, sx1, sy1), MCON, (0.06, 0.06))
     grown = SD_IMPLANT + width
-    rect(cell, "psdm", x0 - grown, y0 - grown, x1 + grown, y0 + SD_IMPLANT)
-    rect(cell, "psdm", x0 - grown, y1 - SD_IMPLANT, x1 + grown, y1 + grown)
-    rect(cell, "psdm", x0 - grown, y0, x0 + SD_IMPLANT, y1)
-    rect(cell, "psdm", x1 - SD_IMPLANT, y0, x1 + grown, y1)
+    rect(cell, implant, x0 - grown, y0 - grown, x1 + grown, y0 + SD_IMPLANT)
+    rect(cell, implant, x0 - grown, y1 - SD_IMPLANT, x1 + grown, y1 + grown)
+    rect(cell, implant, x0 - grown, y0, x0 + SD_IMPLANT, y1)
+    rect(cell, implant, x1 - SD_IMPLANT, y0, x1 + grown, y1)
     return (x0 - width, y0 - width, x1 + width, y1 + width)

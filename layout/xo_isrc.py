@@ -124,9 +124,17 @@ def tie_dummies(cell, strips, gates, rail, y0, y1):
                  max(gate[1], *[strip[1] for strip in tied]), y + PAD_H)
 
 
+def fingers(cell, x, y, width, length, islands, implant):
+    """Islands of (strip nets, gate nets) on one line; strips and gates as (x0, x1, net)."""
+    groups = [[net for pair in zip(strip_nets, gate_nets) for net in pair] + [strip_nets[-1]]
+              for strip_nets, gate_nets in islands]
+    strips, gates = sky.finger_row(cell, x, y, width, length, groups, implant)
+    return [(x0, x1, net) for (x0, x1), net in strips], [(x0, x1, net) for (x0, x1), net in gates]
+
+
 def lvt_row(cell, x, y, width, islands):
     """pfet_01v8_lvt fingers of 1 um with the lvt implant over the whole row."""
-    strips, gates = sky.finger_row(cell, x, y, width, PMOS_L, islands, "psdm")
+    strips, gates = fingers(cell, x, y, width, PMOS_L, islands, "psdm")
     sky.rect(cell, "lvtn", x - 0.18, y - 0.18, strips[-1][1] + 0.18, y + width + 0.18)
     return strips, gates
 
@@ -265,7 +273,7 @@ def amp_row(cell, x, y, width, length, islands, kind, bar=None):
     if kind == "p":
         strips, gates = lvt_row(cell, x, y, width, islands)
     else:
-        strips, gates = sky.finger_row(cell, x, y, width, length, islands, "nsdm")
+        strips, gates = fingers(cell, x, y, width, length, islands, "nsdm")
     top = y + width
     contacts(cell, strips, y, top)
     pads = {}
@@ -293,7 +301,7 @@ def amp_row(cell, x, y, width, length, islands, kind, bar=None):
 def bus_via(cell, x, y):
     """A via onto the bus at y, unless one already lies within reach of x."""
     if not any(abs(y - other_y) < 0.01 and abs(x - other_x) < 0.4 for other_x, other_y in BUS_VIAS):
-        sky.via(cell, "via", x, y)
+        sky.contact(cell, "via", x, y)
         BUS_VIAS.add((x, y))
 
 
@@ -312,9 +320,9 @@ def down(cell, row, strip, y):
 def gate_to(cell, box, x, y):
     """mcon on a pad or bar at x, then m1 to the m2 bus at y."""
     middle = sky.snap((box[1] + box[3]) / 2)
-    sky.via(cell, "mcon", x, middle)
+    sky.contact(cell, "mcon", x, middle)
     sky.rect(cell, "m1", x - 0.115, min(middle - 0.145, y), x + 0.115, max(middle + 0.145, y))
-    sky.via(cell, "via", x, y)
+    sky.contact(cell, "via", x, y)
 
 
 def bus(cell, y, x0, x1):
@@ -325,7 +333,7 @@ def trunk(cell, x, ys, ends=()):
     """m3 from the lowest to the highest of ys, a via2 on each y, and none at the ends."""
     sky.rect(cell, "m3", x - 0.165, min(ys + list(ends)) - 0.185, x + 0.165, max(ys + list(ends)) + 0.185)
     for y in ys:
-        sky.via(cell, "via2", x, y)
+        sky.contact(cell, "via2", x, y)
 
 
 def nets(row, net):
@@ -353,7 +361,7 @@ def draw(cell):
     sky.rect(cell, "li", bar[2], bar[1], node_x + 0.2, bar[3])
     foot = heads[1][0][1]
     sky.rect(cell, "m1", node_x - 0.13, bar[1], foot[2], bar[3])
-    sky.via(cell, "mcon", node_x, node_y)
+    sky.contact(cell, "mcon", node_x, node_y)
     sky.stack(cell, node_x, node_y, "m1", "m4")
     sky.rect(cell, "m3", node_x - 0.25, bar[1] - 0.1, node_x + 0.25, bar[3] + 0.1)
 
@@ -369,8 +377,8 @@ def draw(cell):
     gate_bar = bars["gate"]
     gate_y = sky.snap((gate_bar[1] + gate_bar[3]) / 2)
     sky.rect(cell, "li", gate_bar[2], gate_bar[1], node_x + 0.2, gate_bar[3])
-    sky.via(cell, "mcon", node_x, gate_y)
-    sky.via(cell, "via", node_x, gate_y)
+    sky.contact(cell, "mcon", node_x, gate_y)
+    sky.contact(cell, "via", node_x, gate_y)
     mid = [strip for strip in copy_strips if strip[2] == "mid"][-1]
     mid_y = MID_Y
 
@@ -435,7 +443,7 @@ def draw(cell):
     for row in (n5, n2):
         li_tie(cell, row["strips"][-1], row, ring[2])
     bus(cell, VSS_B, nets(n4, "vss")[-1][0], ring[2] + TAP_W / 2)
-    sky.via(cell, "via", ring[2] + TAP_W / 2, VSS_B)
+    sky.contact(cell, "via", ring[2] + TAP_W / 2, VSS_B)
     for strip in (nets(n4, "vss")[-1], nets(n5, "vss")[0]):
         up(cell, n4 if strip in n4["strips"] else n5, strip, VSS_B)
 
@@ -473,7 +481,7 @@ def draw(cell):
         y = sky.snap((box[1] + box[3]) / 2)
         gate_to(cell, box, centre(first), y)
         bus(cell, y, line_x, centre(first))
-        sky.via(cell, "via2", line_x, y)
+        sky.contact(cell, "via2", line_x, y)
 
     # buses, and trunks between channels and up to the ports
     top_edge = TOP_TAP + TAP_W + 0.6

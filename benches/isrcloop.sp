@@ -27,7 +27,7 @@ vtest drive 0 dc 0 ac 1
 
 * replica load of the cascode
 edrain load_drain 0 xo 0 1
-xmkload load_drain amplifier load_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=25 ad=150.8 as=150.8 pd=47.54 ps=47.54
+xmkload load_drain amplifier load_mid vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=25 ad=120.64 as=120.64 pd=39.54 ps=39.54
 xmcload load_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=25 ad=150.8 as=150.8 pd=47.54 ps=47.54
 
 .control

@@ -3,10 +3,11 @@
 .subckt xo_isrc vdd vbp vbpc out vss vbn vbnc vmirror amplifier gate
 
 * copy and cascode, 25 units of the reference's 40/1 against its 2 (12.5 x)
-* the amplifier holds the copy's vsd at the reference unit's own, and the
-* cascode keeps gm/id 18 at ss_cold within the 0.5 pF budget of XO
+* the amplifier holds the copy's vsd at the reference unit's own
 xmc mid copy_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=25 ad=150.8 as=150.8 pd=47.54 ps=47.54
-xmk out gate mid vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=25 ad=150.8 as=150.8 pd=47.54 ps=47.54
+* 25 fingers of 32 um: drawn at 40 um, the drain contacts' coupling into the
+* high-impedance gate put XO 26 fF over its 0.5 pF budget at ss_hot
+xmk out gate mid vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=25 ad=120.64 as=120.64 pd=39.54 ps=39.54
 
 * copy gate filter
 * vbp follows vdd only to about 1% at 2 MHz, so the copy's gate takes it

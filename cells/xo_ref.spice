@@ -83,6 +83,7 @@ xrx14 rx13 d2 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 * vbpc - vbnc is near vdd while the loops are dead and below 0.35 V once they
 * run, so this follower lifts the nmos lines only until the current flows.
 * lvt, because with the standard device the reference starts only near 1.55 V
-* at ss_cold; it leaks about 15 nA into vbnc at ff_hot
-xms vdd vbpc vbnc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* at ss_cold. Two fingers of 4/1 bring the core current into 10% about 0.6 us
+* sooner at ss_cold than one; they leak about 10 nA into vbnc at ff_hot.
+xms vdd vbpc vbnc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=1.16 pd=9.16 ps=4.58
 .ends xo_ref

@@ -6,11 +6,12 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sky130 as sky  # noqa: E402
 
-# copy and cascode, 25 fingers of 40/1 each, the cascode's row above the
+# copy and cascode, 25 fingers of 40/1 and of 32/1, the cascode's row above the
 # copy's; each row in two halves of 12 and 13 fingers with an n-tap column
 # between and beside them, because no p+ diffusion may lie 15 um from a tap
 HALVES = (12, 13)
 UNIT_W = 40.0
+CASCODE_W = 32.0
 PMOS_L = 1.0
 COPY_Y = 0.0
 CASCODE_Y = 42.0
@@ -66,9 +67,9 @@ MID_C = 51.3
 FOLD_REF_C = 51.8
 FOLD_FB_C = 52.3
 BOTTOM_TAP = -1.6
-TOP_TAP = 84.2
+TOP_TAP = CASCODE_Y + CASCODE_W + 2.2
 LEFT_TAP = -1.9
-OUT_BUS = (82.4, 82.9)
+OUT_BUS = (CASCODE_Y + CASCODE_W + 0.4, CASCODE_Y + CASCODE_W + 0.9)
 OUT_STUB = 1.2
 
 # vias already on the buses, where two risers of one net meet
@@ -171,7 +172,7 @@ def copy_and_cascode(cell):
         strips, gates = lvt_row(cell, x + offset, COPY_Y, UNIT_W, half_islands(copy_nets[half], "copy_gate", share))
         copy_strips += strips
         copy_gates += gates
-        strips, gates = lvt_row(cell, x, CASCODE_Y, UNIT_W, half_islands(cascode_nets[half], "gate", False))
+        strips, gates = lvt_row(cell, x, CASCODE_Y, CASCODE_W, half_islands(cascode_nets[half], "gate", False))
         cascode_strips += strips
         cascode_gates += gates
         x = strips[-1][1] + TAP_GAP
@@ -179,7 +180,7 @@ def copy_and_cascode(cell):
         x += TAP_W + TAP_GAP
     right = taps[-1] + TAP_W
     copy_top = COPY_Y + UNIT_W
-    cascode_top = CASCODE_Y + UNIT_W
+    cascode_top = CASCODE_Y + CASCODE_W
     contacts(cell, copy_strips, COPY_Y, copy_top)
     contacts(cell, cascode_strips, CASCODE_Y, cascode_top)
 

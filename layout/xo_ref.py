@@ -140,9 +140,10 @@ def nmos(cell, tracks):
             sky.poly_contact(cell, (x0, -0.63, x1, -0.3))
             sky.rect(cell, "li", x0, ring_top - 0.2, x1, -0.63)
 
-    # start-up follower xms, lvt
-    strips, gates = sky.finger_row(cell, XMS_X, 0.0, XMS_W, 1.0, [["vdd", "vbpc", "vbnc"]])
-    (gx0, gx1), _ = gates[0]
+    # start-up follower xms, lvt, two fingers about its source, which the
+    # cascode bar's li reaches from below; the gate rises over the left finger
+    strips, gates = sky.finger_row(cell, XMS_X, 0.0, XMS_W, 1.0, [["vdd", "vbpc", "vbnc", "vbpc", "vdd"]])
+    gx0, gx1 = gates[0][0][0], gates[-1][0][1]
     sky.rect(cell, "lvtn", gx0 - 0.18, -0.18 - sky.ENDCAP, gx1 + 0.18, XMS_W + sky.ENDCAP + 0.18)
     for (x0, x1), net in strips:
         contacts(cell, x0, x1, 0.0, XMS_W)
@@ -150,9 +151,10 @@ def nmos(cell, tracks):
     source = strips[1][0]
     sky.rect(cell, "li", cascode_gates[-1][1], bar[0], source[1], bar[1])
     sky.rect(cell, "li", source[0], bar[0], source[1], 0.1)
-    sky.rect(cell, "poly", gx0, XMS_W, gx1, XMS_W + 0.3)
+    for (x0, x1), _ in gates:
+        sky.rect(cell, "poly", x0, XMS_W, x1, XMS_W + 0.3)
     sky.poly_contact(cell, (gx0, XMS_W + 0.3, gx1, XMS_W + 0.63))
-    centre = (gx0 + gx1) / 2
+    centre = sum(gates[0][0]) / 2
     sky.cuts(cell, "mcon", (centre - 0.16, XMS_W + 0.3, centre + 0.16, XMS_W + 0.63), sky.MCON, (0.075, 0.08))
     tracks.drop(cell, "vbpc", centre - 0.16, centre + 0.16, XMS_W + 0.24)
     return gate2

@@ -79,7 +79,7 @@ def test_pmos_unit_from_two_vstar():
     unit = 5.0 * math.ceil(10e-6 / density / 5.0)
     assert {s.instance: s.w for s in sizes} == {"xmp1": 2 * unit, "xmp2": 2 * unit, "xmp3": 2 * unit,
                                                  "xmp4": 2 * unit, "xmp6": unit / 4, "xmc": 25 * unit,
-                                                 "xmk": 25 * unit}
+                                                 "xmk": 0.8 * 25 * unit}
     assert {s.instance: s.nf for s in sizes} == {"xmp1": 2, "xmp2": 2, "xmp3": 2, "xmp4": 2, "xmp6": 1,
                                                   "xmc": 25, "xmk": 25}
 
@@ -141,5 +141,5 @@ def test_cascode_gm_id_at_the_budget_current():
 def test_cell_sizes_read_every_transistor_name():
     found = size.cell_sizes("xo_isrc")
     assert found["xnclamp"] == (4.0, 0.5, 1)
-    assert found["xmk"] == (1000.0, 1.0, 25)
+    assert found["xmk"] == (800.0, 1.0, 25)
     assert "xrfilter" not in found

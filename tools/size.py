@@ -46,6 +46,9 @@ AMPLIFIER_INPUT_FINGERS = 2
 CLAMP_W = 4.0
 # the folding sources and the nmos mirror pair are drawn in common centroid
 MIRROR_FINGERS = 2
+# the cascode's fingers are this share of the copy's, so that its drain and
+# its coupling to the amplifier's output fit the budget of XO
+CASCODE_SHARE = 0.8
 # the copy's vsd, which sets the cascode's vsb
 CASCODE_VSB = 0.2
 
@@ -166,8 +169,10 @@ def pmos_sizes(tables, unit_current):
     sizes.append(Size("xo_ref", "xmp6", LEVEL_SHIFT_UNITS * unit_w, PMOS_L, 1,
                       f"{LEVEL_SHIFT_UNITS:g} of a unit carries the level-shift current, "
                       f"{LEVEL_SHIFT_SHARE:g} of the branch"))
-    sizes += [Size("xo_isrc", name, copies * unit_w, PMOS_L, copies, f"{copies} units against the reference's {BRANCH_UNITS}, "
-                   f"{COPY_RATIO:g} times its current") for name in ("xmc", "xmk")]
+    sizes.append(Size("xo_isrc", "xmc", copies * unit_w, PMOS_L, copies, f"{copies} units against the reference's "
+                      f"{BRANCH_UNITS}, {COPY_RATIO:g} times its current"))
+    sizes.append(Size("xo_isrc", "xmk", CASCODE_SHARE * copies * unit_w, PMOS_L, copies,
+                      f"{copies} fingers of {CASCODE_SHARE:g} of a unit, for the budget of XO"))
     return sizes
 
 

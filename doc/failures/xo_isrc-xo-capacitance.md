@@ -21,6 +21,6 @@ The cascode's drain strips carry li along their whole 40 um, beside the gate pol
 
 The capacitances come from Magic through `signoff extract signoff/xo_isrc.toml` or, for layouts that were not meant to pass LVS, from the same extraction run by hand; the pin capacitances from `signoff sim signoff/xo16m.toml pincap --corner ss_hot` and from plain ngspice on copies of its deck. The second attempt is the layout. None of the drawings brings XO under 0.5 pF, because every drain edge of a 1000 um cascode needs its contacts.
 
-## Plan
+## Fix
 
-The cascode is sized for the budget of XO without the contacts' coupling. On the schematic, a cascode of 800/1 in 20 fingers reads 0.398 pF at ss_hot and 0.377 pF at ss_cold, with source_rout 26.5 MOhm at ss_cold, a phase margin of 89 degrees and the same least headroom of 64.9 mV (`signoff sim signoff/xo16m.toml pincap headroom rout isrcloop` at both corners, on a scratch copy). That would leave room for the drawn wiring. The other rows were not run with it, and it is a change of the design that stands open.
+The cascode is now 25 fingers of 32/1 um (800 um), drawn in the same row with its fingers 8 um shorter, so its drain edges and the contacts along them shrink by a fifth. On the extracted netlists of the three drawn blocks, `signoff sim signoff/xo16m.toml pincap --corner tt,ss_cold,ss_hot,ff_hot,fs_hot --samples 0` reads 0.461 pF at ss_hot, the worst corner, and the same run of rneg, isrcloop, headroom and rout met every row: source_rout reads 27.5 Mohm at ss_cold, the loop's phase margin 88.2 degrees or more, and the least headroom stays 60.6 mV (ss_cold, m2 of xo_ref). `make sizes` gives the 800/1 cascode gm/ID 16.1 at ss_cold from the tables.

@@ -50,8 +50,9 @@ FOLLOW_PPM = 1.0
 
 
 OPTIONS = {
-    # ngspice's own step control
-    "steady": ("tran 100p {stop} {start}", "method=trap"),
+    # ngspice's own step control, at most 200 ps; 100 ps moved the amplitude by
+    # 0.001% and the duty cycle by 0.0001 points at nearly twice the time
+    "steady": ("tran 200p {stop} {start}", "method=trap"),
     # the trapezoidal rule at the step the xtalring bench checks for freq
     "freq": ("tran 40p {stop} {start} 40p", "method=trap"),
 }

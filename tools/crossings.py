@@ -51,13 +51,16 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
 
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     lines = [
         "# Crossings",
         "",
         f"Written by tools/crossings.py (`make crossings`) from `signoff sim {args.config} "
-        f"{' '.join(args.benches)} --corner NAME --samples 0` at each corner below. The figures come from "
-        "the netlists that the configuration names for each block. Rows whose status does not start with "
-        "'met' are failures at that crossing.",
+        f"{' '.join(args.benches)} --corner NAME --samples 0` at each corner below, on commit {commit}. "
+        "Every block with a layout in the configuration is simulated as Magic extracts it, and the others "
+        "as schematics, so signoff's status reads 'on the schematic' while any block is one. Rows whose "
+        "status does not start with 'met' are failures at that crossing.",
         "",
         "| Crossing | Corner | Row | Limit | Value | Unit | Status |",
         "|---|---|---|---|---|---|---|",

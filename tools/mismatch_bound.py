@@ -78,10 +78,12 @@ def main():
             pairs = list(pool.map(lambda s: rerun(s, base / "wider" / s.name), samples))
         rows.append((corner, pairs))
 
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     lines = [
         "# Negative resistance under the larger PMOS mismatch",
         "",
-        f"Written by tools/mismatch_bound.py (`make mismatch-bound`). The 12 rneg samples of "
+        f"Written by tools/mismatch_bound.py (`make mismatch-bound`) on commit {commit}. The 12 rneg samples of "
         f"`signoff sim signoff/xo16m.toml rneg --corner C --samples 12` were rerun with {PARAMETER} "
         f"at {MODEL_CARDS * 1e3:g} mV um, the coefficient of the kit's libs.ref model cards, in place of the "
         f"statistical library's {STATISTICAL * 1e3:g} mV um, with the same seeds. Figures in ohm.",

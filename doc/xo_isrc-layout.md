@@ -1,10 +1,10 @@
 # xo_isrc layout
 
-The current source is drawn by layout/xo_isrc.py with gdstk, on the helpers in layout/sky130.py, and `make layout` writes build/gds/xo_isrc.gds. The cell is 61.4 by 87.8 um (5392.3 um2 as lvs measures it). The picture below shows diffusion, poly, contacts, li and metal 1, and is rendered from the GDS by `make png`.
+The current source is drawn by layout/xo_isrc.py with gdstk, on the helpers in layout/sky130.py, and `make layout` writes build/gds/xo_isrc.gds. The cell is 61.4 by 79.8 um (4900.9 um2 as lvs measures it). The picture below shows diffusion, poly, contacts, li and metal 1, and is rendered from the GDS by `make png`.
 
 ![xo_isrc](xo_isrc.png)
 
-The copy xmc fills the lower row and the cascode xmk the upper one, each 25 fingers of 40/1 um. Every row is split into halves of 12 and 13 fingers, each half between dummy gates on vdd, with an n-tap column at both ends of the row and one between the halves. The first half starts and ends on a mid strip, so out keeps the 13 drain strips of the schematic. In the second half the copy's left dummy shares a vdd strip while the cascode's stands on a diffusion of its own, so the copy's half starts 0.59 um further right and each mid strip of the copy lies straight below one of the cascode. A metal 1 line runs up each mid column through both rows, and an m2 bus at y = 40.9 um joins the columns between the rows. The copy's sources run down in metal 1 to the n-tap strip along the bottom edge. The cascode's drains carry their current along their li to a 1.2 um stub of metal 1 at the top, where the out bus joins them. Each row's gates join a poly bar below it, contacted along its whole length in li.
+The copy xmc fills the lower row with 25 fingers of 40/1 um and the cascode xmk the upper one with 25 fingers of 32/1 um. Every row is split into halves of 12 and 13 fingers, each half between dummy gates on vdd, with an n-tap column at both ends of the row and one between the halves. The first half starts and ends on a mid strip, so out keeps the 13 drain strips of the schematic. In the second half the copy's left dummy shares a vdd strip while the cascode's stands on a diffusion of its own, so the copy's half starts 0.59 um further right and each mid strip of the copy lies straight below one of the cascode. A metal 1 line runs up each mid column through both rows, and an m2 bus at y = 40.9 um joins the columns between the rows. The copy's sources run down in metal 1 to the n-tap strip along the bottom edge. The cascode's drains carry their current along their li to a 1.2 um stub of metal 1 at the top, where the out bus joins them. Each row's gates join a poly bar below it, contacted along its whole length in li.
 
 The filter resistor stands right of the copy as seven vertical res_high_po strips of 0.35 by 20 um at a pitch of 0.7 um, five in series with m1 links at alternate ends and a dummy at each end tied to the tap columns beside it. The copy's gate bar runs on in li to an mcon beside the row, from which metal 1 reaches the first strip's foot and a stack of vias reaches the mim's top plate. The last strip's head is vbp. All of the resistor lies over the n-well.
 
@@ -28,6 +28,8 @@ vbp runs in metal 3 from the resistor's head down to its port, and vbpc from the
 Each port has a pin box and its text in the top cell. The inner net mid is labelled on metal 1 between the rows, so the extraction keeps its name and isrcloop and isrcnodeset read it as xisrc.mid. The level above ties gate to amplifier.
 
 ## Results
+
+The figures of this section were taken with the cascode at 25 fingers of 40/1 um, before it took 32 um fingers for XO's budget (failure note 'xo_isrc: the drawn cascode's capacitance on XO'). The README's table gives every row of the layout as it now stands, with pin_cap_xo met.
 
 | Check | Result |
 |---|---|

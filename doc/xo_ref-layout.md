@@ -14,9 +14,9 @@ The drawn cell is the reference in its open form. The gate of M2 is a port of it
 | xmp6 | n-well, right of the row, top aligned | one finger of 10/1, gate and drain joined in li above the row |
 | xm1, xm2 | bottom row | dummy, 9 units of M2, 2 units of M1, 9 units of M2, dummy, each group on its own diffusion |
 | xmn3, xmn4 | bottom row, right of the pair | one diffusion each, gates joined below the row |
-| xms | bottom row, right end | one lvt finger of 4/1 |
-| rs, rcn, rcp | resistor column | one array of 20 strips of 1.41 by 4.03 um from the bottom: dummy, rs, rcn, rcp, dummy |
-| rx | resistor column, above the array | 10 strips of 0.35 by 4.15 um between two dummies |
+| xms | bottom row, right end | two lvt fingers of 4/1 about their source |
+| rs, rcn, rcp | resistor column | one array of 20 strips of 1.41 by 4.03 um from the bottom: dummy, 3 of rs, 13 of rcn, 2 of rcp, dummy |
+| rx | resistor column, above the array | 14 strips of 0.35 by 4.15 um between two dummies |
 
 The mirror devices xmp1 and xmp2 take the ABBA pattern inside the row and the cascodes xmp3 and xmp4 the same pattern around them, so both pairs share one centroid. M1 sits between the two halves of M2, so the pair has a common centroid along the row. A dummy ties all its terminals to one supply, which lvs drops. The M1 group, each M2 half and each outer dummy have diffusions of their own, because no two of them share a source or drain net.
 
@@ -34,10 +34,10 @@ Every poly resistor is a chain of unit strips in series, linked in metal 1 at al
 |---|---|---|---|---|
 | rs | ns, vss | 3 of 1.41 by 4.03 um | 3.62 kohm | 3.62 kohm (14.5 um) |
 | rcn | vbnc, vbn | 13 of 1.41 by 4.03 um | 15.68 kohm | 15.94 kohm (68 um) |
-| rcp | d2, vbpc | 4 of 1.41 by 4.03 um | 4.82 kohm | 4.65 kohm (19 um) |
-| rx | vbp, d2 | 10 of 0.35 by 4.15 um | 50.9 kohm | 50.7 kohm (50 um) |
+| rcp | d2, vbpc | 2 of 1.41 by 4.03 um | 2.41 kohm | 4.65 kohm (19 um) |
+| rx | vbp, d2 | 14 of 0.35 by 4.15 um | 71.3 kohm | 50.7 kohm (50 um) |
 
-The values come from operating points in plain ngspice with the kit's tt models. One unit reads 1.206 kohm, of which the head takes about a fifth, so the three units of rs are 18% above one strip of their total length (12.09 um, 3.06 kohm). The unit length was set for 20.0 uA in M1's branch at tt (19.999 uA, plain ngspice, schematic alone at 1.8 V), and the unit counts give rcn 4.33 and rcp 1.33 times rs, against 4.41 and 1.29 before. Both cascode drops move by under 4%, and a scan of every device's VDS - VDS,sat over the four corners (plain ngspice, schematic alone) moved by 7 mV at most, the least being 80.5 mV on xmp4 at ff_hot against 84.4 mV before.
+The values come from operating points in plain ngspice with the kit's tt models. One unit reads 1.206 kohm, of which the head takes about a fifth, so the three units of rs are 18% above one strip of their total length (12.09 um, 3.06 kohm). The unit length was set for 20.0 uA in M1's branch at tt (19.999 uA, plain ngspice, schematic alone at 1.8 V), and the unit counts gave rcn 4.33 and rcp 1.33 times rs, against 4.41 and 1.29 before. Both cascode drops move by under 4%, and a scan of every device's VDS - VDS,sat over the four corners (plain ngspice, schematic alone) moved by 7 mV at most, the least being 80.5 mV on xmp4 at ff_hot against 84.4 mV before. rcp and rx were first drawn as 4 and 10 units; the crossings of the ranges then showed xmp4 out of headroom at fs and 125 C, and the drop moved from rcp to rx (failure note 'xo_ref: xmp4 out of headroom at fs and 125 C'). The last two rows of the table above come from the same kind of operating point for the present counts.
 
 The rs end of the array lies at the bottom, nearest the source strips of M2, and rcp at the top, nearest d2 and rx. The left heads carry ns, vbnc, vbpc, d2 and vbp to metal 1 trunks between the n-well and the column, which run down to the tracks. vbn leaves from a right head down a trunk beside the ring. Each dummy strip has its right head tied to the ring in li and its left head tied to an li rail on vss that runs up the left of the column to the ring.
 
@@ -57,6 +57,8 @@ The rs end of the array lies at the bottom, nearest the source strips of M2, and
 Each port has a pin box on 68/16 or 69/16 and its text on 68/5 or 69/5, in the top cell. Both rings close in metal 1 or in tap and li, so a level above reaches vdd, vss and gate2 on metal 2.
 
 ## Results
+
+The figures of this section were taken with rcp and rx at 4 and 10 units and xms at one finger, before the two changes that the failure notes 'xo_ref: xmp4 out of headroom at fs and 125 C' and 'xo_ref: start-up margin with the blocks extracted' describe. Both changes were checked again with DRC, LVS and the rows those notes list, and the README's table gives every row of the layout as it now stands.
 
 | Check | Result |
 |---|---|

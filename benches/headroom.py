@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import xomeasure as xm  # noqa: E402
-from spicerun import SPICEINIT, SimulationError, simulate  # noqa: E402
+from spicerun import SPICEINIT, SimulationError, bench_head, simulate  # noqa: E402
 
 # instances in benches/lib/dut.spice
 BLOCKS = {"xref": "xo_ref", "xisrc": "xo_isrc"}
@@ -76,21 +76,9 @@ def devices(text):
 
 
 def deck(names):
-    pdk = Path(os.environ["PDK_ROOT"]) / "sky130A"
     reads = "\n".join(f"let vds = {name}[vds]\nlet vdsat = {name}[vdsat]\necho \"mos {name} $&vds $&vdsat\""
                       for name in names)
-    return f"""\
-xo16m bias headroom
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include {ROOT}/benches/lib/board.spice
-.include {ROOT}/benches/lib/crystal.spice
-.include {ROOT}/benches/lib/dut.spice
-
-vsup vsup 0 {{vdd}}
-xc0 xi xo xtal_c0
-xmotional xi xo xtal_motional
+    return bench_head("xo16m bias headroom", "xmotional xi xo xtal_motional") + f"""\
 .probe i(xisrc,4)
 
 .control

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import xomeasure as xm  # noqa: E402
-from spicerun import SPICEINIT, SimulationError, simulate  # noqa: E402
+from spicerun import SPICEINIT, SimulationError, bench_head, simulate  # noqa: E402
 
 PERIOD_S = 1 / 16e6
 # the crystal's resonance with its 3 pF shunt and the 10 pF load,
@@ -149,19 +149,9 @@ def deck(current, pins, mode, data_name):
     vectors = " ".join(VECTORS.values())
     stop, start = CYCLES * PERIOD_S, (CYCLES - MEASURED_CYCLES) * PERIOD_S
     held = "" if pins is None else f".ic v(xi)={pins[0]:.6g} v(xo)={pins[1]:.6g}\n"
-    pdk = Path(os.environ["PDK_ROOT"]) / "sky130A"
-    return f"""\
-xo16m steady oscillation from a motional current of {current:.6g} A
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include {ROOT}/benches/lib/board.spice
-.include {ROOT}/benches/lib/crystal.spice
-.include {ROOT}/benches/lib/dut.spice
-
-vsup vsup 0 {{vdd}}
-xc0 xi xo xtal_c0
-xxtal xi xo xtal_motional i0={current:.6g}
+    head = bench_head(f"xo16m steady oscillation from a motional current of {current:.6g} A",
+                      f"xxtal xi xo xtal_motional i0={current:.6g}")
+    return head + f"""\
 {held}
 .option {options}
 .save {vectors}

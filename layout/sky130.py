@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import gdstk
 
 LAYERS = {
@@ -320,3 +323,12 @@ def guard_ring(cell, inner, implant="psdm", metal=(True, True, True, True)):
     rect(cell, implant, x0 - grown, y0, x0 + SD_IMPLANT, y1)
     rect(cell, implant, x1 - SD_IMPLANT, y0, x1 + grown, y1)
     return (x0 - width, y0 - width, x1 + width, y1 + width)
+
+
+def write_cell(name, draw):
+    """Draw the named cell and write its GDS to the path on the command line."""
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{name}.gds")
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    draw(library.new_cell(name))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)

@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sky130 as sky  # noqa: E402
 
@@ -85,14 +83,5 @@ def draw(cell):
     sky.label(cell, "vss", (10.0, ring[1], 11.0, ring[1] + sky.RING_WIDTH))
 
 
-def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/xo_core.gds")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell("xo_core")
-    draw(cell)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-
-
 if __name__ == "__main__":
-    main()
+    sky.write_cell("xo_core", draw)

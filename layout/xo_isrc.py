@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sky130 as sky  # noqa: E402
 
@@ -547,14 +545,5 @@ def draw(cell):
     sky.label(cell, "mid", (mid[0] + 0.03, CASCODE_Y - 1.0, mid[1] - 0.03, CASCODE_Y - 0.5))
 
 
-def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/xo_isrc.gds")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell("xo_isrc")
-    draw(cell)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-
-
 if __name__ == "__main__":
-    main()
+    sky.write_cell("xo_isrc", draw)

@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 from spicerun import SPICEINIT  # noqa: E402
+from revision import revision  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot")
 PARAMETER = "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt"
@@ -78,8 +79,7 @@ def main():
             pairs = list(pool.map(lambda s: rerun(s, base / "wider" / s.name), samples))
         rows.append((corner, pairs))
 
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = revision()
     lines = [
         "# Negative resistance under the larger PMOS mismatch",
         "",

@@ -1,9 +1,33 @@
 """Batch ngspice runs for the command benches."""
 
+import os
 import resource
 import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def bench_head(title, motional):
+    """Title, includes and the board of a command bench: the netlist signoff wrote,
+    the cells, the board, the crystal and the circuit, with the supply and the
+    crystal's parallel capacitance; motional is the instance line of its arm."""
+    pdk = Path(os.environ["PDK_ROOT"]) / "sky130A"
+    return f"""\
+{title}
+.include {os.environ["SIGNOFF_HEADER"]}
+.include {os.environ["SIGNOFF_NETLIST"]}
+.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include {ROOT}/benches/lib/board.spice
+.include {ROOT}/benches/lib/crystal.spice
+.include {ROOT}/benches/lib/dut.spice
+
+vsup vsup 0 {{vdd}}
+xc0 xi xo xtal_c0
+{motional}
+"""
 
 
 class SimulationError(Exception):

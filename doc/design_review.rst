@@ -146,6 +146,130 @@ comes from that CI run.
        table: 3 ms, an estimate from the lowest negative resistance until
        the model gives a record
 
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as a whole circuit before its blocks were drawn:
+its netlists, its operating points at six corners, its steady waveforms at tt
+and ss_cold, a Pierce calculation of rneg apart from the rneg bench, and its
+bench decks. Its nine findings are below. The result column gives what the
+clean-clone CI run of commit 2b3ecd7 showed with xo_ref, xo_isrc and
+xo_core extracted, unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 15 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - FC1
+     - With 300 mV across it the source kept 0.079 Mohm at ss_cold against
+       the 1 Mohm goal, because its PMOS unit at gm/ID 13.3 spent all of the
+       headroom on 2V*, so it did not show the technique the design stands
+       on.
+     - major
+     - A regulated wide-swing cascode, tried in the plan's order: the plain
+       pair with its VSD split set for the best figure (0.084 Mohm at best),
+       then the pair with a folded-cascode amplifier that holds the copy's
+       drain at the reference's own mirror drain by driving the cascode's
+       gate (review RC1 to RC4 below).
+     - rout (row source_rout), isrcloop (rows source_loop and
+       source_amplifier_gain), isrcnodeset (row source_gate_states),
+       headroom, startup
+     - met: rout 27.5 Mohm at ss_cold; phase margin 88.2 to 88.6 degrees; amplifier gain 50.3 to 56.4 dB; the cascode's gate recovers from each rail to 5e-9% of the core current; every device of xo_isrc keeps 84.1 mV or more of headroom
+   * - FC2
+     - Supply ripple moved the core current by 1.78% at tt against 1%,
+       because vbp followed VDD only to 1% at 2 MHz.
+     - minor
+     - The copy's gate takes vbp through 100 kohm of res_high_po over an
+       n-well at VDD, with 1 pF to VDD, and the layout runs vbp and the
+       copy's gate between VDD lines. A 2 pF MIM on vbp (2.01%) and the
+       regulated source alone (1.82%) were tried first.
+     - ripple (row supply_ripple)
+     - met: 0.64% at tt
+   * - FC3
+     - No bench reported the crystal's drive level, which the steady runs
+       put at 66 to 127 uW, with XO dipping below ground for about a tenth
+       of each cycle.
+     - minor
+     - steady prints drive_uw (Im^2 Rm / 2) and the motional current beside
+       its figures at every corner, and the README gives them, with the
+       reason: this release has no amplitude regulation.
+     - steady
+     - reported: 62.3 uW at ss_cold, 82.5 uW at tt, 120.4 uW at ff_hot (table in the README)
+   * - FC4
+     - The headroom row trusted BSIM's vdsat, which reads 37 mV for m2 in
+       weak inversion at ss_cold, where the device needs about 4 kT/q.
+     - major
+     - The margin is taken against the larger of vdsat and 4 kT/q at the
+       corner's temperature, rcn grew from 60 to 68 um for m2, and the bench
+       reads every transistor from the netlist it simulates, so it holds on
+       the extracted blocks.
+     - headroom (row bias_headroom), tests/test_bias_headroom.py
+     - met: least margin 60.6 mV, xo_ref's NMOS at ss_cold, read from the extracted fingers
+   * - FC5
+     - The text did not match the operating point: m2 carried 1.14 times
+       m1's current, not 1.25, xmp6 an eighth of the branch, not a quarter,
+       and Rb read 160 kohm at tt, not 150.
+     - minor
+     - m2 became 18 core units, so that it sits at an eighth of m1's
+       density with the level-shift current it carries (K = 8, as the plan
+       meant), with RS retuned for 20 uA. The text of xmp6 and Rb was
+       corrected.
+     - ``make test`` (sizes against the cells), rneg, headroom
+     - met: the tables give m2 18 units, and m1's branch carries 20.0 uA at
+       tt in the operating point of the reference alone
+   * - FC6
+     - The statistical library that signoff uses gives pfet_01v8_lvt a Vth
+       mismatch coefficient of 10.89 mV um, against 13.89 mV um in the
+       kit's libs.ref model cards for the bins of the 40/1 unit, about 22%
+       less sigma.
+     - minor
+     - None in the circuit. The margin of the mismatch rows is recorded, and
+       the 12 rneg samples at each mismatch corner were run again with the
+       larger coefficient and the same seeds (``make mismatch-bound``, outside
+       CI).
+     - neg_resistance_mismatch, doc/mismatch-bound.md
+     - bounded: worst rneg sample 427.7 ohm at ss_hot in CI; 424.1 ohm with the larger coefficient (doc/mismatch-bound.md, commit efffeab), against 300
+   * - FC7
+     - The corners had not been closed against the crossings that the
+       specification's ranges allow.
+     - major
+     - ``make crossings`` runs each block's short benches at 15 crossings of
+       process, supply, temperature and the passives, and writes
+       doc/crossings.md. It found xmp4 of xo_ref at 16 mV of headroom at fs,
+       125 C; the rcp drop moved to rx, and fs_hot became a corner of every
+       row.
+     - doc/crossings.md, corner fs_hot of signoff/xo16m.toml
+     - met: no row fails at the 15 crossings (doc/crossings.md, commit ca07e83), and every row holds at fs_hot in CI
+   * - FC8
+     - freq read CLK while the slicer still followed the pin bias, so CLK's
+       frequency over the last 100 cycles differed from the oscillation's
+       own by up to 16 ppm (ss_hot).
+     - major
+     - The crystal model presets the motional current at its peak, where the
+       pins sit at their means, and each run holds the pins at the last
+       run's means, so the slicer starts settled. freq gives no figure
+       unless CLK follows the motional current within 1 ppm.
+     - freq (clk_follow_ppm), tests/test_steady.py
+     - met: CLK follows the motional current within 0.16 ppm at every corner; frequency -16.1 to +6.3 ppm
+   * - FC9
+     - steady's search settled 3% above the equilibrium amplitude at tt,
+       because it read the slope while the pin bias still recovered, and the
+       0.5% drift limit could not see it.
+     - major
+     - The same presets remove the bias transient. Every run is 300 cycles
+       read over its last 100, a run counts only when its envelope is within
+       1% of equilibrium at the slowest relaxation (15 1/s), and the drift
+       limit follows from the same rule (0.0094%). No figure is given when
+       the relaxation measured between runs is slower than 1500 1/s.
+     - steady and freq (drift_pct), tests/test_steady.py
+     - met: the envelope drifts 0.0053% at most over the measured cycles (freq at ff_hot), against 0.0094%
+
 Review of the regulated source
 ------------------------------
 
@@ -154,7 +278,8 @@ in the same way before it was built. Its four findings are below, with the
 result of the runs named in the failure notes on the source's output
 resistance, its supply ripple and its start-up, and of the whole
 ``signoff run signoff/xo16m.toml`` on the schematic at the commit that added
-the copy's gate filter.
+the copy's gate filter, except where a result names the clean-clone CI run of
+commit 2b3ecd7, which simulated xo_ref, xo_isrc and xo_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -176,10 +301,11 @@ the copy's gate filter.
        reference's unit of its type.
      - headroom (row bias_headroom), isrcloop (row
        source_amplifier_gain), rout (row source_rout)
-     - met: every amplifier device keeps 88 mV or more over max(VDS,sat,
-       4 kT/q) at every corner, and 92 mV at sf, -40 C, 1.62 V (a one-off
-       plain ngspice run of the headroom deck); DC gain 53.9 to 56.1 dB;
-       rout 29.5 Mohm at ss_cold
+     - met: every device of the extracted xo_isrc keeps 84.1 mV or more
+       over max(VDS,sat, 4 kT/q) at every corner (CI of 2b3ecd7), and on
+       the schematic the amplifier kept 92 mV at sf, -40 C, 1.62 V (a
+       one-off plain ngspice run of the headroom deck); DC gain 50.3 to
+       56.4 dB; rout 27.5 Mohm at ss_cold (CI of 2b3ecd7)
    * - RC2
      - A larger copy brings back the start-up failure at ss_cold, because
        its gate's displacement current outweighs the pull on vbp.
@@ -189,18 +315,23 @@ the copy's gate filter.
        recovery from XO's overshoot.
      - startup (settle_time_us), refstart, refnodeset, isrcnodeset (row
        source_gate_states)
-     - met: the core current enters 10% at 16.53 us (ss_cold) and 10.64 us
-       (ss_hot), 3.5 us and 9.4 us before the row's 20 us
+     - met with the start-up follower of two fingers: the core current
+       enters 10% at 16.47 us (ss_cold) and 10.70 us (ss_hot) with the
+       blocks extracted, 3.5 us and 9.3 us before the row's 20 us (CI of
+       2b3ecd7)
    * - RC3
      - A cascode at gm/ID 20 at ss_cold cannot fit XO's 0.5 pF.
      - minor
-     - A 1000/1 cascode at gm/ID near 18 at ss_cold.
+     - A 1000/1 cascode at gm/ID near 18 at ss_cold on the schematic;
+       with xo_isrc extracted, the drawn cascode's drain-to-gate
+       capacitance put XO over 0.5 pF, and the cascode became 800/1, gm/ID
+       16.1 at ss_cold.
      - pincap (row pin_cap_xo), ``make sizes``
-     - met: gm/ID 18.0 at ss_cold in the operating point (16.8 from the
-       gm/ID table at 250 uA); XO carries 0.449 pF at most (ss_hot)
+     - met: XO carries 0.461 pF at most (ss_hot) with xo_isrc extracted
+       (CI of 2b3ecd7)
    * - RC4
      - No pfet_01v8_lvt model bin is wider than 1000 um.
      - minor
      - No instance is wider than 1000 um.
      - every bench's operating point at the four corners
-     - met: the widest instances are the 1000 um copy and cascode
+     - met: the widest instance is the 1000 um copy; the cascode is 800 um

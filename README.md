@@ -1,23 +1,23 @@
 # xo16m
 
-xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management chip its reference clock. A single nfet_01v8 drives the crystal between XI and XO, with its gate self-biased from its drain through a res_high_po resistor. Its 250 uA comes from a constant-gm beta-multiplier reference through a regulated wide-swing cascode PMOS current source, so the core's gm, and with it the negative resistance at the pins, tracks 1/R of a res_high_po resistor rather than the transistor corner. An AC-coupled slicer, biased from a replica of its own first inverter, turns the pin voltage into a rail-to-rail clock whose duty cycle does not depend on the core's DC level. The IP runs from 1.62 to 1.98 V and from -40 to 125 C on 1.8 V devices, and nothing is trimmed.
+xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management chip its reference clock. A single nfet_01v8 drives the crystal between XI and XO, with its gate self-biased from its drain through a res_high_po resistor. Its 250 uA comes from a constant-gm beta-multiplier reference through a regulated wide-swing cascode PMOS current source, so the core's gm, and with it the negative resistance at the pins, tracks 1/R of a res_high_po resistor rather than the transistor corner. A folded-cascode amplifier holds the source's copy at the reference's own drain voltage by driving the cascode's gate, so the source keeps its output resistance with about 2V* of headroom. An AC-coupled slicer, biased from a replica of its own first inverter, turns the pin voltage into a rail-to-rail clock whose duty cycle does not depend on the core's DC level. The IP runs from 1.62 to 1.98 V and from -40 to 125 C on 1.8 V devices, and nothing is trimmed. The reference, the source and the core are drawn and signed off extracted; the load capacitors and the slicer are schematics.
 
 ```
                      VDD
-        +-------------+-----------------------------+
-   +----+----+  vbp  +-+-------+              +-----+-----+
-   | xo_ref  |------>| xo_isrc |              | xo_slicer |---> CLK
-   | K=8, RS |------>| 25 : 2  |              +-----+-----+
-   +----+----+ vbpc, +-+-------+                    | in
-        |   vbn, vbnc, | out                        |
-        |   vmirror    |                            |
-        |          XO  o------- crystal ------------o  XI
-        |              |                            |
-        |        +-----+----------------------------+-----+
-        |        | xo_core: nfet, drain XO, gate XI,      |
-        |        |          Rb from XO to XI              |
-        |        | xo_cload: 18 pF MIM on XO and on XI    |
-        |        +----------------------+-----------------+
+        +-------------+-------------------------------+
+   +----+----+  vbp  +-+------------+          +-----+-----+
+   | xo_ref  |------>| xo_isrc      |          | xo_slicer |---> CLK
+   | K=8, RS |------>| 25 : 2, amp  |          +-----+-----+
+   +----+----+ vbpc, +-+------------+                | in
+        |   vbn, vbnc, | out                         |
+        |   vmirror    |                             |
+        |          XO  o------- crystal -------------o  XI
+        |              |                             |
+        |        +-----+-----------------------------+-----+
+        |        | xo_core: nfet, drain XO, gate XI,       |
+        |        |          Rb from XO to XI               |
+        |        | xo_cload: 18 pF MIM on XO and on XI     |
+        |        +----------------------+------------------+
         +-------------------------------+ VSS
 ```
 
@@ -31,115 +31,143 @@ xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management
 | XO | analog | crystal pin, core drain, current-source output |
 | CLK | output | clock at the crystal frequency, VDD swing, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 
-CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 3 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 3 ms is an estimate, not a simulated record. The small-signal growth from the crystal's thermal noise (0.5 nA of motional current) to the steady 1.7 mA takes 15 time constants of 2 Lm / (Rneg - Rm), which is 1.6 ms at the lowest negative resistance of the run below (439 ohm, ss_hot, mismatch sample 9). The rest covers the slower growth near the final amplitude. A long record made with the behavioural model will replace this estimate.
+CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 3 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 3 ms is an estimate, not a simulated record. The small-signal growth from the crystal's thermal noise (0.5 nA of motional current) to the steady 1.7 mA takes 15 time constants of 2 Lm / (Rneg - Rm), which is 1.62 ms at the lowest negative resistance of the run below (427.7 ohm, ss_hot, mismatch sample 12, in the clean-clone CI run of commit 2b3ecd7). The rest covers the slower growth near the final amplitude. A long record made with the behavioural model will replace this estimate.
 
 ## Blocks
 
 | Block | Contents | Supply current at tt |
 |---|---|---|
-| xo_ref | beta multiplier with K = 8 (M1 of 2 core units, M2 of 18 carrying 1.14 times M1's current over RS of res_high_po), low-voltage cascodes biased by an I R drop in each main branch, a level-shifted diode connection on the PMOS mirror, and an lvt follower start-up that acts on both loops. Its lines vbp, vbpc, vbn and vbnc and its mirror drain vmirror are ports | 43 uA |
-| xo_isrc | 25 units of the reference's 40/1 pfet_01v8_lvt mirror unit and its cascode. A folded-cascode amplifier holds the copy's drain at vmirror, the drain of the reference's own mirror unit, by driving the cascode's gate. The copy's gate takes vbp through 100 kohm of res_high_po, with a 1 pF MIM to VDD | 250 uA out, 10 uA in the amplifier |
-| xo_core | nfet_01v8 of 25 core units of 6.5/0.5 um, and Rb of 160 kohm at tt | carries the source's current |
+| xo_ref | beta multiplier with K = 8 (M1 of 2 core units, M2 of 18 carrying 1.14 times M1's current over RS of res_high_po), low-voltage cascodes biased by an I R drop in each main branch, a level-shifted diode connection on the PMOS mirror, and a two-finger lvt follower start-up that acts on both loops. Its lines vbp, vbpc, vbn and vbnc and its mirror drain vmirror are ports, and so is gate2, the gate of M2, which the level above ties to vbn | 42.8 uA |
+| xo_isrc | copy of 25 units of the reference's 40/1 pfet_01v8_lvt mirror unit, and a cascode of 25 fingers of 32/1. A folded-cascode amplifier of about 10 uA holds the copy's drain at vmirror by driving the cascode's gate. The amplifier's output and the cascode's gate are ports that the level above ties. The copy's gate takes vbp through 100 kohm of res_high_po over an n-well at VDD, with a 1 pF MIM to VDD | 250.5 uA out, 9.9 uA in the amplifier |
+| xo_core | nfet_01v8 of 25 core units of 6.5/0.5 um, and Rb of 160 kohm at tt, drawn as 10 strips | carries the source's current |
 | xo_cload | two 18 pF cap_mim_m3_1, top plate on the pin | none |
-| xo_slicer | 1 pF MIM coupling, replica-biased first inverter through 1 Mohm, second inverter and buffer | 20 uA quiescent, 14 uA at 0.2 V of input |
+| xo_slicer | 1 pF MIM coupling, replica-biased first inverter through 1 Mohm, second inverter and buffer | 20.1 uA quiescent, 14 uA at 0.2 V of input |
 
-The currents are from an operating point at tt with each block on a supply of its own (plain ngspice, schematic), and the slicer's 14 uA from its own bench at tt. Each block is one hand-written SPICE subcircuit in cells/, and the top level cells/xo16m.spice only wires them. The core unit (nfet_01v8 6.5/0.5) is the common cell of M1, M2 and the core, so the core's gm is 12.5 times M1's at every corner. `make sizes` sweeps the kit's devices into gm/ID and inverter delay tables (build/tables) and prints each computed size with its reason, and `make test` checks those sizes against the cells.
+The currents come from an operating point at tt with each block on a supply of its own (plain ngspice, xo_ref, xo_isrc and xo_core extracted, on commit 2b3ecd7, the extracted netlist of its CI run), and the slicer's 14 uA from its own bench at tt. Each block is one hand-written SPICE subcircuit in cells/, and the top level cells/xo16m.spice only wires them. The core unit (nfet_01v8 6.5/0.5) is the common cell of M1, M2 and the core, so the core's gm is 12.5 times M1's at every corner. `make sizes` sweeps the kit's devices into gm/ID and inverter delay tables (build/tables) and prints each computed size with its reason, and `make test` checks those sizes against the cells.
+
+## Layout
+
+xo_ref, xo_isrc and xo_core are drawn by one gdstk script each (layout/xo_ref.py, layout/xo_isrc.py, layout/xo_core.py) on a small set of helpers for the kit's layers and devices (layout/sky130.py), and `make layout` writes their GDS to build/gds. `make png` renders the pictures below from it with KLayout. Each block's placement, matching, rules and traps are described in its layout note.
+
+| Block | Area, as LVS measures it | Matching | Note |
+|---|---|---|---|
+| xo_ref | 2009.1 um2 | M1 and M2 in one row in common centroid between dummies, the PMOS mirror and its cascodes interdigitated ABBA, every resistor from unit strips of one width with dummy strips | doc/xo_ref-layout.md |
+| xo_isrc | 4900.9 um2 | copy and cascode in rows between dummies, the amplifier's pairs and mirrors in common centroid, vbp, vbpc and the copy's gate between VDD lines, the filter resistor from unit strips over the n-well | doc/xo_isrc-layout.md |
+| xo_core | 489.8 um2 | the 25 fingers between dummies in a guard ring, Rb from 10 unit strips with dummy strips | doc/xo_core-layout.md |
+
+![xo_ref](doc/xo_ref.png) ![xo_isrc](doc/xo_isrc.png) ![xo_core](doc/xo_core.png)
+
+In signoff/xo16m.toml each drawn block has its layout, so every row there simulates it as Magic extracts it, with capacitance only. A configuration of kind analog for each drawn block runs its DRC (KLayout and Magic), LVS and extraction, and holds one binding row on that block extracted at the four corners: neg_resistance for xo_core (signoff/xo_core.toml), startup for xo_ref (signoff/xo_ref.toml) and supply_regulation for xo_isrc (signoff/xo_isrc.toml). Those decks include the schematics of the blocks that their configuration does not list, and signoff drops the copies where it supplies a block itself. The drawn xo_ref and xo_isrc are the loop-open forms of their blocks, so refloop and isrcloop open their loops on the extracted layouts.
 
 ## Results
 
-The table below is the one that `signoff run signoff/xo16m.toml -j 2` wrote for the circuit of commit 66b9109, run in a working copy on this machine rather than by CI in a fresh clone. Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or the model. The run ended with SIGNOFF OPEN: the model row is not measured yet and stands on the pending list. Both stretch rows are met and gate nothing.
+The table below is the one that the clean-clone CI run of commit 2b3ecd7 wrote (`signoff run signoff/xo16m.toml` in .ci/run, build/signoff/xo16m/spec/table.md), with one column added here: the netlist that each row's bench simulated. In that run xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. signoff's status reads 'met on the schematic' while any block that a bench holds is a schematic, and 'met' where every block it holds is extracted. The run ended with SIGNOFF OPEN: the model's row is not measured, because the model is not built, and it stands on the pending list. Both stretch rows are met and gate nothing.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Negative resistance at the crystal pins at 16 MHz | at least 300 | 449.02 | ohm | ss_hot | 449.02 | 725.57 | met on the schematic |
-| Negative resistance under device mismatch | at least 300 | 438.68 | ohm | ss_hot sample 9 | 438.68 | 623 | met on the schematic |
-| Quiescent core current change from 1.62 to 1.98 V | at most 1.5 | 0.81737 | % | ss_cold | 0.53227 | 0.81737 | met on the schematic |
-| Core current error from 20 us after the start of a 10 us supply ramp | at most 10 | 0.016491 | % | ss_cold | 0.0034844 | 0.016491 | met on the schematic |
-| Clock duty cycle, steady oscillation | at least 45, at most 55 | 49.025 | % | ss_cold | 49.025 | 49.966 | met on the schematic |
-| Clock duty cycle under device mismatch | at least 45, at most 55 | 49.598 | % | tt sample 8 | 49.598 | 50.178 | met on the schematic |
-| Supply current, steady oscillation | at most 400 | 314.45 | uA | tt | 314.45 | 314.45 | met on the schematic |
-| Clock frequency against the crystal's resonance with a 10 pF load | at least -30, at most 30 | 8.5251 | ppm | ff_hot | -7.3206 | 8.5251 | met on the schematic |
-| Negative resistance from the growth of the oscillation, whole circuit | at least 300 | 592.93 | ohm | tt | 592.93 | 592.93 | met on the schematic |
-| Peak gain of the reference's positive-feedback loop | at most 0.8 | 0.44734 |  | ff_hot | 0.40429 | 0.44734 | met on the schematic |
-| Reference current error 20 us after the end of a 1 ms supply ramp | at most 10 | 0.0058588 | % | ss_cold | 1.2629e-06 | 0.0058588 | met on the schematic |
-| Phase margin of the current source's regulation loop | at least 60 | 88.879 | deg | ff_hot | 88.879 | 89.328 | met on the schematic |
-| Model negative resistance against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Current-source output resistance with 300 mV across it | at least 1 | 29.477 | MOhm | ss_cold | 29.477 | 29.477 | met on the schematic (stretch) |
-| Core current ripple under 50 mV of 2 MHz supply ripple | at most 1 | 0.91744 | % | tt | 0.91744 | 0.91744 | met on the schematic (stretch) |
-| Slicer alone, duty cycle at 0.2 V of 16 MHz sine | at least 48, at most 52 | 49.433 | % | ss_cold | 49.433 | 49.932 | met on the schematic |
-| Slicer alone, duty cycle at 0.5 V of 16 MHz sine | at least 48, at most 52 | 49.385 | % | ss_cold | 49.385 | 50.133 | met on the schematic |
-| Slicer alone, duty cycle at 1.0 V of 16 MHz sine | at least 48, at most 52 | 49.425 | % | ss_cold | 49.425 | 50.224 | met on the schematic |
-| Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, freq's integration options | at most 2 | 1.3475 | ppm | ff_hot | 1.3474 | 1.3475 | met on the schematic |
-| Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, freq's integration options | at most 1 | 0.00012498 | ohm | ff_hot | 7.9128e-07 | 0.00012498 | met on the schematic |
-| Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, growth's integration options | at most 2 | 1.7054 | ppm | ff_hot | 1.7052 | 1.7054 | met on the schematic |
-| Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, growth's integration options | at most 1 | 0.00032481 | ohm | tt | 6.8851e-05 | 0.00032481 | met on the schematic |
-| The IP's own capacitance on XI, load capacitor excluded | at most 0.8 | 0.59938 | pF | tt | 0.57602 | 0.59938 | met on the schematic |
-| The IP's own capacitance on XO, load capacitor excluded | at most 0.5 | 0.44867 | pF | ss_hot | 0.38755 | 0.44867 | met on the schematic |
-| Least VDS - max(VDS,sat, 4 kT/q) over every device of xo_ref and xo_isrc | at least 50 | 64.899 | mV | ss_cold | 64.899 | 91.147 | met on the schematic |
-| DC gain of the current source's regulation amplifier | at least 40 | 53.944 | dB | ff_hot | 53.944 | 56.122 | met on the schematic |
-| Core current error 30 us after the cascode's gate is released from each rail | at most 10 | 1.5913e-09 | % | ss_hot | 2.4642e-10 | 1.5913e-09 | met on the schematic |
-| Reference current error of an operating point started from each degenerate state | at most 10 | 0.044174 | % | tt | 0.018187 | 0.044174 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Negative resistance at the crystal pins at 16 MHz | at least 300 | 449.09 | ohm | ss_hot | 449.09 | 725.4 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Negative resistance under device mismatch | at least 300 | 427.67 | ohm | ss_hot sample 12 | 427.67 | 611.7 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Quiescent core current change from 1.62 to 1.98 V | at most 1.5 | 0.78759 | % | ss_cold | 0.52433 | 0.78759 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Core current error from 20 us after the start of a 10 us supply ramp | at most 10 | 0.1683 | % | ss_cold | 0.0019782 | 0.1683 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload schematic |
+| Clock duty cycle, steady oscillation | at least 45, at most 55 | 49.076 | % | ss_cold | 49.076 | 49.937 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Clock duty cycle under device mismatch | at least 45, at most 55 | 49.478 | % | tt sample 8 | 49.478 | 50.102 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Supply current, steady oscillation | at most 400 | 314.11 | uA | tt | 314.11 | 314.11 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Clock frequency against the crystal's resonance with a 10 pF load | at least -30, at most 30 | -16.103 | ppm | ss_hot | -16.103 | 6.2991 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Negative resistance from the growth of the oscillation, whole circuit | at least 300 | 590.65 | ohm | tt | 590.65 | 590.65 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Peak gain of the reference's positive-feedback loop | at most 0.8 | 0.45304 |  | ff_hot | 0.41038 | 0.45304 | met | xo_ref, xo_isrc, xo_core extracted |
+| Reference current error 20 us after the end of a 1 ms supply ramp | at most 10 | 0.0030136 | % | ss_cold | 1.0754e-06 | 0.0030136 | met | xo_ref, xo_isrc, xo_core extracted |
+| Phase margin of the current source's regulation loop | at least 60 | 88.153 | deg | ff_hot | 88.153 | 88.626 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Model negative resistance against the transistors | at most 15 |  | % |  |  |  | not measured | not run: the model is not built |
+| Current-source output resistance with 300 mV across it | at least 1 | 27.481 | MOhm | ss_cold | 27.481 | 27.481 | met (stretch) | xo_ref, xo_isrc extracted |
+| Core current ripple under 50 mV of 2 MHz supply ripple | at most 1 | 0.64335 | % | tt | 0.64335 | 0.64335 | met on the schematic (stretch) | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Slicer alone, duty cycle at 0.2 V of 16 MHz sine | at least 48, at most 52 | 49.264 | % | fs_hot | 49.264 | 49.932 | met on the schematic | schematic only: xo_slicer, xo_cload |
+| Slicer alone, duty cycle at 0.5 V of 16 MHz sine | at least 48, at most 52 | 49.385 | % | ss_cold | 49.385 | 50.133 | met on the schematic | schematic only: xo_slicer, xo_cload |
+| Slicer alone, duty cycle at 1.0 V of 16 MHz sine | at least 48, at most 52 | 49.425 | % | ss_cold | 49.425 | 50.224 | met on the schematic | schematic only: xo_slicer, xo_cload |
+| Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, freq's integration options | at most 2 | 1.3475 | ppm | ff_hot | 1.3474 | 1.3475 | met on the schematic | schematic only: xo_cload |
+| Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, freq's integration options | at most 1 | 0.00012498 | ohm | ff_hot | 7.9128e-07 | 0.00012498 | met on the schematic | schematic only: xo_cload |
+| Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, growth's integration options | at most 2 | 1.7054 | ppm | ff_hot | 1.7052 | 1.7054 | met on the schematic | schematic only: xo_cload |
+| Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, growth's integration options | at most 1 | 0.00032481 | ohm | tt | 6.8851e-05 | 0.00032481 | met on the schematic | schematic only: xo_cload |
+| The IP's own capacitance on XI, load capacitor excluded | at most 0.8 | 0.60144 | pF | tt | 0.57801 | 0.60144 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_slicer schematic |
+| The IP's own capacitance on XO, load capacitor excluded | at most 0.5 | 0.46076 | pF | ss_hot | 0.41602 | 0.46076 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_slicer schematic |
+| Least VDS - max(VDS,sat, 4 kT/q) over every device of xo_ref and xo_isrc | at least 50 | 60.631 | mV | ss_cold | 60.631 | 98.418 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| DC gain of the current source's regulation amplifier | at least 40 | 50.267 | dB | fs_hot | 50.267 | 56.415 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
+| Core current error 30 us after the cascode's gate is released from each rail | at most 10 | 4.5809e-09 | % | fs_hot | 9.7501e-10 | 4.5809e-09 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload schematic |
+| Reference current error of an operating point started from each degenerate state | at most 10 | 0.038413 | % | ss_cold | 0.0058011 | 0.038413 | met | xo_ref, xo_isrc, xo_core extracted |
 
-The supply current is the mean over the last 100 cycles of steady oscillation and includes the clkbuf_4 that loads CLK. Rows below the model's row are the two stretch rows and the design review's rows of the project's own.
+The supply current is the mean over the last 100 cycles of steady oscillation and includes the clkbuf_4 that loads CLK. The specification bounds it at the typical corner only, where it is 314.1 uA. Its maximum over the corners in the same run is 462.7 uA, at ff_hot, above the typical limit of 400 uA, because the constant-gm source gives the core 363 uA there (its gm tracks 1/R of res_high_po, which is low at ff_hot, and mobility at 125 C). Rows below the model's row are the two stretch rows and the design review's rows of the project's own.
+
+Crystal drive level, from the same run's steady command at each corner (mean of the last 100 cycles; drive level Im^2 Rm / 2 with Rm = 60 ohm):
+
+| Corner | Motional current, peak | Drive level | Supply current | Core current (headroom's operating point) |
+|---|---|---|---|---|
+| tt | 1.658 mA | 82.5 uW | 314.1 uA | 250.5 uA |
+| ss_cold | 1.441 mA | 62.3 uW | 227.9 uA | 185.0 uA |
+| ss_hot | 1.669 mA | 83.6 uW | 329.7 uA | 266.1 uA |
+| ff_hot | 2.004 mA | 120.4 uW | 462.7 uA | 363.1 uA |
+| fs_hot | 1.837 mA | 101.2 uW | 384.6 uA | 307.8 uA |
+
+This release has no amplitude regulation: the oscillation grows until the core's current limit holds it, and XO dips below ground for part of each cycle while the core conducts backwards. The drive level therefore follows the core current over the corners, from 62 to 120 uW. It is a figure, not a row of the specification; a crystal for this IP must be rated for at least the ff_hot figure.
+
+Other figures of the same run: the core current enters 10% of its final value 16.47 us after the supply ramp starts at ss_cold (10.71 us at tt, 10.70 us at ss_hot, 6.25 us at ff_hot, 7.48 us at fs_hot), against the 20 us at which the startup row reads it; CLK follows the motional current within 0.16 ppm at every corner; the envelope drifts by at most 0.0053% over the measured 100 cycles (freq at ff_hot) against the 0.0094% limit; every device of xo_isrc keeps at least 84.1 mV of headroom (fs_hot), and the least margin of all, 60.6 mV, is xo_ref's NMOS at ss_cold.
 
 ## Getting started
 
-The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, Python 3 and `signoff`, the sign-off command installed on these machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. Two commands do all the set-up on a fresh machine:
+The project needs ngspice 45, KLayout, Magic and Netgen, the sky130A PDK under $PDK_ROOT, Python 3 and `signoff`, the sign-off command installed on these machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make run` | installs the Python packages, then runs the oscillator at tt and prints its figures (rneg, growth and steady, without mismatch samples) |
 | `make test` | installs the Python packages, builds the gm/ID tables and the GDS of the drawn blocks, and runs the project's tests, as CI does |
 
-CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`. `make layout` writes the GDS of the drawn blocks to build/gds, and `make png` renders doc/xo_core.png and doc/xo_ref.png from it with KLayout.
+CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`.
+
+Two make targets run outside CI and write their tables into doc/. `make crossings` runs the short benches of every block (rneg, headroom, refnodeset, isrcloop, isrcnodeset and slicer) at the crossings of the specification's ranges (signoff/crossings/xo16m.toml), and `make mismatch-bound` reruns rneg's mismatch samples with the PMOS mismatch coefficient of the kit's model cards.
 
 ## Verification
 
-Benches are plain ngspice decks in benches/, except steady and freq, which are commands (benches/steady.py). They feed VDD through 1 ohm, put 1.5 pF of board strays on each pin, and load CLK with one sky130_fd_sc_hd__clkbuf_4 and 50 fF (benches/lib/board.spice). The crystal is a bench model of 60 ohm, 19.8 mH and 5 fF with 3 pF of shunt capacitance (benches/lib/crystal.spice). Its motional capacitor is preset through a series source that steps to zero at t = 0. Waveform figures are computed from the decks' data by post scripts with tools/xomeasure.py, whose tests give them known answers.
+Benches are plain ngspice decks in benches/, except steady, freq and headroom, which are commands. They feed VDD through 1 ohm, put 1.5 pF of board strays on each pin, and load CLK with one sky130_fd_sc_hd__clkbuf_4 and 50 fF (benches/lib/board.spice). The crystal is a bench model of 60 ohm, 19.8 mH and 5 fF with 3 pF of shunt capacitance (benches/lib/crystal.spice). Its motional branch can be preset with a charge on its capacitor or a current in its inductor, each applied by a source that steps at t = 0. Waveform figures are computed from the decks' data by post scripts with tools/xomeasure.py, whose tests give them known answers.
 
 | Bench | Stimulus | Figure |
 |---|---|---|
 | rneg | .ac at 16 MHz, motional branch removed, C0 and loads in place | -Re(Z) between the pins |
-| growth | motional branch preset small, 300 cycles, trapezoidal rule at 45 ps | 2 Lm ln(A2/A1) / (t2 - t1) + Rm |
-| steady | short runs find the amplitude of zero envelope slope, then 300 cycles, last 100 measured | duty cycle, supply current, envelope drift |
-| freq | as steady, trapezoidal rule at 40 ps | error against 15.998749 MHz |
+| growth | motional capacitor preset small, 300 cycles, trapezoidal rule at 45 ps | 2 Lm ln(A2/A1) / (t2 - t1) + Rm |
+| steady | runs of 300 cycles from a motional current preset at its peak, the pins held at the last run's means, until a run's envelope is within 1% of equilibrium; its last 100 cycles measured | duty cycle, supply current, motional current, drive level, envelope drift |
+| freq | as steady, then one run of 300 cycles from the same preset with the trapezoidal rule at 40 ps | error against 15.998749 MHz, CLK against the motional current |
 | linereg | supply ramped to 1.62 V, then stepped to 1.98 V | core current change |
-| startup | 0 to VDD in 10 us from all nodes at 0 | core current error from 20 us, against a running copy in the same deck |
+| startup | 0 to VDD in 10 us from all nodes at 0 | core current error from 20 us against a running copy in the same deck, and the time it enters 10% |
 | refstart | 0 to VDD in 1 ms | reference current error 20 us after the ramp, against a running copy |
-| refloop | reference loop opened at gate2, the gate of M2 on a port of xo_ref, .ac | peak loop gain |
+| refloop | reference loop opened at gate2, .ac | peak loop gain |
 | rout | XO held 300 mV below VDD, .dc | output resistance of xo_isrc |
-| ripple | 50 mV of 2 MHz on VDD | core current ripple |
+| ripple | 50 mV of 2 MHz on VDD, Gear integration | core current ripple |
 | slicer | the slicer alone at 0.2, 0.5 and 1.0 V of 16 MHz sine | duty cycle |
 | xtalring | the crystal and loads alone, ringing at freq's and growth's step | frequency and decay errors against the analytic values |
 | pincap | the IP without xo_cload at its operating point, .ac | each pin's own capacitance |
-| headroom | operating point | least VDS - max(VDS,sat, 4 kT/q) over xo_ref and xo_isrc |
+| headroom | operating point, every transistor of xo_ref and xo_isrc read from the netlist simulated | least VDS - max(VDS,sat, 4 kT/q) |
 | refnodeset | each degenerate state of the reference held through the operating point, then released for 30 us | worst reference current error |
-| isrcloop | the source's regulation loop opened at the cascode's gate, .ac | phase margin, unity-gain frequency, loop and amplifier gain |
-| isrcnodeset | the cascode's gate held at vdd and at 0 through the operating point, then released for 30 us | worst core current error |
+| isrcloop | the source's regulation loop opened between the amplifier and the cascode's gate, .ac | phase margin, unity-gain frequency, loop and amplifier gain |
+| isrcnodeset | the cascode's gate held at VDD and at 0 through the operating point, then released for 30 us | worst core current error |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt. The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line in the schematic and the layout of xo_ref alike, and two fault entries apply it and rebuild the GDS: one must fail the startup row, the other the reference_degenerate_states row.
+A steady run counts only when its envelope grows or decays at under 15 1/s, which is 1% of amplitude at the slowest relaxation that a current-limited core allows (Rm / 2 Lm, 1500 1/s), and its pins stayed within 10 mV of the levels they were held at. The drift limit is set the same way, 0.0094% over the 100 measured cycles, and no figure is given when the relaxation rate measured between the search runs is slower. freq gives no figure unless CLK's frequency over the measured cycles agrees with the motional current's within 1 ppm.
 
-xo_core is drawn by a gdstk script (layout/xo_core.py). In signoff/xo16m.toml its entry has a layout, so every row simulates the core as Magic extracts it, with capacitance only. signoff/xo_core.toml, of kind analog, lists xo_core alone, runs its DRC (KLayout and Magic), LVS and extraction, and holds neg_resistance on the extracted core at the four corners. The rneg deck includes the schematics of the other blocks for that configuration, and signoff drops those copies where it supplies the blocks itself. The planted fault tests/faults/core_contact.patch leaves out the mcons between the gate bar and the xi strap, and must fail lvs.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low), and signoff/xo16m.toml adds fs_hot (fs, 1.62 V, 125 C), a crossing that once failed, so every row holds there too. Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt.
 
-xo_ref is drawn the same way (layout/xo_ref.py) and is simulated extracted in signoff/xo16m.toml too. The drawn cell has the gate of M2 on a port of its own, gate2, which xo16m and every bench tie to vbn, except refloop, which opens the loop there. signoff/xo_ref.toml lists xo_ref alone, runs its DRC, LVS and extraction, and holds the startup row on the extracted reference at the four corners. The startup deck includes the schematics of the other blocks for that configuration.
+The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line in the schematic and the layout of xo_ref alike, and two fault entries apply it and rebuild the GDS: one must fail the startup row, the other the reference_degenerate_states row. tests/faults/core_contact.patch leaves out the mcons between xo_core's gate bar and its xi strap, and must fail LVS.
 
-CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BENCH --corner ss_cold --samples 0 -j 1`, user and system time, this machine), from which each bench's time-out in signoff/xo16m.toml is set at four times, and at least 2 minutes:
+CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BENCH --corner ss_cold --samples 0 -j 1`, user and system time, this machine, with the three drawn blocks extracted, on commit ca07e83), from which each bench's time-out in signoff/xo16m.toml is set at four times, and at least 2 minutes:
 
 | Bench | CPU s | Bench | CPU s | Bench | CPU s |
 |---|---|---|---|---|---|
-| freq | 112.4 | slicer | 40.8 | refstart | 2.5 |
-| growth | 69.2 | ripple | 3.9 | refloop | 2.0 |
-| steady | 66.1 | startup | 3.6 | headroom | 1.5 |
-| xtalring | 45.5 | linereg | 3.2 | refnodeset | 2.2 |
-| rneg | 1.8 | pincap | 1.8 | rout | 1.7 |
-| isrcloop | 1.7 | isrcnodeset | 1.9 | | |
+| freq | 851.6 | slicer | 28.2 | refstart | 6.9 |
+| steady | 377.4 | ripple | 15.8 | pincap | 4.8 |
+| growth | 365.8 | startup | 15.9 | rneg | 4.8 |
+| xtalring | 35.9 | refnodeset | 14.5 | headroom | 4.5 |
+| linereg | 12.6 | isrcnodeset | 6.7 | isrcloop | 4.4 |
+| refloop | 4.3 | rout | 4.0 | | |
 
-The startup, headroom, refnodeset, isrcloop and isrcnodeset times were taken again with the regulated source; the others are from the first cut.
+The steady and freq runs each spent 371 s of this in their three search runs. The clean-clone CI run of commit 2b3ecd7 on this machine's 8 cores (`.ci/run` with an empty HOME, `make test` and all four configurations) took 1334 s of wall time (22.2 minutes) and 8194 s of CPU time (8133 s user, 61 s system).
 
-The steady and freq runs spend about 20 s of this in the search for the equilibrium amplitude. The whole CI run in a fresh clone of commit 528077e took 4 min 58 s of wall time on 8 cores; its CPU time was not recorded (an earlier CI run of the first cut took 48 min of CPU time). The run above took 26 min 16 s of wall time and 52 min of CPU time on 2 cores.
-
-The design review of the plan is kept in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
+The design review of the plan and of its revisions is kept in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
 
 ## Status
 
-xo_core is drawn and `signoff run signoff/xo_core.toml` ends with SIGNOFF PASS. Its layout, rules and figures are described in doc/xo_core-layout.md. The table above predates the layout and comes from the schematic with estimated wire loads. xo_ref is drawn and `signoff run signoff/xo_ref.toml` ends with SIGNOFF PASS. Its layout, rules and figures, with the whole xo16m run on both drawn blocks extracted, are described in doc/xo_ref-layout.md. The other blocks are still schematics. The Verilog-A model, the layout of xo_isrc, and the datasheet are not built yet, and stand on the pending list with every row not met.
+xo_ref, xo_isrc and xo_core are drawn, and each of their configurations of kind analog ends with SIGNOFF PASS. signoff/xo16m.toml ends with SIGNOFF OPEN: the Verilog-A model, its agreement row and the planted fault on the source's copies are not built yet, the records too long for CI and the datasheet are not written yet, and all of them stand on the pending list.

@@ -31,7 +31,7 @@ xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management
 | XO | analog | crystal pin, core drain, current-source output |
 | CLK | output | clock at the crystal frequency, VDD swing, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 
-CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 3 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 3 ms is an estimate, not a simulated record. The small-signal growth from the crystal's thermal noise (0.5 nA of motional current) to the steady 1.7 mA takes 15 time constants of 2 Lm / (Rneg - Rm), which is 1.62 ms at the lowest negative resistance of the run below (427.7 ohm, ss_hot, mismatch sample 12, in the clean-clone CI run of commit 2b3ecd7). The rest covers the slower growth near the final amplitude. A long record made with the behavioural model will replace this estimate.
+CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 3 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 3 ms is an estimate, not a simulated record. The small-signal growth from the crystal's thermal noise (0.5 nA of motional current) to the steady 1.66 mA (tt) takes 15 time constants of 2 Lm / (Rneg - Rm), which is 1.62 ms at the lowest negative resistance of the run below (427.7 ohm, ss_hot, mismatch sample 12, in the clean-clone CI run of commit 2b3ecd7). The rest covers the slower growth near the final amplitude. A long record made with the behavioural model will replace this estimate.
 
 ## Blocks
 
@@ -94,7 +94,7 @@ The table below is the one that the clean-clone CI run of commit 2b3ecd7 wrote (
 | Core current error 30 us after the cascode's gate is released from each rail | at most 10 | 4.5809e-09 | % | fs_hot | 9.7501e-10 | 4.5809e-09 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload schematic |
 | Reference current error of an operating point started from each degenerate state | at most 10 | 0.038413 | % | ss_cold | 0.0058011 | 0.038413 | met | xo_ref, xo_isrc, xo_core extracted |
 
-The supply current is the mean over the last 100 cycles of steady oscillation and includes the clkbuf_4 that loads CLK. The specification bounds it at the typical corner only, where it is 314.1 uA. Its maximum over the corners in the same run is 462.7 uA, at ff_hot, above the typical limit of 400 uA, because the constant-gm source gives the core 363 uA there (its gm tracks 1/R of res_high_po, which is low at ff_hot, and mobility at 125 C). Rows below the model's row are the two stretch rows and the design review's rows of the project's own.
+The supply current is the mean over the last 100 cycles of steady oscillation and includes the clkbuf_4 that loads CLK. The specification bounds it at the typical corner only, where it is 314.1 uA. Its maximum over the corners in the same run is 462.7 uA, at ff_hot, above the typical limit of 400 uA, because the constant-gm source holds the core's gm at a fixed multiple of 1/R of res_high_po, whose resistance is low at ff_hot, while the carriers' mobility falls at 125 C, so the core draws 363 uA there. Rows below the model's row are the two stretch rows and the design review's rows of the project's own.
 
 Crystal drive level, from the same run's steady command at each corner (mean of the last 100 cycles; drive level Im^2 Rm / 2 with Rm = 60 ohm):
 
@@ -106,7 +106,7 @@ Crystal drive level, from the same run's steady command at each corner (mean of 
 | ff_hot | 2.004 mA | 120.4 uW | 462.7 uA | 363.1 uA |
 | fs_hot | 1.837 mA | 101.2 uW | 384.6 uA | 307.8 uA |
 
-This release has no amplitude regulation: the oscillation grows until the core's current limit holds it, and XO dips below ground for part of each cycle while the core conducts backwards. The drive level therefore follows the core current over the corners, from 62 to 120 uW. It is a figure, not a row of the specification; a crystal for this IP must be rated for at least the ff_hot figure.
+This release has no amplitude regulation: the oscillation grows until the core's current limit holds it, and XO dips below ground for part of each cycle while the core conducts backwards. The drive level therefore follows the core current over the corners, from 62 to 120 uW. It is a figure, not a row of the specification; the crystal's drive-level rating must cover at least the 120 uW of ff_hot.
 
 Other figures of the same run: the core current enters 10% of its final value 16.47 us after the supply ramp starts at ss_cold (10.71 us at tt, 10.70 us at ss_hot, 6.25 us at ff_hot, 7.48 us at fs_hot), against the 20 us at which the startup row reads it; CLK follows the motional current within 0.16 ppm at every corner; the envelope drifts by at most 0.0053% over the measured 100 cycles (freq at ff_hot) against the 0.0094% limit; every device of xo_isrc keeps at least 84.1 mV of headroom (fs_hot), and the least margin of all, 60.6 mV, is xo_ref's NMOS at ss_cold.
 

@@ -47,8 +47,8 @@ VIA_PAD = 0.32
 # cut (size, space), lower and upper metal, and each metal's least pad (x, y)
 # around a lone cut, for a lower metal that runs in y and an upper one in x
 VIAS = {
-    "mcon": ((0.17, 0.19), "li", "m1", (0.17, 0.17), (0.23, 0.29)),
-    "via": ((0.15, 0.17), "m1", "m2", (0.26, 0.32), (0.32, 0.26)),
+    "mcon": (MCON, "li", "m1", (0.17, 0.17), (0.23, 0.29)),
+    "via": (VIA, "m1", "m2", (0.26, 0.32), (0.32, 0.26)),
     "via2": ((0.2, 0.2), "m2", "m3", (0.37, 0.28), (0.33, 0.37)),
     "via3": ((0.2, 0.2), "m3", "m4", (0.32, 0.38), (0.33, 0.33)),
 }

@@ -11,9 +11,10 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 def bench_head(title, motional):
-    """Title, includes and the board of a command bench: the netlist signoff wrote,
-    the cells, the board, the crystal and the circuit, with the supply and the
-    crystal's parallel capacitance; motional is the instance line of its arm."""
+    """Title, includes and board of a command bench: signoff's model header and
+    netlist of the cells, the standard cells, the board, the crystal and the
+    circuit, with the supply and the crystal's parallel capacitance; motional is
+    the instance line of the crystal's motional arm."""
     pdk = Path(os.environ["PDK_ROOT"]) / "sky130A"
     return f"""\
 {title}

@@ -41,9 +41,9 @@ CLK is not valid until the crystal has built up, and the chip's logic must ignor
 | xo_isrc | copy of 25 units of the reference's 40/1 pfet_01v8_lvt mirror unit, and a cascode of 25 fingers of 32/1. A folded-cascode amplifier of about 10 uA holds the copy's drain at vmirror by driving the cascode's gate. The amplifier's output and the cascode's gate are ports that the level above ties. The copy's gate takes vbp through 100 kohm of res_high_po over an n-well at VDD, with a 1 pF MIM to VDD | 250.5 uA out, 9.9 uA in the amplifier |
 | xo_core | nfet_01v8 of 25 core units of 6.5/0.5 um, and Rb of 160 kohm at tt, drawn as 10 strips | carries the source's current |
 | xo_cload | two 18 pF cap_mim_m3_1, top plate on the pin | none |
-| xo_slicer | 1 pF MIM coupling, replica-biased first inverter through 1 Mohm, second inverter and buffer | 20.1 uA quiescent, 14 uA at 0.2 V of input |
+| xo_slicer | 1 pF MIM coupling, replica-biased first inverter through 1 Mohm, second inverter and buffer | 20.1 uA quiescent, 13.8 uA at 0.2 V of input |
 
-The currents come from an operating point at tt with each block on a supply of its own (plain ngspice, xo_ref, xo_isrc and xo_core extracted, on commit 2b3ecd7, the extracted netlist of its CI run), and the slicer's 14 uA from its own bench at tt. Each block is one hand-written SPICE subcircuit in cells/, and the top level cells/xo16m.spice only wires them. The core unit (nfet_01v8 6.5/0.5) is the common cell of M1, M2 and the core, so the core's gm is 12.5 times M1's at every corner. `make sizes` sweeps the kit's devices into gm/ID and inverter delay tables (build/tables) and prints each computed size with its reason, and `make test` checks those sizes against the cells.
+The currents come from an operating point at tt with each block on a supply of its own (plain ngspice, xo_ref, xo_isrc and xo_core extracted, on commit 2b3ecd7, the extracted netlist of its CI run), and the slicer's 13.8 uA from its own bench at tt in the same CI run (schematic, the mean supply current under 0.2 V of 16 MHz sine). Each block is one hand-written SPICE subcircuit in cells/, and the top level cells/xo16m.spice only wires them. The core unit (nfet_01v8 6.5/0.5) is the common cell of M1, M2 and the core, so the core's gm is 12.5 times M1's at every corner. `make sizes` sweeps the kit's devices into gm/ID and inverter delay tables (build/tables) and prints each computed size with its reason, and `make test` checks those sizes against the cells.
 
 ## Layout
 

@@ -6,7 +6,7 @@ TABLES := build/tables
 BLOCKS := xo_core xo_ref xo_isrc
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: setup tables sizes layout png run test sim signoff crossings mismatch-bound clean
+.PHONY: setup tables sizes layout model png run test sim signoff crossings mismatch-bound clean
 
 setup: build/.setup
 
@@ -27,6 +27,13 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/sky130.py build/.setup
 	$(PYTHON) layout/$*.py $@
 
+# the behavioural model, for ngspice's osdi loader
+model: build/xo16m.osdi
+
+build/xo16m.osdi: model/xo16m.va
+	mkdir -p build
+	openvaf $< -o $@
+
 # committed pictures, rendered from the GDS
 png: $(GDS)
 	for block in $(BLOCKS); do \
@@ -34,17 +41,17 @@ png: $(GDS)
 	done
 
 # the oscillator at the typical corner
-run: build/.setup
+run: build/.setup model
 	signoff sim $(CONFIG) rneg growth steady --corner tt --samples 0
 
-test: tables layout
+test: tables layout model
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) tools/size.py $(TABLES) --check
 
 sim: build/.setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: build/.setup
+signoff: build/.setup layout model
 	signoff run $(CONFIG)
 
 # each block's short benches at the crossings of the ranges, outside CI

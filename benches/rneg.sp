@@ -11,11 +11,7 @@ rneg: negative resistance between the crystal pins at 16 MHz, motional branch re
 .include cells/xo_cload.spice
 .include cells/xo_slicer.spice
 
-vsup vsup 0 {vdd}
-xc0 xi xo xtal_c0
-
-* test current into xi, out of xo
-iac xo xi dc 0 ac 1
+.include benches/lib/rneg_fixture.spice
 
 * core current, into port 4 (out) of the source
 * ngspice drops a .probe that names the port, so it is given by number.

@@ -20,6 +20,7 @@ MODEL_NAME = "xo16m_fit"
 # sweeps of the fits, about the operating point
 GATE_SWEEP = (-0.3, 0.5, 0.01)
 SOURCE_SWEEP_STEP = 0.005
+COUPLING_HZ = 20e3
 
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -154,6 +155,13 @@ let yk2_im = imag(yk2)
 print y11_re y11_im y12_re y12_im y21_re y21_im y22_re y22_im
 print ys_re ys_im yl_re yl_im gl_re gl_im yk1_re yk1_im yk2_re yk2_im
 
+* the slicer's coupling, well below its high-pass corner
+ac lin 1 {COUPLING_HZ:g} {COUPLING_HZ:g}
+let ha = v(xslicer_l.a)
+let ha_re = real(ha)
+let ha_im = imag(ha)
+print ha_re ha_im
+
 dc vcs_g {gate[0]:.6f} {gate[-1]:.6f} {GATE_SWEEP[2]}
 let gate_sweep_a = -i(vcs_d)
 wrdata gate_sweep.txt gate_sweep_a
@@ -200,7 +208,7 @@ def parameters(folder, ut):
     simulate(folder, "blocks", block_deck(vdd, xi, xo))
     values = printed(folder / "blocks.log")
     core_a, source_a, quiescent_a = need(values, "core_a", "source_a", "quiescent_a")
-    y = {name: complex_value(values, name) for name in ("y11", "y12", "y21", "y22", "ys", "yl", "gl", "yk1", "yk2")}
+    y = {name: complex_value(values, name) for name in ("y11", "y12", "y21", "y22", "ys", "yl", "gl", "yk1", "yk2", "ha")}
 
     core = xomodel.core_admittances(y["y11"], y["y12"], y["y21"], y["y22"])
     gate_v, gate_a = sweep(folder / "gate_sweep.txt")
@@ -225,6 +233,7 @@ def parameters(folder, ut):
         "slicer_c": slicer_c,
         "slicer_gain": slicer_gain,
         "slicer_delay": slicer_delay,
+        "slicer_coupling": xomodel.coupling_time(y["ha"], COUPLING_HZ),
         "quiescent_i": max(quiescent_a, 0.0),
     })
     report = {"vdd_ip": vdd, "xi_v": xi, "xo_v": xo, "bias_ua": 1e6 * bias, "supply_ua": 1e6 * supply,

@@ -136,6 +136,15 @@ def test_slicer_transfer_known_answer():
         xomodel.slicer_transfer(cmath.rect(100, -2.0))
 
 
+def test_coupling_time_known_answer():
+    tau, frequency = 1.2e-6, 20e3
+    jwt = 1j * 2 * math.pi * frequency * tau
+    assert xomodel.coupling_time(0.9 * jwt / (1 + jwt), frequency) == pytest.approx(tau, rel=1e-9)
+    # a low-pass lags instead
+    with pytest.raises(xomodel.FitError):
+        xomodel.coupling_time(0.9 / (1 + jwt), frequency)
+
+
 # the bench's log reading
 
 def test_printed_reads_numbers_and_need_fails_on_missing(tmp_path):

@@ -210,6 +210,14 @@ def slicer_transfer(gain):
     return abs(gain) * math.sqrt(1 + (OMEGA * delay) ** 2), delay
 
 
+def coupling_time(transfer, frequency):
+    """Time constant of a first-order high-pass from its transfer at a frequency below its corner."""
+    lead = math.atan2(transfer.imag, transfer.real)
+    if not 0 < lead < math.pi / 2:
+        raise FitError(f"coupling transfer {transfer:.4g} at {frequency:g} Hz is not a high-pass's")
+    return 1 / (2 * math.pi * frequency * math.tan(lead))
+
+
 def model_card(name, params):
     """The .model line of the OSDI module xo16m."""
     words = " ".join(f"{key}={value:.8g}" for key, value in sorted(params.items()))

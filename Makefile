@@ -6,7 +6,7 @@ TABLES := build/tables
 BLOCKS := xo_core xo_ref xo_isrc
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: setup tables sizes layout png run test sim signoff crossings mismatch-bound clean
+.PHONY: setup tables sizes layout png run test sim signoff crossings mismatch-bound phase-noise clean
 
 setup: build/.setup
 
@@ -55,6 +55,10 @@ crossings: build/.setup layout
 # rneg's mismatch samples with the model cards' larger PMOS Vth coefficient, outside CI
 mismatch-bound: build/.setup layout
 	$(PYTHON) tools/mismatch_bound.py doc/mismatch-bound.md
+
+# the clock's phase-noise floor at each corner, estimated from .noise, outside CI
+phase-noise: build/.setup layout
+	$(PYTHON) tools/phase_noise.py signoff/records/pnoise.toml doc/phase-noise.md
 
 clean:
 	rm -rf build spec

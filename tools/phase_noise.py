@@ -143,7 +143,7 @@ def report(config, commit, results, known):
         "within 2% at the corner's temperature, with R read from the operating point, or the bench gives "
         f"no figure. In these runs it was within {100 * resistor_error:.2g}% at every corner.",
         "2. A transient of 200 cycles starts from a motional current preset at the peak that the steady "
-        "command measured (README's drive-level table, clean-clone CI run of 2b3ecd7). Over the last 50 "
+        "command measured in the clean-clone CI run of 2b3ecd7. Over the last 50 "
         "cycles the envelope must move at under 15 1/s, steady's own limit for a run within 1% of "
         "equilibrium. The amplitude at XI is the slope at each crossing of its mean divided by 2 pi f0, "
         "averaged as 1 / slope^2 over the rising and falling edges, which is how the noise at each crossing "
@@ -165,8 +165,8 @@ def report(config, commit, results, known):
         "",
         "The jitter density is the one-sided density of the time error of CLK's edges, so the rms jitter "
         "over a band B of the floor is the density times sqrt(B). The form S / (2 A^2), which counts one "
-        "sideband only, reads 3 dB low. tests/test_noisefloor.py checks the formula against the zero "
-        "crossings of a sampled sine with added noise.",
+        "sideband only, reads 3 dB low. The project's tests check the formula against the zero crossings "
+        "of a sampled sine with added noise.",
         "",
         "## Assumptions and limits",
         "",

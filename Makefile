@@ -6,7 +6,7 @@ TABLES := build/tables
 BLOCKS := xo_core xo_ref xo_isrc
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: setup tables sizes layout model png run test sim signoff crossings mismatch-bound phase-noise clean
+.PHONY: setup tables sizes layout model png run test sim signoff crossings mismatch-bound phase-noise records sweeps plots clean
 
 setup: build/.setup
 
@@ -66,6 +66,24 @@ mismatch-bound: build/.setup layout
 # the clock's phase-noise floor at each corner, estimated from .noise, outside CI
 phase-noise: build/.setup layout
 	$(PYTHON) tools/phase_noise.py signoff/records/pnoise.toml doc/phase-noise.md
+
+# the model's long records at every corner, with the transistor record's comparison, outside CI
+records: build/.setup layout model
+	$(PYTHON) tools/records.py doc/records.md
+
+# rneg against temperature at each process corner, for the datasheet, outside CI
+SWEEP_CORNERS := tt_typ ss_typ ff_typ sf_typ fs_typ tt_rc_high tt_rc_low
+SWEEP_TEMPS := -40,-10,27,55,85,125
+sweeps: build/.setup layout
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim signoff/records/process.toml rneg --corner $$corner --samples 0 --at temp=$(SWEEP_TEMPS) \
+			--out build/sweeps/$$corner || exit 1; \
+	done
+
+# the datasheet's plots from the records, the sweeps and a CI run's tree (CI=path)
+CI ?= .
+plots: build/.setup
+	$(PYTHON) tools/plots.py --ci $(CI)
 
 clean:
 	rm -rf build spec

@@ -65,3 +65,41 @@ def simulate(folder, name, text):
     if result.returncode != 0 or failed:
         raise SimulationError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(failed[:3])}")
     return seconds
+
+
+def raw_rows(raw, vectors):
+    """Rows in a binary rawfile of time and the given number of vectors that ngspice is still writing."""
+    if not raw.is_file():
+        return 0
+    with open(raw, "rb") as handle:
+        head = handle.read(4096)
+    end = head.find(b"Binary:\n")
+    if end < 0:
+        return 0
+    return (raw.stat().st_size - end - 8) // (8 * (1 + vectors))
+
+
+def simulate_raw(folder, name, text, vectors, step_limit, poll_s=20):
+    """Run one deck in batch mode into name.raw, stopped once it has written more than
+    step_limit rows of time and vectors; returns the CPU seconds it took."""
+    (folder / f"{name}.sp").write_text(text)
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                code = process.wait(timeout=poll_s)
+                break
+            except subprocess.TimeoutExpired:
+                if raw_rows(raw, vectors) > step_limit:
+                    process.kill()
+                    process.wait()
+                    raise SimulationError(f"{name}: stopped after {step_limit} steps") from None
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    failed = log_failures((folder / f"{name}.log").read_text(errors="replace"))
+    if code != 0 or failed:
+        raise SimulationError(f"{name}: ngspice failed ({code}): {'; '.join(failed[:3])}")
+    return seconds

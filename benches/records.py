@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Long records of the Verilog-A model: build-up from the crystal's thermal-noise level, and pulling.
+
+usage: records.py thermal|fine|transistor
+  thermal     the record at the corner, from 0.5 nA of motional current, and the pulling runs
+  fine        the same record at a tenth of the step, kept around the CLK-valid time of thermal
+  transistor  the model from the transistor record's preset, at its step and for its length
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+import buildup  # noqa: E402
+import model as fit  # noqa: E402
+import xomeasure as xm  # noqa: E402
+import xomodel  # noqa: E402
+from spicerun import SPICEINIT, SimulationError, simulate, simulate_raw  # noqa: E402
+
+REFERENCE_HZ = 15.998749e6
+VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)"}
+
+# The motional branch's thermal energy kT is Lm i^2 / 2 on average, so its current is
+# sqrt(2 kT / Lm), 0.65 nA peak at 27 C; 1 mV on cm is 0.5 nA (w Cm vc0).
+THERMAL_PRESET = "vc0=1m"
+
+RUNS = {
+    # step bound, stop, start of the kept data, options
+    "thermal": (100e-12, 5e-3, 0.0, "method=trap"),
+    "fine": (10e-12, None, None, "method=trap"),
+    # the transistor record's own preset, step and options
+    "transistor": (0.6e-9, 2e-3, 0.0, "method=trap trtol=2"),
+}
+TRANSISTOR_PRESET = "vc0=1"
+
+# the fine run keeps this much either side of the thermal record's CLK-valid time
+FINE_BEFORE_S = 150e-6
+FINE_AFTER_S = 250e-6
+
+# growth from just after the preset's kick, up to a hundredth of the end amplitude
+SKIP_S = 2e-6
+SMALL_SIGNAL = 0.01
+END_CYCLES = 100
+LAST_CYCLES = 1000
+# settling fit over the record's last part
+FIT_SHARE = 0.4
+
+# pulling: both load capacitors scaled by this much either way
+PULL_SHARE = 0.01
+PULL_CYCLES = 300
+PULL_MEASURED = 100
+PULL_STEP_S = 40e-12
+
+STEP_SLACK = 1.05
+
+
+def deck(title, card, preset, step, stop, start, options):
+    return f"""\
+{title}
+.include {os.environ["SIGNOFF_HEADER"]}
+.include {ROOT}/benches/lib/board_model.spice
+.include {ROOT}/benches/lib/crystal.spice
+{card}
+nxo16m vdd 0 xi xo clk {fit.MODEL_NAME}
+
+vsup vsup 0 {{vdd}}
+xc0 xi xo xtal_c0
+xxtal xi xo xtal_motional {preset}
+
+.option {options}
+.save {" ".join(VECTORS.values())}
+.tran {step:g} {stop:g} {start:g} {step:g}
+.end
+"""
+
+
+def crystal(folder):
+    """Rm and Lm of the bench crystal, read from ngspice."""
+    simulate(folder, "crystal", f"""\
+records: the bench crystal's motional branch
+.include {ROOT}/benches/lib/crystal.spice
+xxtal a 0 xtal_motional
+ra a 0 1
+.control
+op
+let rm = @r.xxtal.rm[resistance]
+let lm = @l.xxtal.lm[inductance]
+print rm lm
+.endc
+.end
+""")
+    return fit.need(fit.printed(folder / "crystal.log"), "rm", "lm")
+
+
+def record(folder, name, card, preset, step, stop, start, options):
+    """Run one record and read it back; returns the data and the CPU seconds."""
+    steps = int(STEP_SLACK * (stop - start) / step) + 1000
+    text = deck(f"records: the model, {name}", card, preset, step, stop, start, options)
+    cpu = simulate_raw(folder, name, text, len(VECTORS), steps)
+    data = buildup.read_raw(folder / f"{name}.raw", VECTORS)
+    (folder / f"{name}.raw").unlink()
+    if data["t"][-1] < stop * (1 - 1e-9):
+        raise xm.MeasureError(f"{name} ends at {data['t'][-1]:.6g} s")
+    return data, cpu
+
+
+def clock_valid(data, vdd, final_period):
+    rises, falls = buildup.clock_edges(data["t"], data["clk"], vdd)
+    valid = buildup.clock_valid_time(rises, falls, final_period, buildup.CLOCK_WINDOW, buildup.CLOCK_TOLERANCE,
+                                     buildup.CLOCK_DUTY)
+    if valid is None:
+        raise xm.MeasureError("CLK is not valid over the record's last cycles")
+    return valid, rises
+
+
+def build_up(data, vdd, rm, lm, log):
+    """Figures of a build-up record, and its envelope."""
+    t = data["t"]
+    tc, amplitude = buildup.cycle_envelope(t, data["im"])
+    end = float(np.mean(amplitude[-END_CYCLES:]))
+    rate, first, last = buildup.small_signal_rate(tc, amplitude, SKIP_S, SMALL_SIGNAL * end)
+    log(f"small signal from {1e6 * first:.1f} to {1e6 * last:.1f} us")
+    figures = {"start_motional_na": 1e9 * amplitude[0], "growth_rate_per_s": rate, "rneg_ohm": 2 * lm * rate + rm}
+
+    tb, ab = buildup.block_means(tc, amplitude)
+    fitted = tb >= t[-1] * (1 - FIT_SHARE)
+    final, offset, tau, rms = buildup.fit_settling(tb[fitted], ab[fitted])
+    figures.update({"end_motional_ma": 1e3 * end, "final_motional_ma": 1e3 * final, "settling_tau_us": 1e6 * tau,
+                    "fit_rms_pct": 100 * rms / final, "end_short_pct": 100 * (final - end) / final,
+                    "drive_uw": 1e6 * rm * final ** 2 / 2})
+    for fraction in (0.9, 0.99):
+        time, extrapolated = buildup.reach_time(tb, ab, final, fraction, offset, tau)
+        figures[f"t{round(100 * fraction)}{'_extrapolated' if extrapolated else ''}_us"] = 1e6 * time
+
+    rises, _ = buildup.clock_edges(t, data["clk"], vdd)
+    if rises.size <= LAST_CYCLES + buildup.CLOCK_WINDOW:
+        raise xm.MeasureError(f"{rises.size} qualified clock edges, too few to judge")
+    start, stop = rises[-1 - LAST_CYCLES], rises[-1]
+    clock = LAST_CYCLES / (stop - start)
+    bias = buildup.step_bias(t, clock, start, stop)
+    figures["freq_error_ppm"] = 1e6 * (clock / (1 - bias) / REFERENCE_HZ - 1)
+    figures["step_bias_ppm"] = 1e6 * bias
+    valid, _ = clock_valid(data, vdd, 1 / clock)
+    figures["clk_valid_us"] = 1e6 * valid
+    figures["first_edge_us"] = 1e6 * rises[0]
+    return figures, (tc, amplitude), 1 / clock
+
+
+def pulling(folder, params, current):
+    """Frequency change for the load capacitors scaled up and down together, ppm per % of them."""
+    frequencies = []
+    stop = PULL_CYCLES / 16e6
+    for sign, name in ((-1, "pull_low"), (1, "pull_high")):
+        scaled = dict(params)
+        for key in ("load_xi", "load_xo"):
+            scaled[key] = params[key] * (1 + sign * PULL_SHARE)
+        card = xomodel.model_card(fit.MODEL_NAME, scaled)
+        text = deck(f"records: the model with its load capacitors at {1 + sign * PULL_SHARE:g} times", card,
+                    f"i0={current:.6g}", PULL_STEP_S, stop, 0.0, "method=trap")
+        simulate_raw(folder, name, text, len(VECTORS), int(STEP_SLACK * stop / PULL_STEP_S) + 1000)
+        data = buildup.read_raw(folder / f"{name}.raw", VECTORS)
+        (folder / f"{name}.raw").unlink()
+        t = data["t"]
+        frequencies.append(xm.frequency_hz(t, data["im"], 0.0, stop * (1 - PULL_MEASURED / PULL_CYCLES), t[-1]))
+    return 1e6 * (frequencies[1] / frequencies[0] - 1) / (2 * 100 * PULL_SHARE)
+
+
+def write_envelope(folder, tc, amplitude):
+    rows = buildup.write_envelope(folder / "envelope.csv", tc, amplitude)
+    print(f"envelope: {rows} rows in {folder / 'envelope.csv'}", file=sys.stderr)
+
+
+def main(mode):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder.mkdir(parents=True, exist_ok=True)
+    if not fit.OSDI.is_file():
+        raise SimulationError(f"no compiled model {fit.OSDI}: run make model")
+    (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {fit.OSDI}\n")
+
+    def log(text):
+        print(text, file=sys.stderr)
+
+    params, report = fit.parameters(folder, xomodel.thermal_voltage(float(os.environ["SIGNOFF_TEMP"])))
+    card = xomodel.model_card(fit.MODEL_NAME, params)
+    (folder / "model_card.txt").write_text(card + "\n")
+    log(f"model: gm {report['gm_ms']:.4g} mS, bias {report['bias_ua']:.4g} uA")
+    rm, lm = crystal(folder)
+
+    step, stop, start, options = RUNS[mode]
+    if mode == "transistor":
+        data, cpu = record(folder, "record", card, TRANSISTOR_PRESET, step, stop, start, options)
+        figures, (tc, amplitude), _ = build_up(data, vdd, rm, lm, log)
+        write_envelope(folder, tc, amplitude)
+    else:
+        data, cpu = record(folder, "record", card, THERMAL_PRESET, *RUNS["thermal"])
+        figures, (tc, amplitude), period = build_up(data, vdd, rm, lm, log)
+        write_envelope(folder, tc, amplitude)
+        if mode == "thermal":
+            figures["pull_ppm_per_pct"] = pulling(folder, params, figures["final_motional_ma"] * 1e-3)
+        else:
+            valid = figures["clk_valid_us"] * 1e-6
+            coarse = valid
+            fine, fine_cpu = record(folder, "fine", card, THERMAL_PRESET, step, valid + FINE_AFTER_S,
+                                    max(valid - FINE_BEFORE_S, 0.0), options)
+            cpu += fine_cpu
+            # the final period of the coarse record, less the bias of its steps
+            valid, _ = clock_valid(fine, vdd, period * (1 - figures["step_bias_ppm"] * 1e-6))
+            figures = {"clk_valid_us": 1e6 * valid, "coarse_clk_valid_us": 1e6 * coarse,
+                       "clk_valid_change_us": 1e6 * (valid - coarse)}
+    log(f"records {mode}: cpu {cpu:.0f} s")
+    for name, value in figures.items():
+        xm.emit(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in RUNS:
+        sys.exit(f"usage: {sys.argv[0]} {'|'.join(RUNS)}")
+    try:
+        sys.exit(main(sys.argv[1]))
+    except (SimulationError, xm.MeasureError, xomodel.FitError, KeyError) as error:
+        sys.exit(f"records: {error}")

@@ -96,14 +96,18 @@ comes from that CI run.
      - The model also takes gds and the core's capacitances from block
        simulations.
      - model bench (row model_agreement)
-     - not built yet (pending)
+     - met: 0.14% at tt in the clean-clone CI run of e5df1a4 (589.85 ohm
+       against 590.66 ohm); 0.12% at ss_hot and 0.16% at ff_hot in single
+       runs of the model bench outside CI
    * - DR9
      - Removing a quarter of the source's copies leaves neg_resistance
        passing, so the fault would be missed.
      - major
      - The planted fault leaves only a quarter of the copies.
-     - fault entry isrc_quarter
-     - not built yet (pending)
+     - fault entries isrc_quarter and isrc_quarter_model
+     - caught in the CI run of e5df1a4: 6 of 25 copies give 181 ohm at tt,
+       137 at ss_cold, 131 at ss_hot, 239 at ff_hot and 175 at fs_hot, and
+       the model's own rneg falls from 590 to 181 ohm at tt
    * - DR10
      - 300,000 steps of 80 BSIM4 instances break the 30-minute CI aim.
      - major
@@ -143,8 +147,8 @@ comes from that CI run.
        build-up
      - held: a 30 us run at tt with the crystal at rest and 50 mV of 2 MHz
        ripple gave 20 full-swing CLK edges in 10 us. Fixed in the port
-       table: 3 ms, an estimate from the lowest negative resistance until
-       the model gives a record
+       table: 1.7 ms, from the model's records (CLK valid from 1065 us at
+       ss_hot) with the bias start-up and a margin of half again
 
 Review of the first cut
 -----------------------

@@ -2,7 +2,8 @@
 """Run the model's long records at every corner and write their table, with the comparison against the
 transistor record at tt.
 
-usage: records.py REPORT [--jobs N]
+usage: records.py REPORT [--jobs N] [--collect]
+  --collect  write the report from the runs already in build/records, running nothing
 """
 
 import argparse
@@ -120,13 +121,21 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("report")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--collect", action="store_true")
     args = parser.parse_args()
-    commit = revision()
-
     names = corners()
     jobs = [("records", name) for name in names] + [("records_fine", "tt"), ("records_transistor", "tt")]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        logs = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
+    if args.collect:
+        if not (OUT / "commit.txt").is_file():
+            raise RecordError(f"no {OUT / 'commit.txt'}: the records have not been run")
+        commit = (OUT / "commit.txt").read_text().strip()
+        logs = {job: OUT / f"{job[0]}-{job[1]}" / "spec" / job[0] / job[1] / "command.log" for job in jobs}
+    else:
+        commit = revision()
+        OUT.mkdir(parents=True, exist_ok=True)
+        (OUT / "commit.txt").write_text(commit + "\n")
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            logs = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
 
     lines = [
         "# Long records of the model",

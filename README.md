@@ -31,7 +31,7 @@ xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management
 | XO | analog | crystal pin, core drain, current-source output |
 | CLK | output | clock at the crystal frequency, VDD swing, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 
-CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 3 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 3 ms is an estimate, not a simulated record. The small-signal growth from the crystal's thermal noise (0.5 nA of motional current) to the steady 1.66 mA (tt) takes 15 time constants of 2 Lm / (Rneg - Rm), which is 1.62 ms at the lowest negative resistance of the run below (427.7 ohm, ss_hot, mismatch sample 12, in the clean-clone CI run of commit 2b3ecd7). The rest covers the slower growth near the final amplitude. A long record made with the behavioural model will replace this estimate.
+CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 1.7 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 1.7 ms comes from the behavioural model's records from the crystal's thermal-noise level (doc/records.md): CLK is valid from 1065 us at the latest corner, ss_hot, and the 20 us that the bias may take and a margin of half again are added. The margin covers the slower growth of the worst mismatch sample and the larger amplitude that the real slicer needs under supply ripple, as the datasheet (doc/datasheet.md) explains.
 
 ## Blocks
 
@@ -44,6 +44,10 @@ CLK is not valid until the crystal has built up, and the chip's logic must ignor
 | xo_slicer | 1 pF MIM coupling, replica-biased first inverter through 1 Mohm, second inverter and buffer | 20.1 uA quiescent, 13.8 uA at 0.2 V of input |
 
 The currents come from an operating point at tt with each block on a supply of its own (plain ngspice, xo_ref, xo_isrc and xo_core extracted, on commit 2b3ecd7, the extracted netlist of its CI run), and the slicer's 13.8 uA from its own bench at tt in the same CI run (schematic, the mean supply current under 0.2 V of 16 MHz sine). Each block is one hand-written SPICE subcircuit in cells/, and the top level cells/xo16m.spice only wires them. The core unit (nfet_01v8 6.5/0.5) is the common cell of M1, M2 and the core, so the core's gm is 12.5 times M1's at every corner. `make sizes` sweeps the kit's devices into gm/ID and inverter delay tables (build/tables) and prints each computed size with its reason, and `make test` checks those sizes against the cells.
+
+## Behavioural model
+
+model/xo16m.va is a Verilog-A model of the whole IP for OpenVAF, with the top cell's ports, and `make model` compiles it to build/xo16m.osdi. The core is an EKV transconductor with output conductance and mobility reduction, which enters triode near ground and conducts backwards below it, with its gate, drain and gate-to-drain capacitances and Rb. The source saturates with a tanh knee as XO nears VDD. The load capacitors, the slicer's input admittance and a continuous CLK that follows XI through the slicer's coupling and gain complete it. The model bench takes every parameter from simulations of the blocks at the corner (tools/xomodel.py fits them) and compares the model's rneg with the transistors' in the same fixture. The datasheet gives the laws and parameters.
 
 ## Layout
 
@@ -61,7 +65,7 @@ In signoff/xo16m.toml each drawn block has its layout, so every row there simula
 
 ## Results
 
-The table below is the one that the clean-clone CI run of commit 2b3ecd7 wrote (`signoff run signoff/xo16m.toml` in .ci/run, build/signoff/xo16m/spec/table.md), with one column added here: the netlist that each row's bench simulated. In that run xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. signoff's status reads 'met on the schematic' while any block that a bench holds is a schematic, and 'met' where every block it holds is extracted. The run ended with SIGNOFF OPEN: the model's row is not measured, because the model is not built, and it stands on the pending list. Both stretch rows are met and gate nothing.
+The table below is the one that the clean-clone CI run of commit e5df1a4 wrote (`signoff run signoff/xo16m.toml` in .ci/run, build/signoff/xo16m/spec/table.md), with one column added here: the netlist that each row's bench simulated. In that run xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. signoff's status reads 'met on the schematic' while any block that a bench holds is a schematic, and 'met' where every block it holds is extracted. The run ended with SIGNOFF PASS, and the four fault entries were caught. Both stretch rows are met and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -77,7 +81,7 @@ The table below is the one that the clean-clone CI run of commit 2b3ecd7 wrote (
 | Peak gain of the reference's positive-feedback loop | at most 0.8 | 0.45304 |  | ff_hot | 0.41038 | 0.45304 | met | xo_ref, xo_isrc, xo_core extracted |
 | Reference current error 20 us after the end of a 1 ms supply ramp | at most 10 | 0.0030136 | % | ss_cold | 1.0754e-06 | 0.0030136 | met | xo_ref, xo_isrc, xo_core extracted |
 | Phase margin of the current source's regulation loop | at least 60 | 88.153 | deg | ff_hot | 88.153 | 88.626 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
-| Model negative resistance against the transistors | at most 15 |  | % |  |  |  | not measured | not run: the model is not built |
+| Model negative resistance against the transistors | at most 15 | 0.13676 | % | tt | 0.13676 | 0.13676 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic; and the model |
 | Current-source output resistance with 300 mV across it | at least 1 | 27.481 | MOhm | ss_cold | 27.481 | 27.481 | met (stretch) | xo_ref, xo_isrc extracted |
 | Core current ripple under 50 mV of 2 MHz supply ripple | at most 1 | 0.64335 | % | tt | 0.64335 | 0.64335 | met on the schematic (stretch) | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
 | Slicer alone, duty cycle at 0.2 V of 16 MHz sine | at least 48, at most 52 | 49.264 | % | fs_hot | 49.264 | 49.932 | met on the schematic | schematic only: xo_slicer, xo_cload |
@@ -93,8 +97,9 @@ The table below is the one that the clean-clone CI run of commit 2b3ecd7 wrote (
 | DC gain of the current source's regulation amplifier | at least 40 | 50.267 | dB | fs_hot | 50.267 | 56.415 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload, xo_slicer schematic |
 | Core current error 30 us after the cascode's gate is released from each rail | at most 10 | 4.5809e-09 | % | fs_hot | 9.7501e-10 | 4.5809e-09 | met on the schematic | xo_ref, xo_isrc, xo_core extracted; xo_cload schematic |
 | Reference current error of an operating point started from each degenerate state | at most 10 | 0.038413 | % | ss_cold | 0.0058011 | 0.038413 | met | xo_ref, xo_isrc, xo_core extracted |
+| The model's own negative resistance at 16 MHz | at least 300 | 589.85 | ohm | tt | 589.85 | 589.85 | met on the schematic | the model, its parameters from xo_ref, xo_isrc, xo_core extracted and xo_cload, xo_slicer schematic |
 
-The supply current is the mean over the last 100 cycles of steady oscillation and includes the clkbuf_4 that loads CLK. The specification bounds it at the typical corner only, where it is 314.1 uA. Its maximum over the corners in the same run is 462.7 uA, at ff_hot, above the typical limit of 400 uA, because the constant-gm source holds the core's gm at a fixed multiple of 1/R of res_high_po, whose resistance is low at ff_hot, while the carriers' mobility falls at 125 C, so the core draws 363 uA there. Rows below the model's row are the two stretch rows and the design review's rows of the project's own.
+The supply current is the mean over the last 100 cycles of steady oscillation and includes the clkbuf_4 that loads CLK. The specification bounds it at the typical corner only, where it is 314.1 uA. Its maximum over the corners in the same run is 462.7 uA, at ff_hot, above the typical limit of 400 uA, because the constant-gm source holds the core's gm at a fixed multiple of 1/R of res_high_po, whose resistance is low at ff_hot, while the carriers' mobility falls at 125 C, so the core draws 363 uA there. Rows below the model's agreement row are the two stretch rows, the design review's rows of the project's own and the model's own negative resistance.
 
 Crystal drive level, from the same run's steady command at each corner (mean of the last 100 cycles; drive level Im^2 Rm / 2 with Rm = 60 ohm):
 
@@ -112,20 +117,20 @@ Other figures of the same run: the core current enters 10% of its final value 16
 
 ## Getting started
 
-The project needs ngspice 45, KLayout, Magic and Netgen, the sky130A PDK under $PDK_ROOT, Python 3 and `signoff`, the sign-off command installed on these machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. Two commands do all the set-up on a fresh machine:
+The project needs ngspice 45, OpenVAF, KLayout, Magic and Netgen, the sky130A PDK under $PDK_ROOT, Python 3 and `signoff`, the sign-off command installed on these machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make run` | installs the Python packages, then runs the oscillator at tt and prints its figures (rneg, growth and steady, without mismatch samples) |
-| `make test` | installs the Python packages, builds the gm/ID tables and the GDS of the drawn blocks, and runs the project's tests, as CI does |
+| `make test` | installs the Python packages, builds the gm/ID tables, the GDS of the drawn blocks and the Verilog-A model, and runs the project's tests, as CI does |
 
 CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`.
 
-Two make targets run outside CI and write their tables into doc/. `make crossings` runs the short benches of every block (rneg, headroom, refnodeset, isrcloop, isrcnodeset and slicer) at the crossings of the specification's ranges (signoff/crossings/xo16m.toml), and `make mismatch-bound` reruns rneg's mismatch samples with the PMOS mismatch coefficient of the kit's model cards.
+Several make targets run outside CI and write their reports into doc/. `make crossings` runs the short benches of every block (rneg, headroom, refnodeset, isrcloop, isrcnodeset and slicer) at the crossings of the specification's ranges (signoff/crossings/xo16m.toml), and `make mismatch-bound` reruns rneg's mismatch samples with the PMOS mismatch coefficient of the kit's model cards. `make records` runs the behavioural model's long records at every corner (doc/records.md), `make xrecord` the transistor-level record at tt (doc/xrecord.md), `make phase-noise` the estimate of CLK's phase-noise floor (doc/phase-noise.md), and `make sweeps` rneg against temperature at each process corner. `make plots CI=ROOT` draws the datasheet's plots from these runs and from the CI run left in ROOT. Their configurations are in signoff/records/, which CI does not run. The datasheet is doc/datasheet.md.
 
 ## Verification
 
-Benches are plain ngspice decks in benches/, except steady, freq and headroom, which are commands. They feed VDD through 1 ohm, put 1.5 pF of board strays on each pin, and load CLK with one sky130_fd_sc_hd__clkbuf_4 and 50 fF (benches/lib/board.spice). The crystal is a bench model of 60 ohm, 19.8 mH and 5 fF with 3 pF of shunt capacitance (benches/lib/crystal.spice). Its motional branch can be preset with a charge on its capacitor or a current in its inductor, each applied by a source that steps at t = 0. Waveform figures are computed from the decks' data by post scripts with tools/xomeasure.py, whose tests give them known answers.
+Benches are plain ngspice decks in benches/, except steady, freq, headroom and model, which are commands. They feed VDD through 1 ohm, put 1.5 pF of board strays on each pin, and load CLK with one sky130_fd_sc_hd__clkbuf_4 and 50 fF (benches/lib/board.spice). The crystal is a bench model of 60 ohm, 19.8 mH and 5 fF with 3 pF of shunt capacitance (benches/lib/crystal.spice). Its motional branch can be preset with a charge on its capacitor or a current in its inductor, each applied by a source that steps at t = 0. Waveform figures are computed from the decks' data by post scripts with tools/xomeasure.py, whose tests give them known answers.
 
 | Bench | Stimulus | Figure |
 |---|---|---|
@@ -146,12 +151,13 @@ Benches are plain ngspice decks in benches/, except steady, freq and headroom, w
 | refnodeset | each degenerate state of the reference held through the operating point, then released for 30 us | worst reference current error |
 | isrcloop | the source's regulation loop opened between the amplifier and the cascode's gate, .ac | phase margin, unity-gain frequency, loop and amplifier gain |
 | isrcnodeset | the cascode's gate held at VDD and at 0 through the operating point, then released for 30 us | worst core current error |
+| model | command: each block alone at the pins' operating voltages gives the model's parameters, then the Verilog-A model and the transistors run rneg's fixture | the model's rneg and its error against the transistors' |
 
 A steady run counts only when its envelope grows or decays at under 15 1/s, which is 1% of amplitude at the slowest relaxation that a current-limited core allows (Rm / 2 Lm, 1500 1/s), and its pins stayed within 10 mV of the levels they were held at. The drift limit is set the same way, 0.0094% over the 100 measured cycles, and no figure is given when the relaxation rate measured between the search runs is slower. freq gives no figure unless CLK's frequency over the measured cycles agrees with the motional current's within 1 ppm.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low), and signoff/xo16m.toml adds fs_hot (fs, 1.62 V, 125 C), a crossing that once failed, so every row holds there too. Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt.
 
-The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line in the schematic and the layout of xo_ref alike, and two fault entries apply it and rebuild the GDS: one must fail the startup row, the other the reference_degenerate_states row. tests/faults/core_contact.patch leaves out the mcons between xo_core's gate bar and its xi strap, and must fail LVS.
+The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line in the schematic and the layout of xo_ref alike, and two fault entries apply it and rebuild the GDS: one must fail the startup row, the other the reference_degenerate_states row. tests/faults/core_contact.patch leaves out the mcons between xo_core's gate bar and its xi strap, and must fail LVS. tests/faults/isrc_quarter.patch leaves xo_isrc with 6 of its 25 copies, in the schematic and the layout alike. One entry must fail neg_resistance at every corner (it reads 131 to 239 ohm), and a second must fail the model's own rneg row, because the model bench fits the faulty source too (181 ohm at tt).
 
 CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BENCH --corner ss_cold --samples 0 -j 1`, user and system time, this machine, with the three drawn blocks extracted, on commit ca07e83), from which each bench's time-out in signoff/xo16m.toml is set at four times, and at least 2 minutes:
 
@@ -170,4 +176,4 @@ The design review of the plan and of its revisions is kept in doc/design_review.
 
 ## Status
 
-xo_ref, xo_isrc and xo_core are drawn, and each of their configurations of kind analog ends with SIGNOFF PASS. signoff/xo16m.toml ends with SIGNOFF OPEN: the Verilog-A model, its agreement row and the planted fault on the source's copies are not built yet, the records too long for CI and the datasheet are not written yet, and all of them stand on the pending list.
+xo_ref, xo_isrc and xo_core are drawn, and each of their configurations of kind analog ends with SIGNOFF PASS. signoff/xo16m.toml ends with SIGNOFF PASS, with every row of the specification met at its corners and the model within 0.14% of the transistors at tt. The model's long records, the transistor-level record, the phase-noise estimate and the datasheet are in doc/.

@@ -36,7 +36,7 @@ COLUMNS = [
     ("t90_us", "90% time", "us", "{:.0f}"),
     ("t99_us", "99% time", "us", "{:.0f}"),
     ("final_motional_ma", "Final motional current", "mA", "{:.3f}"),
-    ("end_short_pct", "Record ends short by", "%", "{:.2f}"),
+    ("end_short_pct", "Record ends short by", "%", "{:.4f}"),
     ("settling_tau_us", "Settling time constant", "us", "{:.0f}"),
     ("drive_uw", "Drive level", "uW", "{:.1f}"),
     ("freq_error_ppm", "Frequency error", "ppm", "{:+.1f}"),
@@ -169,7 +169,7 @@ def main():
             f"At tt the record was run again at a step of at most 10 ps, kept from 150 us before to 250 us "
             f"after the CLK-valid time of the 100 ps record. CLK is valid from {fine['clk_valid_us']:.1f} us "
             f"there, against {fine['coarse_clk_valid_us']:.1f} us at 100 ps, a change of "
-            f"{fine['clk_valid_change_us']:+.1f} us.")
+            f"{1e3 * fine['clk_valid_change_us']:+.1f} ns.")
     except (RecordError, KeyError) as error:
         failures.append(f"tt, 10 ps: {error_line(logs[('records_fine', 'tt')])} ({error})")
     if valid:
@@ -193,6 +193,7 @@ def main():
         for key, title, unit, form in [("growth_rate_per_s", "Envelope growth rate", "1/s", "{:.0f}"),
                                        ("rneg_ohm", "Rneg from growth", "ohm", "{:.1f}"),
                                        ("t90_us", "90% time", "us", "{:.0f}"),
+                                       ("clk_valid_us", "CLK valid", "us", "{:.0f}"),
                                        ("final_motional_ma", "Final motional current", "mA", "{:.3f}"),
                                        ("end_short_pct", "Record ends short of its final amplitude by", "%",
                                         "{:.2f}"),

@@ -167,7 +167,14 @@ def pulling(folder, params, current):
         (folder / f"{name}.raw").unlink()
         t = data["t"]
         frequencies.append(xm.frequency_hz(t, data["im"], 0.0, stop * (1 - PULL_MEASURED / PULL_CYCLES), t[-1]))
-    return 1e6 * (frequencies[1] / frequencies[0] - 1) / (2 * 100 * PULL_SHARE)
+    return pull_ppm_per_pct(*frequencies, PULL_SHARE)
+
+
+def pull_ppm_per_pct(low, high, share):
+    """Frequency change in ppm per % of load capacitance, from runs with it scaled by 1 - share and 1 + share."""
+    if not (low > 0 and high > 0 and 0 < share < 1):
+        raise xm.MeasureError(f"pulling from {low} Hz and {high} Hz at a share of {share}")
+    return 1e6 * (high / low - 1) / (2 * 100 * share)
 
 
 def write_envelope(folder, tc, amplitude):

@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -94,3 +95,20 @@ def test_raw_rows_counts_whole_rows(tmp_path):
     raw.write_bytes(b"Title: x\nNo. Variables: 3\nBinary:\n" + bytes(24 * 5 + 7))
     assert spicerun.raw_rows(raw, 2) == 5
     assert spicerun.raw_rows(raw, 1) == 7
+
+
+# pulling of the model records
+
+def test_pull_known_answer_and_sign():
+    # benches/records.py shares its module name with tools/records.py
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("records_bench", ROOT / "benches" / "records.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+
+    # 1% more load lowers the frequency: -2.3 ppm over the 2% between the runs
+    low, high = 16e6, 16e6 * (1 - 2.3e-6)
+    assert bench.pull_ppm_per_pct(low, high, 0.01) == pytest.approx(-1.15, rel=1e-6)
+    assert bench.pull_ppm_per_pct(high, low, 0.01) == pytest.approx(1.15, rel=1e-4)
+    with pytest.raises(bench.xm.MeasureError):
+        bench.pull_ppm_per_pct(0.0, high, 0.01)

@@ -6,7 +6,7 @@ TABLES := build/tables
 BLOCKS := xo_core xo_ref xo_isrc
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: setup tables sizes layout png run test sim signoff crossings mismatch-bound clean
+.PHONY: setup tables sizes layout png run test sim signoff crossings mismatch-bound xrecord clean
 
 setup: build/.setup
 
@@ -55,6 +55,10 @@ crossings: build/.setup layout
 # rneg's mismatch samples with the model cards' larger PMOS Vth coefficient, outside CI
 mismatch-bound: build/.setup layout
 	$(PYTHON) tools/mismatch_bound.py doc/mismatch-bound.md
+
+# transistor-level build-up record at tt, outside CI
+xrecord: build/.setup layout
+	signoff sim signoff/records/xo16m.toml xrecord --corner tt --samples 0 -j 1 --out build/records/xo16m
 
 clean:
 	rm -rf build spec

@@ -120,7 +120,7 @@ def rows_written(raw):
     return (raw.stat().st_size - end - 8) // (8 * (1 + len(VECTORS)))
 
 
-def run_record(folder, name="record"):
+def run_record(folder, name="xrecord"):
     """Run the record deck into a binary rawfile, stopping it past STEP_LIMIT rows; returns CPU seconds."""
     (folder / f"{name}.sp").write_text(record_deck())
     raw = folder / f"{name}.raw"
@@ -156,7 +156,7 @@ def main():
         xm.emit(name, value)
 
     cpu = run_record(folder)
-    data = buildup.read_raw(folder / "record.raw", VECTORS)
+    data = buildup.read_raw(folder / "xrecord.raw", VECTORS)
     t = data["t"]
     if t[-1] < RECORD_S * (1 - 1e-9):
         raise xm.MeasureError(f"record ends at {t[-1]:.6g} s")

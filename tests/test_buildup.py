@@ -94,6 +94,15 @@ def test_growth_rate_and_rneg(measured):
     assert figures["start_motional_ua"] == pytest.approx(1e6 * START, rel=0.01)
 
 
+def test_start_amplitude_ignores_the_preset_step():
+    t, im, clk, _ = record()
+    im[:6] = [-1e-12, 1e-12, 2e-12, 1e-12, -1e-12, -2e-12]
+    tc, amplitude = buildup.cycle_envelope(t, im)
+    assert amplitude[0] < 1e-11
+    figures, _ = buildup.measure(t, im, clk, VDD, RM, LM, F)
+    assert figures["start_motional_ua"] == pytest.approx(1e6 * START, rel=0.01)
+
+
 def test_decay_reads_below_rm():
     t = np.arange(0.0, 300e-6, 1 / (F * POINTS_PER_CYCLE))
     amplitude = 1e-4 * np.exp(-500.0 * t)

@@ -112,8 +112,12 @@ def cycle_envelope(t, v):
         cycle = v[start:stop]
         highs.append(start + int(np.argmax(cycle)))
         lows.append(start + int(np.argmin(cycle)))
-    high = _vertices(t, v, np.array(highs))
-    low = _vertices(t, v, np.array(lows))
+    highs, lows = np.array(highs), np.array(lows)
+
+    # an extreme on a cycle's first or last sample is not refined across the crossing
+    first, last = bounds[:-1], bounds[1:] - 1
+    high = np.where((highs > first) & (highs < last), _vertices(t, v, highs), v[highs])
+    low = np.where((lows > first) & (lows < last), _vertices(t, v, lows), v[lows])
     return 0.5 * (rise[:-1] + rise[1:]), 0.5 * (high - low)
 
 
@@ -283,7 +287,8 @@ def measure(t, im, clk, vdd, rm, lm, reference_hz, log=None):
     """Figures of a build-up record, in the order they are printed."""
     say = log or (lambda text: None)
     tc, amplitude = cycle_envelope(t, im)
-    figures = {"start_motional_ua": 1e6 * amplitude[0]}
+    # the first crossings come from the preset's step, so the median of a block is taken
+    figures = {"start_motional_ua": 1e6 * float(np.median(amplitude[:BLOCK_CYCLES]))}
 
     end = float(np.mean(amplitude[-END_CYCLES:]))
     rate, first, last = small_signal_rate(tc, amplitude, SKIP_S, SMALL_SIGNAL * end)
@@ -298,10 +303,13 @@ def measure(t, im, clk, vdd, rm, lm, reference_hz, log=None):
     tb, ab = block_means(tc, amplitude)
     fitted = tb >= FIT_FROM_S
     final, offset, tau, rms = fit_settling(tb[fitted], ab[fitted])
+    say(f"settling fit from {1e6 * FIT_FROM_S:.0f} us: {1e3 * final:.6g} mA, tau {1e6 * tau:.4g} us")
     late = tb >= 0.5 * (FIT_FROM_S + t[-1])
-    check = fit_settling(tb[late], ab[late])
-    say(f"settling fit from {1e6 * FIT_FROM_S:.0f} us: {1e3 * final:.6g} mA, tau {1e6 * tau:.4g} us; "
-        f"over the last quarter: {1e3 * check[0]:.6g} mA, tau {1e6 * check[2]:.4g} us")
+    try:
+        check = fit_settling(tb[late], ab[late])
+        say(f"settling fit over the second half of that: {1e3 * check[0]:.6g} mA, tau {1e6 * check[2]:.4g} us")
+    except MeasureError as error:
+        say(f"settling fit over the second half of that: {error}")
     figures["end_motional_ma"] = 1e3 * end
     figures["final_motional_ma"] = 1e3 * final
     figures["settling_tau_us"] = 1e6 * tau

@@ -6,7 +6,7 @@ TABLES := build/tables
 BLOCKS := xo_core xo_ref xo_isrc
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: setup tables sizes layout model png run test sim signoff crossings mismatch-bound phase-noise records sweeps plots clean
+.PHONY: setup tables sizes layout model png run test sim signoff crossings mismatch-bound phase-noise records xrecord sweeps plots clean
 
 setup: build/.setup
 
@@ -84,6 +84,10 @@ sweeps: build/.setup layout
 CI ?= .
 plots: build/.setup
 	$(PYTHON) tools/plots.py --ci $(CI)
+
+# transistor-level build-up record at tt, outside CI
+xrecord: build/.setup layout
+	signoff sim signoff/records/xo16m.toml xrecord --corner tt --samples 0 -j 1 --out build/records/xo16m
 
 clean:
 	rm -rf build spec

@@ -23,7 +23,7 @@ PRESET = "vc0=1"
 # (w h)^2 / 12, 303 ppm, so the frequency is also given with the bias of the steps
 # actually taken removed. trtol=2 makes the truncation-error control resolve CLK's
 # edges in steps of about 90 ps; at the default of 7 they were timed to 40 ps rms,
-# which moves a 16-cycle mean period by up to 60 ppm.
+# which moves a 16-cycle mean period by about 60 ppm rms.
 STEP_S = 0.6e-9
 OPTIONS = "method=trap trtol=2"
 

@@ -2,8 +2,6 @@
 """Transistor-level record of the oscillation's build-up from a crystal nearly at rest."""
 
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import buildup  # noqa: E402
 import xomeasure as xm  # noqa: E402
-from spicerun import SPICEINIT, SimulationError, bench_head, log_failures, simulate  # noqa: E402
+from spicerun import SPICEINIT, SimulationError, bench_head, simulate, simulate_raw  # noqa: E402
 
 REFERENCE_HZ = 15.998749e6
 RECORD_S = 2e-3
@@ -108,43 +106,6 @@ def ring(folder):
     return figures, rm, lm, cpu
 
 
-def rows_written(raw):
-    """Rows in a rawfile that ngspice is still writing."""
-    if not raw.is_file():
-        return 0
-    with open(raw, "rb") as handle:
-        head = handle.read(4096)
-    end = head.find(b"Binary:\n")
-    if end < 0:
-        return 0
-    return (raw.stat().st_size - end - 8) // (8 * (1 + len(VECTORS)))
-
-
-def run_record(folder, name="xrecord"):
-    """Run the record deck into a binary rawfile, stopping it past STEP_LIMIT rows; returns CPU seconds."""
-    (folder / f"{name}.sp").write_text(record_deck())
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        while True:
-            try:
-                code = process.wait(timeout=POLL_S)
-                break
-            except subprocess.TimeoutExpired:
-                if rows_written(raw) > STEP_LIMIT:
-                    process.kill()
-                    process.wait()
-                    raise SimulationError(f"{name}: stopped after {STEP_LIMIT} steps") from None
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    failed = log_failures((folder / f"{name}.log").read_text(errors="replace"))
-    if code != 0 or failed:
-        raise SimulationError(f"{name}: ngspice failed ({code}): {'; '.join(failed[:3])}")
-    return cpu
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -155,7 +116,7 @@ def main():
     for name, value in figures.items():
         xm.emit(name, value)
 
-    cpu = run_record(folder)
+    cpu = simulate_raw(folder, "xrecord", record_deck(), len(VECTORS), STEP_LIMIT, POLL_S)
     data = buildup.read_raw(folder / "xrecord.raw", VECTORS)
     t = data["t"]
     if t[-1] < RECORD_S * (1 - 1e-9):

@@ -185,7 +185,7 @@ def main():
         lines += [
             "Both records start from 0.5 uA of motional current (1 V on the motional capacitor) with the bias at "
             "its operating point and run for 2 ms with the trapezoidal rule at a step of at most 0.6 ns and "
-            "trtol=2. The transistor record is `make xrecord`'s run, read from its log.",
+            "trtol=2. The transistor record is `make xrecord`'s run, read from its log, and doc/xrecord.md names its commit.",
             "",
             "| Figure | Transistors | Model | Difference |",
             "|---|---|---|---|",

@@ -147,8 +147,8 @@ comes from that CI run.
        build-up
      - held: a 30 us run at tt with the crystal at rest and 50 mV of 2 MHz
        ripple gave 20 full-swing CLK edges in 10 us. Fixed in the port
-       table: 1.7 ms, from the model's records (CLK valid from 1065 us at
-       ss_hot) with the bias start-up and a margin of half again
+       table: 2.0 ms, from the model's records (CLK valid from 1065 us at
+       ss_hot) with the bias start-up and a margin of 80%
 
 Review of the first cut
 -----------------------

@@ -24,9 +24,9 @@ OUT = ROOT / "build" / "records" / "model"
 TRANSISTOR_LOG = ROOT / "build" / "records" / "xo16m" / "spec" / "xrecord" / "tt" / "command.log"
 
 # the port table's CLK-invalid time: the worst corner's CLK-valid time, plus the 20 us
-# within which the startup row has the bias running, with half of it again as margin
+# within which the startup row has the bias running, with 80% of it again as margin
 STARTUP_S = 20e-6
-MARGIN = 1.5
+MARGIN = 1.8
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
 
@@ -175,7 +175,7 @@ def main():
     if valid:
         worst = max(valid, key=valid.get)
         lines += ["", f"The latest CLK-valid time is {valid[worst]:.0f} us, at {worst}. With the 20 us that the "
-                  f"startup row allows the bias and a margin of half again, the chip's logic must ignore CLK "
+                  f"startup row allows the bias and a margin of 80%, the chip's logic must ignore CLK "
                   f"for {invalid_time_ms(valid):.1f} ms after VDD is valid."]
 
     lines += ["", "## Model against the transistors at tt", ""]

@@ -31,7 +31,7 @@ xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management
 | XO | analog | crystal pin, core drain, current-source output |
 | CLK | output | clock at the crystal frequency, VDD swing, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 
-CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 1.7 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 1.7 ms comes from the behavioural model's records from the crystal's thermal-noise level (doc/records.md): CLK is valid from 1065 us at the latest corner, ss_hot, and the 20 us that the bias may take and a margin of half again are added. The margin covers the slower growth of the worst mismatch sample and the larger amplitude that the real slicer needs under supply ripple, as the datasheet (doc/datasheet.md) explains.
+CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 2.0 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 2.0 ms comes from the behavioural model's records from the crystal's thermal-noise level (doc/records.md): CLK is valid from 1065 us at the latest corner, ss_hot, and the 20 us that the bias may take and a margin of 80% are added. The margin covers the transistors' later CLK-valid time in the transistor-level record, the slower growth of the worst mismatch sample and the larger amplitude that the real slicer needs under supply ripple, as the datasheet (doc/datasheet.md) explains.
 
 ## Blocks
 

@@ -14,7 +14,7 @@ Written by tools/records.py (`make records`) on commit 85563ad, from `signoff si
 
 At tt the record was run again at a step of at most 10 ps, kept from 150 us before to 250 us after the CLK-valid time of the 100 ps record. CLK is valid from 746.4 us there, against 746.4 us at 100 ps, a change of -6.2 ns.
 
-The latest CLK-valid time is 1065 us, at ss_hot. With the 20 us that the startup row allows the bias and a margin of half again, the chip's logic must ignore CLK for 1.7 ms after VDD is valid.
+The latest CLK-valid time is 1065 us, at ss_hot. With the 20 us that the startup row allows the bias and a margin of 80%, the chip's logic must ignore CLK for 2.0 ms after VDD is valid.
 
 ## Model against the transistors at tt
 

@@ -17,4 +17,4 @@ The replica holds the first inverter's input at the replica's trip point through
 
 ## Fix
 
-CLK is specified as invalid for 3 ms after VDD is valid, and the chip's logic must ignore it for that time (the README's port table). The 3 ms is an estimate: 15 time constants of 2 Lm / (Rneg - Rm) at the least negative resistance of the rneg bench over corners and mismatch, plus margin for the slower growth near the final amplitude. A long record made with the behavioural model will replace it; that record stands on the pending list (model.records).
+CLK is specified as invalid for 2.0 ms after VDD is valid, and the chip's logic must ignore it for that time (the README's port table). The first estimate was 3 ms, from 15 time constants of 2 Lm / (Rneg - Rm) at the least negative resistance over corners and mismatch. The model's long records from the crystal's thermal-noise level replaced it (doc/records.md, `make records`): CLK is valid from 1065 us at ss_hot, the latest corner, and the 20 us of bias start-up and a margin of 80% are added. The datasheet shows what the margin covers, the amplitude that the slicer needs under 50 mV of ripple among it.

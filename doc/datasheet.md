@@ -1,0 +1,206 @@
+# xo16m: 16 MHz Pierce crystal oscillator
+
+xo16m drives a 16 MHz crystal between its pins XI and XO and gives the chip a rail-to-rail clock, CLK. It is built on the SKY130 PDK with 1.8 V devices and runs from 1.62 to 1.98 V and from -40 to 125 C. Nothing in it is trimmed.
+
+A single nfet_01v8 is the Pierce amplifier. Its drain is XO, its gate is XI, and a res_high_po resistor Rb from XO to XI biases the gate at the drain's DC level. Its current, 250 uA at tt, comes from a constant-gm beta-multiplier reference through a regulated wide-swing cascode PMOS source. The core's gm is therefore a fixed multiple of 1/R of a res_high_po resistor, so the negative resistance at the pins follows the resistor and the load capacitors rather than the transistor corner. An AC-coupled slicer whose first inverter is biased from a replica of itself turns the pin voltage into CLK, with a duty cycle that does not depend on the core's DC level. The oscillation is not amplitude-regulated: it grows until the source's current limit and the core's triode region near ground hold it.
+
+```
+                     VDD
+        +-------------+-------------------------------+
+   +----+----+  vbp  +-+------------+          +-----+-----+
+   | xo_ref  |------>| xo_isrc      |          | xo_slicer |---> CLK
+   | K=8, RS |------>| 25 : 2, amp  |          +-----+-----+
+   +----+----+ vbpc, +-+------------+                | in
+        |   vbn, vbnc, | out                         |
+        |   vmirror    |                             |
+        |          XO  o------- crystal -------------o  XI
+        |              |                             |
+        |        +-----+-----------------------------+-----+
+        |        | xo_core: nfet, drain XO, gate XI,       |
+        |        |          Rb from XO to XI               |
+        |        | xo_cload: 18 pF MIM on XO and on XI     |
+        |        +----------------------+------------------+
+        +-------------------------------+ VSS
+```
+
+| Block | Function | View |
+|---|---|---|
+| xo_ref | beta multiplier with K = 8 over a res_high_po RS, cascoded mirrors, start-up on both loops | drawn, extracted |
+| xo_isrc | 25 copies of the reference's mirror unit with a cascode, held at the reference's drain voltage by a folded-cascode amplifier | drawn, extracted |
+| xo_core | nfet_01v8 of 25 units of 6.5/0.5 um, Rb of 160 kohm | drawn, extracted |
+| xo_cload | 18 pF cap_mim_m3_1 on each pin | schematic |
+| xo_slicer | 1 pF coupling, replica-biased first inverter, second inverter, buffer | schematic |
+
+## Ports
+
+| Port | Type | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate and return |
+| XI | analog | crystal pin, core gate, slicer input |
+| XO | analog | crystal pin, core drain, current-source output |
+| CLK | output | clock at the crystal frequency, VDD swing, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
+
+CLK is not valid until the crystal has built up. The chip's logic must ignore it for 2.0 ms after VDD is valid (see Start-up).
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Crystal | 16 MHz, Rm 60 ohm, Lm 19.8 mH, Cm 5 fF, C0 3 pF, 10 pF load |
+| Board capacitance | 1.5 pF on each pin (pad, ESD, bond and board) |
+| CLK load | one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
+| Supply source | 1 ohm |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high), ff_hot (ff, 1.98 V, 125 C, res and cap low) and fs_hot (fs, 1.62 V, 125 C). Mismatch uses the kit's statistical models with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, 8 samples of steady oscillation at tt.
+
+## Electrical characteristics
+
+Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Negative resistance at 16 MHz | motional arm removed, C0 and loads in place | 449.1 | 590.7 | 725.4 | ohm | at least 300 | extracted | A |
+| Negative resistance, mismatch | 12 samples at tt, ss_cold and ss_hot | 427.7 | | 611.7 | ohm | at least 300 | extracted | A |
+| Margin over 5 ESR | over the corners, least in the worst mismatch sample (ss_hot) | 1.43 | 1.97 | 2.42 | x 300 ohm | | extracted | A |
+| Negative resistance from growth | whole circuit, small signal | | 590.7 | | ohm | at least 300 | extracted | A |
+| Supply current, steady | mean of 100 cycles, CLK loaded | 227.9 | 314.1 | 462.7 | uA | at most 400 at tt | extracted | A |
+| Core current | operating point | 185.0 | 250.5 | 363.1 | uA | | extracted | A |
+| Core current change, 1.62 to 1.98 V | quiescent | 0.52 | 0.64 | 0.79 | % | at most 1.5 | extracted | A |
+| Core current ripple | 50 mV of 2 MHz on VDD | | 0.64 | | % | at most 1 (stretch) | extracted | A |
+| Source output resistance | 300 mV across it, ss_cold | 27.5 | | | Mohm | at least 1 (stretch) | extracted | A |
+| Bias start-up | core current into 10% after a 10 us ramp starts | 6.2 | 10.7 | 16.5 | us | within 10% by 20 us | extracted | A |
+| Bias error at 20 us | 10 us ramp from all nodes at 0 | 0.002 | 0.002 | 0.17 | % | at most 10 | extracted | A |
+| CLK valid | from 0.5 nA of motional current | 611 | 746 | 1065 | us | | model | B |
+| Envelope at 90% | from 0.5 nA | 1572 | 1744 | 2133 | us | | model | B |
+| Envelope at 99% | from 0.5 nA | 2480 | 2596 | 2986 | us | | model | B |
+| Duty cycle | steady, last 100 of 300 cycles | 49.08 | 49.88 | 49.94 | % | 45 to 55 | extracted | A |
+| Duty cycle, mismatch | 8 samples at tt | 49.48 | | 50.10 | % | 45 to 55 | extracted | A |
+| Frequency error | against 15.998749 MHz | -16.1 | -3.4 | +6.3 | ppm | -30 to +30 | extracted | A |
+| Frequency pulling | both load capacitors 1% up | -1.18 | -1.15 | -1.11 | ppm | | model | B |
+| Motional current, steady | peak | 1.441 | 1.658 | 2.004 | mA | | extracted | A |
+| Crystal drive level | Im^2 Rm / 2 | 62.3 | 82.5 | 120.4 | uW | | extracted | A |
+| IP capacitance on XI | load capacitor excluded | 0.578 | 0.601 | 0.601 | pF | at most 0.8 | extracted | A |
+| IP capacitance on XO | load capacitor excluded | 0.416 | 0.424 | 0.461 | pF | at most 0.5 | extracted | A |
+| Model against transistors, rneg | tt | | 0.14 | | % | at most 15 | model, extracted | A |
+| Phase-noise floor of CLK | 1 MHz from the carrier, estimate | -151.5 | -149.7 | -146.1 | dBc/Hz | | extracted, estimate | D |
+
+The design review's own rows (slicer alone, crystal ringing, headroom, amplifier gain, loop stability, degenerate start-up states) are met at every corner in run A and are listed in the README.
+
+## Negative resistance
+
+The negative resistance is the real part of the impedance between the pins at 16 MHz with the motional arm removed. The specification asks for five times the crystal's ESR, 300 ohm. The least is 449.1 ohm at ss_hot, where res_high_po is 20% high and the MIM capacitors are high, and 427.7 ohm in the worst mismatch sample there, 1.43 times the limit. Over the process corners at 1.8 V with typical passives it moves by less than 1% between processes and falls by 4.4 to 4.7% from -40 to 125 C (run C). The passive corners move it most: 449.7 to 471.0 ohm with res and cap high, 724.2 to 759.1 ohm with both low, because the constant-gm reference holds the core's gm at a fixed multiple of 1/R.
+
+![Negative resistance against temperature](rneg-temperature.png)
+
+## Supply current
+
+The supply current is the mean over the last 100 of 300 cycles of steady oscillation and includes the clkbuf_4 on CLK. The specification bounds it at tt only, 314.1 uA against 400 uA. At ff_hot it is 462.7 uA: res_high_po is low there, so the constant-gm source runs more current to reach its gm while the carriers' mobility falls at 125 C.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Supply current, steady (uA) | 314.1 | 227.9 | 329.7 | 462.7 | 384.6 |
+| Core current (uA) | 250.5 | 185.0 | 266.1 | 363.1 | 307.8 |
+
+## Start-up
+
+The bias starts with the supply. From all nodes at 0 and a 10 us supply ramp, the core current enters 10% of its final value 16.5 us after the ramp starts at ss_cold and 10.7 us at tt, and it is within 0.17% at 20 us (run A, extracted).
+
+The crystal then builds up from its thermal-noise level, about 0.5 nA of motional current, at a rate of (Rneg - Rm) / 2 Lm. The model's records (run B) start there with the bias running:
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Negative resistance from growth (ohm) | 589.8 | 469.3 | 448.6 | 724.1 | 573.2 |
+| CLK valid (us) | 746 | 1056 | 1065 | 611 | 823 |
+| Envelope at 90% (us) | 1744 | 2107 | 2133 | 1572 | 1786 |
+| Envelope at 99% (us) | 2596 | 2932 | 2986 | 2480 | 2649 |
+
+CLK counts as valid from the time after which the mean period over every 16 cycles is within 100 ppm of the final period and every duty cycle is within 45 to 55%. An edge counts only where CLK has swung from below 10% to above 90% of VDD, or back. The latest CLK-valid time is 1065 us, at ss_hot. With the 20 us that the bias may take and a margin of 80%, CLK must be ignored for 2.0 ms after VDD is valid.
+
+The margin covers what the model leaves out, which adds up to about 530 us at ss_hot against the 870 us that the margin gives:
+
+- At tt the transistors' CLK is valid 89 us later than the model's, from the same start (run E against run B). At ss_hot's slower growth the same amplitude takes about 120 us.
+- The worst mismatch sample's 427.7 ohm grows 5.5% slower than ss_hot's 449.1 ohm, about 60 us later.
+- The model's slicer has no supply sensitivity, and it gives full-swing edges from about 5 mV at XI. Under 50 mV of supply ripple the real slicer's trip point moves by about 25 mV against its filtered bias. A threshold offset d on a sine of amplitude A moves the duty cycle by asin(d / A) / pi, so the duty cycle stays within 45 to 55% only from about 160 mV at XI, which the crystal reaches about 350 us later at ss_hot's growth rate. This is an estimate from the growth rate, not a simulated record.
+
+![Start-up envelope](startup-envelope.png)
+
+## Frequency
+
+The frequency is measured over the last 100 of 300 cycles of steady oscillation with the trapezoidal rule at 40 ps, against the crystal's resonance with a 10 pF load, 15.998749 MHz. It lies within -16.1 and +6.3 ppm over the corners (run A). CLK follows the motional current within 0.16 ppm. The model's frequency at the end of its records agrees with these within 0.5 ppm at every corner (run B, corrected for its step).
+
+Scaling both load capacitors up by 1% lowers the frequency by 1.11 to 1.18 ppm (run B). The MIM capacitors' own spread moves the frequency by the same factor per percent, and it is already inside the frequency figures, because ss_cold and ss_hot run with cap high and ff_hot with cap low.
+
+## Crystal drive level
+
+The drive level is Im^2 Rm / 2 in steady oscillation. Without amplitude regulation it follows the core current.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Motional current, peak (mA), transistors | 1.658 | 1.441 | 1.669 | 2.004 | 1.837 |
+| Drive level (uW), transistors | 82.5 | 62.3 | 83.6 | 120.4 | 101.2 |
+| Drive level (uW), model | 85.0 | 64.0 | 87.7 | 126.8 | 107.5 |
+
+The crystal's drive-level rating must cover at least 120 uW. The model reads 1.4 to 3.0% high in motional current (run B against run A).
+
+![Duty cycle and drive level](duty-drive.png)
+
+## Phase noise
+
+The phase-noise floor of CLK far from the carrier is an estimate from .noise at the operating point, because ngspice has no periodic noise analysis and its devices make no noise in a transient. At 1 MHz from the carrier it is -149.7 dBc/Hz at tt and -146.1 to -151.5 dBc/Hz over the corners (run D), set by the slicer's first inverter, whose noise referred to XI is 20.7 nV/sqrt(Hz) at tt. The core, Rb, the source and the reference alone would allow a floor at least 24 dB lower. Where the first inverter slews rather than following its small-signal gain the floor reads up to 14 dB higher. The report of run D gives the method and both readings.
+
+## Behavioural model
+
+model/xo16m.va is a Verilog-A model of the whole IP for OpenVAF, with the ports VDD, VSS, XI, XO and CLK. `make model` compiles it to build/xo16m.osdi for ngspice's osdi loader. It uses only continuous-time operators.
+
+| Part | Law | Parameters, from |
+|---|---|---|
+| core | Is (F(vp) - F(vp - vd)) (1 + lambda |vd|) / (1 + theta vp), F(v) = ln^2(1 + e^(v / 2Ut)), vp = (vg - VT) / n | current, gm and gds at the operating point (exact), n and theta from a gate sweep |
+| core capacitances and Rb | Cgs, Cgd, Cdb, 1/Rb | the core's two-port at 16 MHz |
+| source | (I0 + g (vsd - vsd0)) tanh(vsd / knee) / tanh(vsd0 / knee) | current through the output's source, g and C from its admittance at 16 MHz, knee from a sweep of its output |
+| load capacitors | one capacitor on each pin | each pin's admittance at 16 MHz |
+| slicer input | series r and c from XI | its admittance at 16 MHz |
+| slicer transfer | XI high-passed with the coupling's time constant, one pole, gain into the rails, inverted | gain and phase at the second inverter's output at 16 MHz, coupling from the phase at 20 kHz |
+| supply | the source's current and a constant for the reference, amplifier and slicer | the blocks' supply currents |
+
+The model bench (benches/model.py) simulates the blocks at the corner through signoff's netlists, fits the parameters, and runs the model and the transistors in the same rneg fixture. At tt the model reads 589.85 ohm against 590.66 ohm, 0.14% apart (run A). The same bench gave 0.12% at ss_hot and 0.16% at ff_hot when run alone. The core's law is within 2.5% rms of the extracted core over its gate swing, and the source's within 2.2%.
+
+The model's long records run about 100 times faster than the transistors. Against the transistor-level record at tt (run E), both from 0.5 uA of motional current for 2 ms:
+
+| Figure | Transistors | Model | Difference |
+|---|---|---|---|
+| Envelope growth rate (1/s) | 13387 | 13365 | -0.2% |
+| Negative resistance from growth (ohm) | 590.1 | 589.3 | -0.1% |
+| 90% time (us) | 1217 | 1225 | +0.7% |
+| CLK valid (us) | 319 | 230 | -89 us |
+| Final motional current, fitted (mA) | 1.655 | 1.683 | +1.7% |
+| Record ends short of its final amplitude by (%) | 1.08 | 1.18 | |
+| Frequency error, step bias removed (ppm) | -1.7 | -2.8 | -1.1 ppm |
+
+Near its final amplitude the envelope relaxes with a time constant of 354 us (transistors) and 362 us (model), so both 2 ms records end about 1.1% short of their fitted final amplitudes. The transistors' fitted value is 0.1% below the 1.658 mA of the steady bench, which starts at the final amplitude. The model's CLK is valid from its first full-swing edge, because its slicer has neither offset nor supply sensitivity. The transistors' CLK has full-swing edges from 113 us and duty cycles within 45 to 55% from 225 us, but at small amplitude it runs about 70 ppm fast, and its 16-cycle mean periods stay within 100 ppm of the final period only from 319 us (run E).
+
+## Layout
+
+xo_ref, xo_isrc and xo_core are drawn by one gdstk script each and pass DRC (KLayout and Magic) and LVS in their own configurations (run A). xo_cload and xo_slicer are schematics.
+
+| Block | Size | Area, as LVS measures it | Matching |
+|---|---|---|---|
+| xo_ref | 33.2 by 60.6 um | 2009.1 um2 | M1 and M2 in common centroid between dummies, PMOS mirror and cascodes interdigitated, resistors from unit strips with dummies |
+| xo_isrc | 61.4 by 79.8 um | 4900.9 um2 | copy and cascode rows between dummies, amplifier pairs and mirrors in common centroid, bias lines between VDD lines |
+| xo_core | 24.7 by 19.8 um | 489.8 um2 | 25 fingers between dummies in a guard ring, Rb from unit strips with dummies |
+
+![xo_ref](xo_ref.png) ![xo_isrc](xo_isrc.png) ![xo_core](xo_core.png)
+
+## Runs
+
+| Run | What | Command | Commit |
+|---|---|---|---|
+| A | sign-off of every configuration on a clean clone | `.ci/run` | e5df1a4 |
+| B | the model's long records at every corner | `make records` | 85563ad |
+| C | rneg against temperature at each process corner | `make sweeps` | 85563ad |
+| D | phase-noise floor | `make phase-noise` | 708e73b |
+| E | transistor-level record at tt | `make xrecord` | 50a5806 |
+
+The plots are made by `make plots CI=ROOT` (tools/plots.py) from runs A, B, C and E.

@@ -11,8 +11,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -42,11 +40,6 @@ TRANSISTOR_PRESET = "vc0=1"
 FINE_BEFORE_S = 150e-6
 FINE_AFTER_S = 250e-6
 
-# growth from just after the preset's kick, up to a hundredth of the end amplitude
-SKIP_S = 2e-6
-SMALL_SIGNAL = 0.01
-END_CYCLES = 100
-LAST_CYCLES = 1000
 # settling fit over the record's last part
 FIT_SHARE = 0.4
 
@@ -115,40 +108,16 @@ def clock_valid(data, vdd, final_period):
                                      buildup.CLOCK_DUTY)
     if valid is None:
         raise xm.MeasureError("CLK is not valid over the record's last cycles")
-    return valid, rises
+    return valid
 
 
 def build_up(data, vdd, rm, lm, log):
-    """Figures of a build-up record, and its envelope."""
+    """Figures of a build-up record, with the settling fit over its last part and the drive level, and its envelope."""
     t = data["t"]
-    tc, amplitude = buildup.cycle_envelope(t, data["im"])
-    end = float(np.mean(amplitude[-END_CYCLES:]))
-    rate, first, last = buildup.small_signal_rate(tc, amplitude, SKIP_S, SMALL_SIGNAL * end)
-    log(f"small signal from {1e6 * first:.1f} to {1e6 * last:.1f} us")
-    figures = {"start_motional_na": 1e9 * amplitude[0], "growth_rate_per_s": rate, "rneg_ohm": 2 * lm * rate + rm}
-
-    tb, ab = buildup.block_means(tc, amplitude)
-    fitted = tb >= t[-1] * (1 - FIT_SHARE)
-    final, offset, tau, rms = buildup.fit_settling(tb[fitted], ab[fitted])
-    figures.update({"end_motional_ma": 1e3 * end, "final_motional_ma": 1e3 * final, "settling_tau_us": 1e6 * tau,
-                    "fit_rms_pct": 100 * rms / final, "end_short_pct": 100 * (final - end) / final,
-                    "drive_uw": 1e6 * rm * final ** 2 / 2})
-    for fraction in (0.9, 0.99):
-        time, extrapolated = buildup.reach_time(tb, ab, final, fraction, offset, tau)
-        figures[f"t{round(100 * fraction)}{'_extrapolated' if extrapolated else ''}_us"] = 1e6 * time
-
-    rises, _ = buildup.clock_edges(t, data["clk"], vdd)
-    if rises.size <= LAST_CYCLES + buildup.CLOCK_WINDOW:
-        raise xm.MeasureError(f"{rises.size} qualified clock edges, too few to judge")
-    start, stop = rises[-1 - LAST_CYCLES], rises[-1]
-    clock = LAST_CYCLES / (stop - start)
-    bias = buildup.step_bias(t, clock, start, stop)
-    figures["freq_error_ppm"] = 1e6 * (clock / (1 - bias) / REFERENCE_HZ - 1)
-    figures["step_bias_ppm"] = 1e6 * bias
-    valid, _ = clock_valid(data, vdd, 1 / clock)
-    figures["clk_valid_us"] = 1e6 * valid
-    figures["first_edge_us"] = 1e6 * rises[0]
-    return figures, (tc, amplitude), 1 / clock
+    figures, envelope = buildup.measure(t, data["im"], data["clk"], vdd, rm, lm, REFERENCE_HZ, log,
+                                        fit_from=t[-1] * (1 - FIT_SHARE))
+    figures["drive_uw"] = 1e6 * rm * (1e-3 * figures["final_motional_ma"]) ** 2 / 2
+    return figures, envelope
 
 
 def pulling(folder, params, current):
@@ -160,11 +129,7 @@ def pulling(folder, params, current):
         for key in ("load_xi", "load_xo"):
             scaled[key] = params[key] * (1 + sign * PULL_SHARE)
         card = xomodel.model_card(fit.MODEL_NAME, scaled)
-        text = deck(f"records: the model with its load capacitors at {1 + sign * PULL_SHARE:g} times", card,
-                    f"i0={current:.6g}", PULL_STEP_S, stop, 0.0, "method=trap")
-        simulate_raw(folder, name, text, len(VECTORS), int(STEP_SLACK * stop / PULL_STEP_S) + 1000)
-        data = buildup.read_raw(folder / f"{name}.raw", VECTORS)
-        (folder / f"{name}.raw").unlink()
+        data, _ = record(folder, name, card, f"i0={current:.6g}", PULL_STEP_S, stop, 0.0, "method=trap")
         t = data["t"]
         frequencies.append(xm.frequency_hz(t, data["im"], 0.0, stop * (1 - PULL_MEASURED / PULL_CYCLES), t[-1]))
     return pull_ppm_per_pct(*frequencies, PULL_SHARE)
@@ -202,24 +167,23 @@ def main(mode):
     step, stop, start, options = RUNS[mode]
     if mode == "transistor":
         data, cpu = record(folder, "record", card, TRANSISTOR_PRESET, step, stop, start, options)
-        figures, (tc, amplitude), _ = build_up(data, vdd, rm, lm, log)
-        write_envelope(folder, tc, amplitude)
     else:
         data, cpu = record(folder, "record", card, THERMAL_PRESET, *RUNS["thermal"])
-        figures, (tc, amplitude), period = build_up(data, vdd, rm, lm, log)
-        write_envelope(folder, tc, amplitude)
-        if mode == "thermal":
-            figures["pull_ppm_per_pct"] = pulling(folder, params, figures["final_motional_ma"] * 1e-3)
-        else:
-            valid = figures["clk_valid_us"] * 1e-6
-            coarse = valid
-            fine, fine_cpu = record(folder, "fine", card, THERMAL_PRESET, step, valid + FINE_AFTER_S,
-                                    max(valid - FINE_BEFORE_S, 0.0), options)
-            cpu += fine_cpu
-            # the final period of the coarse record, less the bias of its steps
-            valid, _ = clock_valid(fine, vdd, period * (1 - figures["step_bias_ppm"] * 1e-6))
-            figures = {"clk_valid_us": 1e6 * valid, "coarse_clk_valid_us": 1e6 * coarse,
-                       "clk_valid_change_us": 1e6 * (valid - coarse)}
+    figures, (tc, amplitude) = build_up(data, vdd, rm, lm, log)
+    write_envelope(folder, tc, amplitude)
+
+    if mode == "thermal":
+        figures["pull_ppm_per_pct"] = pulling(folder, params, figures["final_motional_ma"] * 1e-3)
+    elif mode == "fine":
+        coarse = figures["clk_valid_us"] * 1e-6
+        fine, fine_cpu = record(folder, "fine", card, THERMAL_PRESET, step, coarse + FINE_AFTER_S,
+                                max(coarse - FINE_BEFORE_S, 0.0), options)
+        cpu += fine_cpu
+        # the final period of the coarse record, less the bias of its steps
+        period = 1 / (REFERENCE_HZ * (1 + 1e-6 * figures["freq_error_corrected_ppm"]))
+        valid = clock_valid(fine, vdd, period)
+        figures = {"clk_valid_us": 1e6 * valid, "coarse_clk_valid_us": 1e6 * coarse,
+                   "clk_valid_change_us": 1e6 * (valid - coarse)}
     log(f"records {mode}: cpu {cpu:.0f} s")
     for name, value in figures.items():
         xm.emit(name, value)

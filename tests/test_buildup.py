@@ -139,6 +139,17 @@ def test_final_amplitude_and_times(measured):
     assert "t99_extrapolated_us" not in figures
 
 
+def test_settling_fit_window_moves_with_fit_from():
+    t, im, clk, offset = record()
+    late, _ = buildup.measure(t, im, clk, VDD, RM, LM, F, fit_from=1.5e-3)
+    assert late["final_motional_ma"] == pytest.approx(1e3 * FINAL, rel=1e-4)
+    assert late["settling_tau_us"] == pytest.approx(300.0, rel=0.005)
+    assert late["first_edge_us"] == pytest.approx(400.0, abs=0.2)
+    # a window that starts in the exponential growth is no settling curve
+    early, _ = buildup.measure(t, im, clk, VDD, RM, LM, F, fit_from=0.2e-3)
+    assert abs(early["settling_tau_us"] / 300.0 - 1) > 0.05
+
+
 def test_99_percent_beyond_the_record_is_extrapolated():
     tau = 700e-6
     t, im, clk, offset = record(tau=tau)

@@ -283,8 +283,8 @@ def write_envelope(path, tc, amplitude):
     return tb.size
 
 
-def measure(t, im, clk, vdd, rm, lm, reference_hz, log=None):
-    """Figures of a build-up record, in the order they are printed."""
+def measure(t, im, clk, vdd, rm, lm, reference_hz, log=None, fit_from=FIT_FROM_S):
+    """Figures of a build-up record, in the order they are printed; the settling fit runs from fit_from."""
     say = log or (lambda text: None)
     tc, amplitude = cycle_envelope(t, im)
     # the first crossings come from the preset's step, so the median of a block is taken
@@ -301,10 +301,10 @@ def measure(t, im, clk, vdd, rm, lm, reference_hz, log=None):
     figures["rneg_ohm"] = 2 * lm * rate + rm
 
     tb, ab = block_means(tc, amplitude)
-    fitted = tb >= FIT_FROM_S
+    fitted = tb >= fit_from
     final, offset, tau, rms = fit_settling(tb[fitted], ab[fitted])
-    say(f"settling fit from {1e6 * FIT_FROM_S:.0f} us: {1e3 * final:.6g} mA, tau {1e6 * tau:.4g} us")
-    late = tb >= 0.5 * (FIT_FROM_S + t[-1])
+    say(f"settling fit from {1e6 * fit_from:.0f} us: {1e3 * final:.6g} mA, tau {1e6 * tau:.4g} us")
+    late = tb >= 0.5 * (fit_from + t[-1])
     try:
         check = fit_settling(tb[late], ab[late])
         say(f"settling fit over the second half of that: {1e3 * check[0]:.6g} mA, tau {1e6 * check[2]:.4g} us")
@@ -339,4 +339,5 @@ def measure(t, im, clk, vdd, rm, lm, reference_hz, log=None):
         raise MeasureError("CLK is not valid over the record's last cycles")
     say(f"first qualified CLK edge at {1e6 * rises[0]:.2f} us; {rises.size} rising edges")
     figures["clk_valid_us"] = 1e6 * valid
+    figures["first_edge_us"] = 1e6 * rises[0]
     return figures, (tc, amplitude)

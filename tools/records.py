@@ -39,7 +39,7 @@ COLUMNS = [
     ("end_short_pct", "Record ends short by", "%", "{:.4f}"),
     ("settling_tau_us", "Settling time constant", "us", "{:.0f}"),
     ("drive_uw", "Drive level", "uW", "{:.1f}"),
-    ("freq_error_ppm", "Frequency error", "ppm", "{:+.1f}"),
+    ("freq_error_corrected_ppm", "Frequency error", "ppm", "{:+.1f}"),
     ("pull_ppm_per_pct", "Pulling", "ppm per %", "{:+.2f}"),
 ]
 
@@ -198,9 +198,8 @@ def main():
                                        ("end_short_pct", "Record ends short of its final amplitude by", "%",
                                         "{:.2f}"),
                                        ("freq_error_corrected_ppm", "Frequency error", "ppm", "{:+.1f}")]:
-            source = {"freq_error_corrected_ppm": "freq_error_ppm"}.get(key, key)
             a = reached(transistors, "90")[0] if key == "t90_us" else transistors[key]
-            b = reached(model, "90")[0] if key == "t90_us" else model[source]
+            b = reached(model, "90")[0] if key == "t90_us" else model[key]
             difference = f"{b - a:+.1f} {unit}" if key.endswith(("ppm", "pct")) else f"{100 * (b / a - 1):+.1f}%"
             lines.append(f"| {title} ({unit}) | {form.format(a)} | {form.format(b)} | {difference} |")
     except (RecordError, KeyError) as error:

@@ -180,10 +180,7 @@ def amplitude(folder, current):
     data = xm.load_wrdata(folder / "pin.txt", ["xi", "decision", "im"])
     t = data["t"]
     stop, start = CYCLES * PERIOD_S, (CYCLES - MEASURED_CYCLES) * PERIOD_S
-    slack = 0.01 * PERIOD_S
-    if t[0] > start + slack or t[-1] < stop - slack:
-        raise xm.MeasureError(f"record {t[0]:.4g} to {t[-1]:.4g} s does not hold {start:.4g} to {stop:.4g} s")
-    start, stop = max(start, t[0]), min(stop, t[-1])
+    start, stop = xm.record_window(t, start, stop, 0.01 * PERIOD_S)
 
     carrier = xm.frequency_hz(t, data["xi"], xm.window_mean(t, data["xi"], start, stop), start, stop)
     _, fall, both = nf.edge_amplitudes(t, data["xi"], carrier, start, stop)

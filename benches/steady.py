@@ -191,10 +191,7 @@ class Bench:
         data["rm"] = resistance(self.folder / f"{name}.txt.rm")
         t = data["t"]
         stop, start = CYCLES * PERIOD_S, (CYCLES - MEASURED_CYCLES) * PERIOD_S
-        slack = 0.01 * PERIOD_S
-        if t[0] > start + slack or t[-1] < stop - slack:
-            raise xm.MeasureError(f"{name}: record {t[0]:.4g} to {t[-1]:.4g} s does not hold {start:.4g} to {stop:.4g} s")
-        start, stop = max(start, t[0]), min(stop, t[-1])
+        start, stop = xm.record_window(t, start, stop, 0.01 * PERIOD_S, f"{name}: record")
         tc, amplitude = xm.cycle_amplitudes(t, data["im"], start, stop)
         return Point(current, pins, float(amplitude.mean()), xm.growth_rate(tc, amplitude),
                      xm.window_mean(t, data["xi"], start, stop), xm.window_mean(t, data["xo"], start, stop),

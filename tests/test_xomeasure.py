@@ -153,3 +153,13 @@ def test_load_wrdata_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(xm.MeasureError):
         xm.load_wrdata(path, ["a"] if text.count(" ") < 3 else ["a", "b"])
+
+
+def test_record_window_clips_within_slack_and_fails_outside():
+    t = np.linspace(1e-6, 10e-6, 1000)
+    assert xm.record_window(t, 0.99e-6, 10.01e-6, 0.02e-6) == (1e-6, 10e-6)
+    assert xm.record_window(t, 2e-6, 9e-6, 0.0) == (2e-6, 9e-6)
+    with pytest.raises(xm.MeasureError):
+        xm.record_window(t, 0.5e-6, 9e-6, 0.02e-6)
+    with pytest.raises(xm.MeasureError, match="search_2: record"):
+        xm.record_window(t, 2e-6, 10.5e-6, 0.02e-6, "search_2: record")

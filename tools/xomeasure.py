@@ -170,6 +170,13 @@ def settle_time(t, x, reference, tolerance):
     return float(t[last] + share * (t[last + 1] - t[last]))
 
 
+def record_window(t, t_start, t_stop, slack, label="record"):
+    """The window t_start to t_stop clipped to the record's times, which must hold it within slack."""
+    if t[0] > t_start + slack or t[-1] < t_stop - slack:
+        raise MeasureError(f"{label} {t[0]:.4g} to {t[-1]:.4g} s does not hold {t_start:.4g} to {t_stop:.4g} s")
+    return max(t_start, t[0]), min(t_stop, t[-1])
+
+
 def window_mean(t, x, t_start, t_stop):
     """Time average over the window (trapezoidal, so uneven steps weigh right)."""
     t, x = _arrays(t, x)

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import xomeasure as xm  # noqa: E402
 import xomodel  # noqa: E402
-from spicerun import SPICEINIT, SimulationError, simulate  # noqa: E402
+from spicerun import SPICEINIT, SimulationError, include_head, simulate  # noqa: E402
 
 OSDI = ROOT / "build" / "xo16m.osdi"
 MODEL_NAME = "xo16m_fit"
@@ -23,16 +23,6 @@ SOURCE_SWEEP_STEP = 0.005
 COUPLING_HZ = 20e3
 
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def head(title, *extra):
-    pdk = Path(os.environ["PDK_ROOT"]) / "sky130A"
-    lines = [title,
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
-    lines += [f".include {ROOT}/benches/lib/{name}.spice" for name in extra]
-    return "\n".join(lines) + "\n"
 
 
 def printed(path):
@@ -54,7 +44,7 @@ def need(values, *names):
 
 def bias_deck():
     """The blocks wired as xo16m wires them, in the rneg fixture, with the source's current through a 0 V source."""
-    return head("xo16m model: operating point in the rneg fixture", "board", "crystal") + f"""\
+    return include_head("xo16m model: operating point in the rneg fixture", "board", "crystal") + f"""\
 xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
 xisrc vdd vbp vbpc source_out 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 vbias source_out xo 0
@@ -80,7 +70,7 @@ def block_deck(vdd, xi, xo):
     """Each block alone at the pins' operating voltages: admittances at 16 MHz and the sweeps of the fits."""
     gate = np.arange(xi + GATE_SWEEP[0], xi + GATE_SWEEP[1] + 1e-9, GATE_SWEEP[2])
     gate = gate[gate > 0]
-    return head("xo16m model: the blocks alone at the operating point") + f"""\
+    return include_head("xo16m model: the blocks alone at the operating point") + f"""\
 * core, gate driven and drain driven
 vcg_g cg_g 0 dc {xi:.6f} ac 1
 vcg_d cg_d 0 dc {xo:.6f} ac 0
@@ -175,7 +165,7 @@ wrdata source_sweep.txt source_sweep_a
 
 def rneg_deck(title, dut):
     """The rneg bench's fixture around dut, the transistors' blocks or the model."""
-    return head(title, "board", "crystal") + dut + f"""
+    return include_head(title, "board", "crystal") + dut + f"""
 .include {ROOT}/benches/lib/rneg_fixture.spice
 
 .control

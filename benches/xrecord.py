@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import buildup  # noqa: E402
 import xomeasure as xm  # noqa: E402
-from spicerun import SPICEINIT, SimulationError, bench_head, simulate, simulate_raw  # noqa: E402
+from spicerun import SPICEINIT, SimulationError, bench_head, include_head, simulate, simulate_raw  # noqa: E402
 
 REFERENCE_HZ = 15.998749e6
 RECORD_S = 2e-3
@@ -38,15 +38,7 @@ RING_SKIP_S = 0.5e-6
 
 
 def ring_deck():
-    pdk = Path(os.environ["PDK_ROOT"]) / "sky130A"
-    return f"""\
-xrecord ring: the crystal and loads alone at the record's step
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include {ROOT}/benches/lib/board.spice
-.include {ROOT}/benches/lib/crystal.spice
-
+    return include_head("xrecord ring: the crystal and loads alone at the record's step", "board", "crystal") + f"""
 vsup vsup 0 {{vdd}}
 rclk clk 0 1meg
 xcload xi xo 0 xo_cload

@@ -10,21 +10,22 @@ ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
-def bench_head(title, motional):
-    """Title, includes and board of a command bench: signoff's model header and
-    netlist of the cells, the standard cells, the board, the crystal and the
-    circuit, with the supply and the crystal's parallel capacitance; motional is
-    the instance line of the crystal's motional arm."""
+def include_head(title, *libraries):
+    """Title and includes of a command bench's deck: signoff's model header and netlist of
+    the cells, the standard cells, and the named files of benches/lib."""
     pdk = Path(os.environ["PDK_ROOT"]) / "sky130A"
-    return f"""\
-{title}
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include {ROOT}/benches/lib/board.spice
-.include {ROOT}/benches/lib/crystal.spice
-.include {ROOT}/benches/lib/dut.spice
+    lines = [title,
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+    lines += [f".include {ROOT}/benches/lib/{name}.spice" for name in libraries]
+    return "\n".join(lines) + "\n"
 
+
+def bench_head(title, motional):
+    """Title, includes and board of a command bench with the circuit, the supply and the
+    crystal's parallel capacitance; motional is the instance line of the crystal's motional arm."""
+    return include_head(title, "board", "crystal", "dut") + f"""
 vsup vsup 0 {{vdd}}
 xc0 xi xo xtal_c0
 {motional}

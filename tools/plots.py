@@ -16,13 +16,15 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import records  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 SWEEPS = ROOT / "build" / "sweeps"
 RECORDS = ROOT / "build" / "records"
 SWEEP_CORNERS = ["tt_typ", "ss_typ", "ff_typ", "sf_typ", "fs_typ", "tt_rc_high", "tt_rc_low"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "fs_hot"]
 WHERE = re.compile(r"^(\w+) temp=([-0-9.]+)$")
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 
 class PlotError(Exception):
@@ -70,14 +72,13 @@ def ci_values(ci, row):
 
 
 def printed(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"no log {path}")
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) == name:
-            return float(match.group(2))
-    raise PlotError(f"{path} prints no {name}")
+    try:
+        values = records.figures(path)
+    except records.RecordError as error:
+        raise PlotError(str(error)) from None
+    if name not in values:
+        raise PlotError(f"{path} prints no {name}")
+    return values[name]
 
 
 def plot_rneg(out):

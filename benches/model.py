@@ -243,16 +243,22 @@ nxo16m vdd 0 xi xo clk {MODEL_NAME}
 TRANSISTOR_DUT = f".include {ROOT}/benches/lib/dut.spice\n"
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def fitted_model(folder):
+    """Set up folder for runs with the compiled model and fit the model at signoff's corner:
+    its parameters, the fits' report and its .model card, which is also written to model_card.txt."""
     folder.mkdir(parents=True, exist_ok=True)
     if not OSDI.is_file():
         raise SimulationError(f"no compiled model {OSDI}: run make model")
     (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
-    ut = xomodel.thermal_voltage(float(os.environ["SIGNOFF_TEMP"]))
+    params, report = parameters(folder, xomodel.thermal_voltage(float(os.environ["SIGNOFF_TEMP"])))
+    card = xomodel.model_card(MODEL_NAME, params)
+    (folder / "model_card.txt").write_text(card + "\n")
+    return params, report, card
 
-    params, report = parameters(folder, ut)
-    (folder / "model_card.txt").write_text(xomodel.model_card(MODEL_NAME, params) + "\n")
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    params, report, _ = fitted_model(folder)
     for key, value in report.items():
         print(f"{key}: {value:.6g}", file=sys.stderr)
 

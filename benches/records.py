@@ -18,7 +18,7 @@ import buildup  # noqa: E402
 import model as fit  # noqa: E402
 import xomeasure as xm  # noqa: E402
 import xomodel  # noqa: E402
-from spicerun import SPICEINIT, SimulationError, simulate, simulate_raw  # noqa: E402
+from spicerun import SimulationError, simulate, simulate_raw  # noqa: E402
 
 REFERENCE_HZ = 15.998749e6
 VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)"}
@@ -150,17 +150,11 @@ def write_envelope(folder, tc, amplitude):
 def main(mode):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    folder.mkdir(parents=True, exist_ok=True)
-    if not fit.OSDI.is_file():
-        raise SimulationError(f"no compiled model {fit.OSDI}: run make model")
-    (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {fit.OSDI}\n")
 
     def log(text):
         print(text, file=sys.stderr)
 
-    params, report = fit.parameters(folder, xomodel.thermal_voltage(float(os.environ["SIGNOFF_TEMP"])))
-    card = xomodel.model_card(fit.MODEL_NAME, params)
-    (folder / "model_card.txt").write_text(card + "\n")
+    params, report, card = fit.fitted_model(folder)
     log(f"model: gm {report['gm_ms']:.4g} mS, bias {report['bias_ua']:.4g} uA")
     rm, lm = crystal(folder)
 

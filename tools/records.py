@@ -93,6 +93,10 @@ def corners():
     return names
 
 
+def log_path(bench, corner):
+    return OUT / f"{bench}-{corner}" / "spec" / bench / corner / "command.log"
+
+
 def run(bench, corner):
     out = OUT / f"{bench}-{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
@@ -100,7 +104,7 @@ def run(bench, corner):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / f"{bench}-{corner}.log").write_text(result.stdout + result.stderr)
-    return out / "spec" / bench / corner / "command.log"
+    return log_path(bench, corner)
 
 
 def error_line(log):
@@ -129,7 +133,7 @@ def main():
         if not (OUT / "commit.txt").is_file():
             raise RecordError(f"no {OUT / 'commit.txt'}: the records have not been run")
         commit = (OUT / "commit.txt").read_text().strip()
-        logs = {job: OUT / f"{job[0]}-{job[1]}" / "spec" / job[0] / job[1] / "command.log" for job in jobs}
+        logs = {job: log_path(*job) for job in jobs}
     else:
         commit = revision()
         OUT.mkdir(parents=True, exist_ok=True)

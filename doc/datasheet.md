@@ -198,7 +198,7 @@ xo_ref, xo_isrc and xo_core are drawn by one gdstk script each and pass DRC (KLa
 | Run | What | Command | Commit |
 |---|---|---|---|
 | A | sign-off of every configuration on a clean clone | `.ci/run` | e5df1a4 |
-| B | the model's long records at every corner | `make records` | 85563ad |
+| B | the model's long records at every corner | `make records` | 1e7bf3b |
 | C | rneg against temperature at each process corner | `make sweeps` | 85563ad |
 | D | phase-noise floor | `make phase-noise` | 708e73b |
 | E | transistor-level record at tt | `make xrecord` | 50a5806 |

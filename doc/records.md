@@ -1,6 +1,6 @@
 # Long records of the model
 
-Written by tools/records.py (`make records`) on commit 85563ad, from `signoff sim signoff/records/model.toml BENCH --corner NAME --samples 0`. At each corner the model's parameters come from block simulations of that corner (xo_ref, xo_isrc and xo_core extracted, xo_cload and xo_slicer schematic), as the model bench takes them. Each record starts with the bias at its operating point and 0.5 nA of motional current, the crystal's thermal-noise level, and runs for 5 ms with the trapezoidal rule at a step of at most 100 ps. The frequency error is corrected for the bias of the steps taken. Pulling is the frequency change for both load capacitors scaled by 1% together, from two runs of 300 cycles at 40 ps.
+Written by tools/records.py (`make records`) on commit 1e7bf3b, from `signoff sim signoff/records/model.toml BENCH --corner NAME --samples 0`. At each corner the model's parameters come from block simulations of that corner (xo_ref, xo_isrc and xo_core extracted, xo_cload and xo_slicer schematic), as the model bench takes them. Each record starts with the bias at its operating point and 0.5 nA of motional current, the crystal's thermal-noise level, and runs for 5 ms with the trapezoidal rule at a step of at most 100 ps. The frequency error is corrected for the bias of the steps taken. Pulling is the frequency change for both load capacitors scaled by 1% together, from two runs of 300 cycles at 40 ps.
 
 | Corner | Rneg from growth (ohm) | CLK valid (us) | 90% time (us) | 99% time (us) | Final motional current (mA) | Record ends short by (%) | Settling time constant (us) | Drive level (uW) | Frequency error (ppm) | Pulling (ppm per %) |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -105,9 +105,9 @@ comes from that CI run.
      - major
      - The planted fault leaves only a quarter of the copies.
      - fault entries isrc_quarter and isrc_quarter_model
-     - caught in the CI run of e5df1a4: 6 of 25 copies give 181 ohm at tt,
-       137 at ss_cold, 131 at ss_hot, 239 at ff_hot and 175 at fs_hot, and
-       the model's own rneg falls from 590 to 181 ohm at tt
+     - caught in the CI run of e5df1a4: 6 of 25 copies give 130.6 to
+       238.8 ohm over the corners (least at ss_hot), and the model's own
+       rneg falls from 589.9 to 180.8 ohm at tt
    * - DR10
      - 300,000 steps of 80 BSIM4 instances break the 30-minute CI aim.
      - major

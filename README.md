@@ -157,7 +157,7 @@ A steady run counts only when its envelope grows or decays at under 15 1/s, whic
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low), and signoff/xo16m.toml adds fs_hot (fs, 1.62 V, 125 C), a crossing that once failed, so every row holds there too. Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt.
 
-The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line in the schematic and the layout of xo_ref alike, and two fault entries apply it and rebuild the GDS: one must fail the startup row, the other the reference_degenerate_states row. tests/faults/core_contact.patch leaves out the mcons between xo_core's gate bar and its xi strap, and must fail LVS. tests/faults/isrc_quarter.patch leaves xo_isrc with 6 of its 25 copies, in the schematic and the layout alike. One entry must fail neg_resistance at every corner (it reads 131 to 239 ohm), and a second must fail the model's own rneg row, because the model bench fits the faulty source too (181 ohm at tt).
+The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line in the schematic and the layout of xo_ref alike, and two fault entries apply it and rebuild the GDS: one must fail the startup row, the other the reference_degenerate_states row. tests/faults/core_contact.patch leaves out the mcons between xo_core's gate bar and its xi strap, and must fail LVS. tests/faults/isrc_quarter.patch leaves xo_isrc with 6 of its 25 copies, in the schematic and the layout alike. One entry must fail neg_resistance at every corner, and a second must fail the model's own rneg row, because the model bench fits the faulty source too. In the clean-clone CI run of e5df1a4 the faulty copy read 130.6 to 238.8 ohm over the five corners (least at ss_hot) and the model 180.8 ohm at tt, with xo_ref, xo_isrc and xo_core extracted.
 
 CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BENCH --corner ss_cold --samples 0 -j 1`, user and system time, this machine, with the three drawn blocks extracted, on commit ca07e83), from which each bench's time-out in signoff/xo16m.toml is set at four times, and at least 2 minutes:
 

@@ -41,7 +41,7 @@ png: $(GDS)
 	done
 
 # the oscillator at the typical corner
-run: build/.setup model
+run: build/.setup layout model
 	signoff sim $(CONFIG) rneg growth steady --corner tt --samples 0
 
 test: tables layout model

@@ -18,7 +18,7 @@ xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror amplifier gate xo_isrc
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload
-xslicer vdd 0 xi clk xo_slicer
+xslicer vdd 0 xi clk vdd vdd xo_slicer
 xc0 xi xo xtal_c0
 
 lcut amplifier gate 1g

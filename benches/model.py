@@ -50,7 +50,7 @@ xisrc vdd vbp vbpc source_out 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 vbias source_out xo 0
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload
-xslicer vdd 0 xi clk xo_slicer
+xslicer vdd 0 xi clk vdd vdd xo_slicer
 .include {ROOT}/benches/lib/rneg_fixture.spice
 
 .control
@@ -95,7 +95,7 @@ vs_out s_out 0 dc {xo:.6f} ac 1
 * because the buffer sits off its own trip point at the operating point
 vl_sup l_vdd 0 dc {vdd:.6f}
 vl_in l_in 0 dc {xi:.6f} ac 1
-xslicer_l l_vdd 0 l_in l_clk xo_slicer
+xslicer_l l_vdd 0 l_in l_clk l_vdd l_vdd xo_slicer
 cl_clk l_clk 0 50f
 xl_load l_clk 0 0 l_vdd l_vdd l_load sky130_fd_sc_hd__clkbuf_4
 

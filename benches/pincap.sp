@@ -9,7 +9,7 @@ vsup vsup 0 {vdd}
 xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
-xslicer vdd 0 xi clk xo_slicer
+xslicer vdd 0 xi clk vdd vdd xo_slicer
 
 * test currents, one pin at a time
 ixi 0 xi dc 0 ac 1

@@ -17,7 +17,7 @@ vxo xo 0 {vcore}
 xcload xi xo 0 xo_cload
 cgate xi 0 0.4p
 
-xslicer vdd 0 xi clk xo_slicer
+xslicer vdd 0 xi clk vdd vdd xo_slicer
 
 * The coupling node settles from the start of the sine with rf cc (1 us), so the last
 * 20 of 32 cycles read the duty cycle within 0.15% of its settled value.

@@ -5,4 +5,4 @@ xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload
-xslicer vdd 0 xi clk xo_slicer
+xslicer vdd 0 xi clk vdd vdd xo_slicer

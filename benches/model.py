@@ -236,7 +236,7 @@ def parameters(folder, ut):
 def model_dut(params):
     return f"""\
 {xomodel.model_card(MODEL_NAME, params)}
-nxo16m vdd 0 xi xo clk {MODEL_NAME}
+nxo16m vdd 0 xi xo vdd vdd clk amp_ok {MODEL_NAME}
 """
 
 

@@ -59,7 +59,7 @@ def deck(title, card, preset, step, stop, start, options):
 .include {ROOT}/benches/lib/board_model.spice
 .include {ROOT}/benches/lib/crystal.spice
 {card}
-nxo16m vdd 0 xi xo clk {fit.MODEL_NAME}
+nxo16m vdd 0 xi xo vdd vdd clk amp_ok {fit.MODEL_NAME}
 
 vsup vsup 0 {{vdd}}
 xc0 xi xo xtal_c0

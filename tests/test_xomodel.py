@@ -169,7 +169,8 @@ def test_compiled_model_matches_the_fit_law(tmp_path):
 vdd vdd 0 1.8
 vg xi 0 0.8
 vd xo 0 0.5
-n1 vdd 0 xi xo clk law
+n1 vdd 0 xi xo vdd vdd clk amp_ok law
+ramp_ok amp_ok 0 1meg
 rclk clk 0 1meg
 .control
 op

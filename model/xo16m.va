@@ -51,8 +51,8 @@ module xo16m(VDD, VSS, XI, XO, EN, SLICER_ON, CLK, AMP_OK);
     // its hold time constant, against thresholds with hysteresis
     parameter real detect_rise = 0.3 from (0:inf);
     parameter real detect_fall = 0.25 from (0:inf);
-    parameter real detect_attack = 0.5e-6 from (0:inf);
-    parameter real detect_decay = 2e-6 from (0:inf);
+    parameter real detect_attack = 10e-9 from (0:inf);
+    parameter real detect_decay = 4e-6 from (0:inf);
     parameter real detect_response = 50e-9 from (0:inf);
     parameter real detect_r = 1e3 from (0:inf);
 

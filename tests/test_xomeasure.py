@@ -163,3 +163,49 @@ def test_record_window_clips_within_slack_and_fails_outside():
         xm.record_window(t, 0.5e-6, 9e-6, 0.02e-6)
     with pytest.raises(xm.MeasureError, match="search_2: record"):
         xm.record_window(t, 2e-6, 10.5e-6, 0.02e-6, "search_2: record")
+
+
+# pulse widths and the time a line settles low
+# the square waves' edges fall on a grid of 400 points a cycle, so a width is
+# known to one step at each of its two edges
+
+GRID = 2 / (400 * F)
+
+def test_pulse_widths_known():
+    high, low = xm.pulse_widths(T, pulses(0.3), 0.9)
+    assert high == pytest.approx(np.full(high.size, 0.3 / F), abs=GRID)
+    assert low == pytest.approx(np.full(low.size, 0.7 / F), abs=GRID)
+
+
+def test_pulse_widths_inverted_swaps_high_and_low():
+    high, low = xm.pulse_widths(T, 1.8 - pulses(0.3), 0.9)
+    assert high.min() == pytest.approx(0.7 / F, abs=GRID)
+    assert low.min() == pytest.approx(0.3 / F, abs=GRID)
+
+
+def test_pulse_widths_finds_a_runt_in_either_place():
+    for runt_cycle in (3, 30):
+        v = pulses(0.5)
+        phase = (T * F) % 1.0
+        cycle = np.floor(T * F)
+        v[(cycle == runt_cycle) & (phase >= 0.05)] = 0.0
+        high, _ = xm.pulse_widths(T, v, 0.9)
+        assert high.min() == pytest.approx(0.05 / F, abs=GRID)
+        assert high.max() == pytest.approx(0.5 / F, abs=GRID)
+
+
+def test_low_from_last_fall():
+    v = np.where(T < 20.2 / F, pulses(0.5), 0.0)
+    assert xm.low_from(T, v, 0.9, 10 / F, 30 / F) == pytest.approx(20.2 / F, abs=GRID)
+
+
+def test_low_from_already_low_is_the_event():
+    v = np.where(T < 5 / F, pulses(0.5), 0.0)
+    assert xm.low_from(T, v, 0.9, 10 / F, 30 / F) == pytest.approx(10 / F)
+
+
+def test_low_from_still_high_fails():
+    with pytest.raises(xm.MeasureError):
+        xm.low_from(T, pulses(0.5), 0.9, 10 / F, 30.25 / F)
+    with pytest.raises(xm.MeasureError):
+        xm.low_from(T, np.zeros_like(T), 0.9, 10 / F, 50 / F)

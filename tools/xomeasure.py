@@ -91,6 +91,27 @@ def duty_pct(t, v, level, t_start, t_stop):
     return 100.0 * high / (rise[-1] - rise[0])
 
 
+def pulse_widths(t, v, level):
+    """Widths of v's whole high pulses and whole low gaps about level, in s: (high, low)."""
+    rise = crossings(t, v, level, rising=True)
+    fall = crossings(t, v, level, rising=False)
+    high = [fall[fall > start][0] - start for start in rise if np.any(fall > start)]
+    low = [rise[rise > start][0] - start for start in fall if np.any(rise > start)]
+    return np.asarray(high), np.asarray(low)
+
+
+def low_from(t, v, level, event, until):
+    """Time after event from which v stays below level up to until; until itself must be low."""
+    t, v = _arrays(t, v)
+    if not until > event or until > t[-1]:
+        raise MeasureError(f"window {event} to {until} lies outside the record's end {t[-1]}")
+    if np.interp(until, t, v) >= level:
+        raise MeasureError(f"still high at {until:.6g} s")
+    fall = crossings(t, v, level, rising=False)
+    fall = fall[(fall > event) & (fall <= until)]
+    return float(fall[-1]) if fall.size else float(event)
+
+
 def frequency_hz(t, v, level, t_start, t_stop):
     """Mean frequency from the first to the last rising crossing in the window."""
     t, v = _arrays(t, v)

@@ -83,16 +83,7 @@ vstop stop 0 pwl(0 0 {stop:.9g} 0 {stop + EDGE_S:.9g} 1)
 sstop xi xo stop 0 crystal_stop
 .model crystal_stop sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-* the logic's clock pins on clk_raw
-craw clk_raw 0 10f
-
-.model to_logic adc_bridge in_low={0.45 * vdd:.6g} in_high={0.55 * vdd:.6g} rise_delay=1e-12 fall_delay=1e-12
-.model from_logic dac_bridge out_low=0 out_high={vdd:.6g} t_rise=0.2n t_fall=0.2n
-.model logic d_cosim simulation="./{LOGIC_LIBRARY}"
-abridge [clk_raw en amp_ok] [clk_raw_d en_d amp_ok_d] to_logic
-alogic [clk_raw_d en_d amp_ok_d] [ready_d clk_d on_d run_d] logic
-aout [ready_d clk_d on_d run_d] [ready clk slicer_on slicer_run] from_logic
-
+{logic_lines(vdd, "en")}
 .option method=trap
 .save {vectors}
 .control
@@ -100,6 +91,21 @@ tran {STEP_S:g} {end:.9g} 0 {STEP_S:g}
 wrdata sequence.txt {vectors}
 .endc
 .end
+"""
+
+
+def logic_lines(vdd, en):
+    """The logic between the model's clk_raw and amp_ok and the pins READY and CLK, its enable on net en."""
+    return f"""\
+* the logic's clock pins on clk_raw
+craw clk_raw 0 10f
+
+.model to_logic adc_bridge in_low={0.45 * vdd:.6g} in_high={0.55 * vdd:.6g} rise_delay=1e-12 fall_delay=1e-12
+.model from_logic dac_bridge out_low=0 out_high={vdd:.6g} t_rise=0.2n t_fall=0.2n
+.model logic d_cosim simulation="./{LOGIC_LIBRARY}"
+abridge [clk_raw {en} amp_ok] [clk_raw_d en_d amp_ok_d] to_logic
+alogic [clk_raw_d en_d amp_ok_d] [ready_d clk_d on_d run_d] logic
+aout [ready_d clk_d on_d run_d] [ready clk slicer_on slicer_run] from_logic
 """
 
 

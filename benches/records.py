@@ -16,12 +16,15 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 import buildup  # noqa: E402
 import model as fit  # noqa: E402
+import ready_model  # noqa: E402
 import xomeasure as xm  # noqa: E402
 import xomodel  # noqa: E402
 from spicerun import SimulationError, simulate, simulate_raw  # noqa: E402
 
 REFERENCE_HZ = 15.998749e6
-VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)"}
+# clk is the slicer's clock, on which CLK's validity is judged; pin is CLK, through the logic's gate
+VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk_raw)", "pin": "v(clk)", "amp_ok": "v(amp_ok)",
+           "ready": "v(ready)"}
 
 # The motional branch's thermal energy kT is Lm i^2 / 2 on average, so its current is
 # sqrt(2 kT / Lm), 0.65 nA peak at 27 C; 1 mV on cm is 0.5 nA (w Cm vc0).
@@ -53,14 +56,15 @@ STEP_SLACK = 1.05
 
 
 def deck(title, card, preset, step, stop, start, options):
+    vdd = float(os.environ["SIGNOFF_VDD"])
     return f"""\
 {title}
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {ROOT}/benches/lib/board_model.spice
 .include {ROOT}/benches/lib/crystal.spice
 {card}
-nxo16m vdd 0 xi xo vdd vdd clk amp_ok {fit.MODEL_NAME}
-
+nxo16m vdd 0 xi xo vdd slicer_on clk_raw amp_ok {fit.MODEL_NAME}
+{ready_model.logic_lines(vdd, "vdd")}
 vsup vsup 0 {{vdd}}
 xc0 xi xo xtal_c0
 xxtal xi xo xtal_motional {preset}
@@ -155,6 +159,7 @@ def main(mode):
         print(text, file=sys.stderr)
 
     params, report, card = fit.fitted_model(folder)
+    ready_model.build_logic(folder)
     log(f"model: gm {report['gm_ms']:.4g} mS, bias {report['bias_ua']:.4g} uA")
     rm, lm = crystal(folder)
 
@@ -165,6 +170,8 @@ def main(mode):
         data, cpu = record(folder, "record", card, THERMAL_PRESET, *RUNS["thermal"])
     figures, (tc, amplitude) = build_up(data, vdd, rm, lm, log)
     write_envelope(folder, tc, amplitude)
+    figures.update(buildup.ready_times(data["t"], data["amp_ok"], data["ready"], data["pin"], vdd,
+                                       1e-6 * figures["clk_valid_us"]))
 
     if mode == "thermal":
         figures["pull_ppm_per_pct"] = pulling(folder, params, figures["final_motional_ma"] * 1e-3)

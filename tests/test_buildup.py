@@ -289,3 +289,36 @@ def test_raw_text_file_fails(tmp_path):
     (tmp_path / "record.raw").write_text("0 1\n1 2\n")
     with pytest.raises(xm.MeasureError):
         buildup.read_raw(tmp_path / "record.raw", {"a": "v(a)"})
+
+
+# READY against the slicer's clock
+
+def steps(t, at):
+    return np.where(t >= at, VDD, 0.0)
+
+
+def test_ready_times_known():
+    t = np.linspace(0.0, 200e-6, 200001)
+    times = buildup.ready_times(t, steps(t, 50e-6), steps(t, 114e-6), steps(t, 114.03e-6), VDD, 60e-6)
+    assert times["amp_ok_us"] == pytest.approx(50.0, abs=0.002)
+    assert times["ready_us"] == pytest.approx(114.0, abs=0.002)
+    assert times["clk_first_us"] == pytest.approx(114.03, abs=0.002)
+    assert times["ready_margin_us"] == pytest.approx(54.0, abs=0.002)
+
+
+def test_ready_before_the_clock_is_valid_fails():
+    t = np.linspace(0.0, 200e-6, 200001)
+    with pytest.raises(xm.MeasureError, match="before the clock is valid"):
+        buildup.ready_times(t, steps(t, 50e-6), steps(t, 114e-6), steps(t, 115e-6), VDD, 120e-6)
+
+
+def test_clk_before_ready_fails():
+    t = np.linspace(0.0, 200e-6, 200001)
+    with pytest.raises(xm.MeasureError, match="CLK pulses before READY"):
+        buildup.ready_times(t, steps(t, 50e-6), steps(t, 114e-6), steps(t, 100e-6), VDD, 60e-6)
+
+
+def test_ready_that_never_rises_fails():
+    t = np.linspace(0.0, 200e-6, 200001)
+    with pytest.raises(xm.MeasureError, match="ready never rises"):
+        buildup.ready_times(t, steps(t, 50e-6), np.zeros_like(t), steps(t, 100e-6), VDD, 60e-6)

@@ -52,14 +52,12 @@ def test_reached_marks_extrapolated_times():
 
 # the port table's CLK-invalid time
 
-def test_invalid_time_takes_the_latest_corner_either_order():
-    # 1.8 x (1.0 ms + 0.02 ms) = 1.836 ms, rounded up to 1.9 ms
-    assert records.invalid_time_ms({"tt": 746.0, "ss_hot": 1000.0}) == pytest.approx(1.9)
-    assert records.invalid_time_ms({"ss_hot": 1000.0, "tt": 746.0}) == pytest.approx(1.9)
-    # 1.8 x 0.52 ms = 0.936 ms; a factor of 2 in the margin or the time would read 1.9 ms
-    assert records.invalid_time_ms({"tt": 500.0}) == pytest.approx(1.0)
+def test_latest_picks_the_latest_in_either_order():
+    assert records.latest({"tt": 746.0, "ss_hot": 1000.0}) == ("ss_hot", 1000.0)
+    assert records.latest({"ss_hot": 1000.0, "tt": 746.0}) == ("ss_hot", 1000.0)
+    assert records.latest({"tt": 500.0}) == ("tt", 500.0)
     with pytest.raises(records.RecordError):
-        records.invalid_time_ms({})
+        records.latest({})
 
 
 # the plots' data

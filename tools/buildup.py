@@ -275,6 +275,23 @@ def clock_valid_time(rises, falls, final_period, window=16, tolerance=100e-6, du
     return float(rises[first_good])
 
 
+def ready_times(t, amp_ok, ready, clk, vdd, clock_valid):
+    """First rises of amp_ok, READY and CLK (us), and READY's margin over the time the slicer's
+    clock is valid; READY before that time fails."""
+    times = {}
+    for name, v in (("amp_ok_us", amp_ok), ("ready_us", ready), ("clk_first_us", clk)):
+        rises = crossings(t, v, 0.5 * vdd, rising=True)
+        if not rises.size:
+            raise MeasureError(f"{name[:-3]} never rises")
+        times[name] = 1e6 * float(rises[0])
+    times["ready_margin_us"] = times["ready_us"] - 1e6 * clock_valid
+    if times["ready_margin_us"] < 0:
+        raise MeasureError(f"READY rises {-times['ready_margin_us']:.3g} us before the clock is valid")
+    if times["clk_first_us"] < times["ready_us"]:
+        raise MeasureError("CLK pulses before READY rises")
+    return times
+
+
 def write_envelope(path, tc, amplitude):
     """Plot file of the envelope in block means: time in us, motional amplitude in mA."""
     tb, ab = block_means(tc, amplitude)

@@ -23,16 +23,14 @@ CONFIG = "signoff/records/model.toml"
 OUT = ROOT / "build" / "records" / "model"
 TRANSISTOR_LOG = ROOT / "build" / "records" / "xo16m" / "spec" / "xrecord" / "tt" / "command.log"
 
-# the port table's CLK-invalid time: the worst corner's CLK-valid time, plus the 20 us
-# within which the startup row has the bias running, with 80% of it again as margin
-STARTUP_S = 20e-6
-MARGIN = 1.8
-
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
 
 COLUMNS = [
     ("rneg_ohm", "Rneg from growth", "ohm", "{:.1f}"),
-    ("clk_valid_us", "CLK valid", "us", "{:.0f}"),
+    ("amp_ok_us", "amp_ok rises", "us", "{:.0f}"),
+    ("clk_valid_us", "Slicer's clock valid", "us", "{:.0f}"),
+    ("ready_us", "READY rises", "us", "{:.0f}"),
+    ("ready_margin_us", "READY after the clock is valid", "us", "{:.0f}"),
     ("t90_us", "90% time", "us", "{:.0f}"),
     ("t99_us", "99% time", "us", "{:.0f}"),
     ("final_motional_ma", "Final motional current", "mA", "{:.3f}"),
@@ -77,12 +75,12 @@ def reached(values, fraction):
     raise RecordError(f"no {fraction}% time")
 
 
-def invalid_time_ms(valid_us):
-    """The CLK-invalid time for the port table, rounded up to 0.1 ms."""
-    if not valid_us:
-        raise RecordError("no CLK-valid time")
-    worst = max(valid_us.values())
-    return math.ceil(10 * MARGIN * (1e-3 * worst + 1e3 * STARTUP_S)) / 10
+def latest(times):
+    """The corner with the latest time, and the time."""
+    if not times:
+        raise RecordError("no time at any corner")
+    corner = max(times, key=times.get)
+    return corner, times[corner]
 
 
 def corners():
@@ -149,38 +147,40 @@ def main():
         "that corner (xo_ref, xo_isrc and xo_core extracted, xo_cload and xo_slicer schematic), as the model "
         "bench takes them. Each record starts with the bias at its operating point and 0.5 nA of motional "
         "current, the crystal's thermal-noise level, and runs for 5 ms with the trapezoidal rule at a step "
-        "of at most 100 ps. The frequency error is corrected for the bias of the steps taken. Pulling is the "
+        "of at most 100 ps, with the logic xo_ready in ngspice through d_cosim (built by Verilator) and EN tied "
+        "to VDD. The model's detector law uses the thresholds and time constants of its card. The slicer's clock "
+        "is judged valid as before, and READY's margin is its time after that. The frequency error is corrected for the bias of the steps taken. Pulling is the "
         "frequency change for both load capacitors scaled by 1% together, from two runs of 300 cycles at 40 ps.",
         "",
         "| Corner | " + " | ".join(f"{title} ({unit})" for _, title, unit, _ in COLUMNS) + " |",
         "|---|" + "---|" * len(COLUMNS),
     ]
-    failures, valid = [], {}
+    failures, ready = [], {}
     for name in names:
         try:
             values = figures(logs[("records", name)])
             row = [cell(values, key, form) for key, _, _, form in COLUMNS]
-            valid[name] = values["clk_valid_us"]
+            ready[name] = values["ready_us"]
         except (RecordError, KeyError) as error:
             failures.append(f"{name}: {error_line(logs[('records', name)])} ({error})")
             row = ["failed"] * len(COLUMNS)
         lines.append(f"| {name} | " + " | ".join(row) + " |")
 
-    lines += ["", "## CLK-valid time", ""]
+    lines += ["", "## READY", ""]
+    if ready:
+        corner, time = latest(ready)
+        lines += [f"The latest READY is {time:.0f} us after the start of the record, at {corner}. At every corner "
+                  "READY rose after the slicer's clock was valid, and CLK had no pulse before READY, as the "
+                  "record's figures check.", ""]
     try:
         fine = figures(logs[("records_fine", "tt")])
         lines.append(
             f"At tt the record was run again at a step of at most 10 ps, kept from 150 us before to 250 us "
-            f"after the CLK-valid time of the 100 ps record. CLK is valid from {fine['clk_valid_us']:.1f} us "
+            f"after the clock-valid time of the 100 ps record. The slicer's clock is valid from {fine['clk_valid_us']:.1f} us "
             f"there, against {fine['coarse_clk_valid_us']:.1f} us at 100 ps, a change of "
             f"{1e3 * fine['clk_valid_change_us']:+.1f} ns.")
     except (RecordError, KeyError) as error:
         failures.append(f"tt, 10 ps: {error_line(logs[('records_fine', 'tt')])} ({error})")
-    if valid:
-        worst = max(valid, key=valid.get)
-        lines += ["", f"The latest CLK-valid time is {valid[worst]:.0f} us, at {worst}. With the 20 us that the "
-                  f"startup row allows the bias and a margin of 80%, the chip's logic must ignore CLK "
-                  f"for {invalid_time_ms(valid):.1f} ms after VDD is valid."]
 
     lines += ["", "## Model against the transistors at tt", ""]
     try:
@@ -197,7 +197,10 @@ def main():
         for key, title, unit, form in [("growth_rate_per_s", "Envelope growth rate", "1/s", "{:.0f}"),
                                        ("rneg_ohm", "Rneg from growth", "ohm", "{:.1f}"),
                                        ("t90_us", "90% time", "us", "{:.0f}"),
-                                       ("clk_valid_us", "CLK valid", "us", "{:.0f}"),
+                                       ("amp_ok_us", "amp_ok rises", "us", "{:.0f}"),
+    ("clk_valid_us", "Slicer's clock valid", "us", "{:.0f}"),
+    ("ready_us", "READY rises", "us", "{:.0f}"),
+    ("ready_margin_us", "READY after the clock is valid", "us", "{:.0f}"),
                                        ("final_motional_ma", "Final motional current", "mA", "{:.3f}"),
                                        ("end_short_pct", "Record ends short of its final amplitude by", "%",
                                         "{:.2f}"),

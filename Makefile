@@ -6,7 +6,7 @@ TABLES := build/tables
 BLOCKS := xo_core xo_ref xo_isrc
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: setup tables sizes layout model png run test sim signoff crossings mismatch-bound phase-noise records xrecord sweeps plots clean
+.PHONY: setup tables sizes layout model flow ready-cells png run test sim signoff crossings mismatch-bound phase-noise records xrecord sweeps plots clean
 
 setup: build/.setup
 
@@ -34,6 +34,22 @@ build/xo16m.osdi: model/xo16m.va
 	mkdir -p build
 	openvaf $< -o $@
 
+# the clock-ready logic through the stock OpenROAD flow, from scratch each time
+FLOW_RESULTS := build/flow/results/sky130hd/xo_ready/base
+FLOW_SOURCES := rtl/xo_ready.sv flow/config.mk flow/xo_ready.sdc flow/post_cts.tcl flow/run.sh
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_SOURCES)
+	rm -rf build/flow
+	flow/run.sh
+
+# the flow's netlist as the kit's cells, committed in cells/
+ready-cells: flow
+	$(PYTHON) tools/ready_netlist.py $(FLOW_RESULTS)/6_final.v $(HD)/spice/sky130_fd_sc_hd.spice \
+		$(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib cells/xo_ready.spice --source $(FLOW_RESULTS)/6_final.v
+
 # committed pictures, rendered from the GDS
 png: $(GDS)
 	for block in $(BLOCKS); do \
@@ -44,7 +60,7 @@ png: $(GDS)
 run: build/.setup layout model
 	signoff sim $(CONFIG) rneg growth steady --corner tt --samples 0
 
-test: tables layout model
+test: tables layout model flow
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) tools/size.py $(TABLES) --check
 

@@ -32,7 +32,8 @@ xready ready 0 0 drive drive ready_load sky130_fd_sc_hd__inv_1
 xon slicer_on 0 0 drive drive on_load sky130_fd_sc_hd__inv_1
 xrun slicer_run 0 0 drive drive run_load sky130_fd_sc_hd__inv_1
 
-* ready high, gate open: every flop holds 1 and the count gate's latch 0
+* ready high, gate open: every flop holds 1. The gates' latches are transparent
+* while clk_raw is low at the start, so they take their enables at the operating point.
 .ic v(xdut.xsync_0.a_543_47#)=0 v(xdut.xsync_0.a_761_289#)={vdd}
 + v(xdut.xsync_0.a_1108_47#)={vdd} v(xdut.xsync_0.a_1283_21#)=0
 .ic v(xdut.xsync_1.a_543_47#)=0 v(xdut.xsync_1.a_761_289#)={vdd}
@@ -41,8 +42,6 @@ xrun slicer_run 0 0 drive drive run_load sky130_fd_sc_hd__inv_1
 + v(xdut.xready.a_1108_47#)={vdd} v(xdut.xready.a_1283_21#)=0
 .ic v(xdut.xgate_on.a_466_413#)=0 v(xdut.xgate_on.a_634_159#)={vdd}
 + v(xdut.xgate_on.a_891_413#)={vdd} v(xdut.xgate_on.a_1059_315#)=0
-.ic v(xdut.xclock_gate.a_476_413#)=0 v(xdut.xclock_gate.a_642_307#)={vdd}
-.ic v(xdut.xcount_gate.a_476_413#)={vdd} v(xdut.xcount_gate.a_642_307#)=0
 
 * The step bound stays off the clock's grid: with 20 ps a step landed within
 * 1e-22 s of the pulse source's breakpoint at 93.75 ns and ngspice stopped with

@@ -1,5 +1,6 @@
 """Violations and worst slacks of xo_ready's routed layout at the slow and the fast corner."""
 
+import math
 import os
 import subprocess
 import sys
@@ -33,6 +34,8 @@ def parse_report(text):
             if words[0] == "check" and len(words) == 5:
                 worst = None if words[4] == "none" else float(words[4])
                 total, negative = int(words[2]), int(words[3])
+                if worst is not None and not math.isfinite(worst):
+                    raise ValueError
                 if (total == 0) != (worst is None) or not 0 <= negative <= total:
                     raise ValueError
                 checks[words[1]] = (total, negative, worst)

@@ -51,7 +51,7 @@ def parse(text):
             raise ResetError(f"no figure {name}")
     if figures["failures"] != [len(failures)]:
         raise ResetError(f"{len(failures)} failure lines against a count of {figures['failures']}")
-    if len(figures["ready_edge"]) != RESTARTS:
+    if not failures and len(figures["ready_edge"]) != RESTARTS:
         raise ResetError(f"{len(figures['ready_edge'])} starts, not {RESTARTS}")
     return failures, figures
 

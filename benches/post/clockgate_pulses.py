@@ -82,10 +82,8 @@ def measure(run, vdd):
     return high, low, runts(run["clk"], 0.1 * vdd, 0.9 * vdd), falls[0] - edge
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    runs = split_runs(xm.load_wrdata(folder / "clockgate.txt", NAMES))
+def figures(path, vdd):
+    runs = split_runs(xm.load_wrdata(path, NAMES))
     if len(runs) != RUNS:
         raise xm.MeasureError(f"{len(runs)} runs, not {RUNS}")
     highs, lows, offsets = [], [], []
@@ -99,12 +97,21 @@ def main():
         offsets.append(offset)
     if not lows:
         raise xm.MeasureError("no whole low pulse on CLK")
-    xm.emit("shortest_high_pct", 100 * min(highs) / PERIOD)
-    xm.emit("shortest_low_pct", 100 * min(lows) / PERIOD)
-    xm.emit("shortest_pulse_pct", 100 * min(min(highs), min(lows)) / PERIOD)
-    xm.emit("runts", count)
-    xm.emit("earliest_en_fall_ns", min(offsets) * 1e9)
-    xm.emit("latest_en_fall_ns", max(offsets) * 1e9)
+    return {
+        "shortest_high_pct": 100 * min(highs) / PERIOD,
+        "shortest_low_pct": 100 * min(lows) / PERIOD,
+        "shortest_pulse_pct": 100 * min(min(highs), min(lows)) / PERIOD,
+        "runts": count,
+        "earliest_en_fall_ns": min(offsets) * 1e9,
+        "latest_en_fall_ns": max(offsets) * 1e9,
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for name, value in figures(folder / "clockgate.txt", vdd).items():
+        xm.emit(name, value)
 
 
 if __name__ == "__main__":

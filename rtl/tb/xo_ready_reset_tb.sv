@@ -5,10 +5,11 @@ module xo_ready_reset_tb;
     localparam real HALF = 31.25;
     localparam int READY_EDGE = 1026;
     localparam real PARK = 800.0;
+    localparam real STALL = 1.0e6;
 
     logic clk_raw = 1'b1;
-    logic en = 1'b0;
-    logic amp_ok = 1'b0;
+    logic en = 1'bx;
+    logic amp_ok = 1'bx;
     logic running = 1'b0;
     logic watching = 1'b0;
     wire ready, clk, slicer_on, slicer_run;
@@ -17,7 +18,7 @@ module xo_ready_reset_tb;
     int edges = 0;
     int ready_edge = 0;
     int clk_pulses = 0;
-    realtime raw_rise = -1.0, raw_fall = -1.0;
+    realtime raw_rise = -1.0, raw_fall = -1.0, clk_rise = -1.0;
 
     xo_ready dut (
         .clk_raw(clk_raw),
@@ -34,17 +35,27 @@ module xo_ready_reset_tb;
         return ^value === 1'bx;
     endfunction
 
+    task automatic report;
+        $display("figure clk_pulses %0d", clk_pulses);
+        $display("figure failures %0d", failures);
+        $display("done");
+        $finish;
+    endtask
+
     task automatic fail(string message);
         $display("fail %0.3f %s", $realtime, message);
         failures++;
     endtask
 
-    // the slicer's clock, running only while powered and enabled
+    // the slicer's clock, while the crystal runs and slicer_on powers the slicer,
+    // whose output rests low when it is off
     always begin
-        wait (running);
+        wait (running && slicer_on === 1'b1);
         #(HALF) clk_raw = 1'b1;
         #(HALF) clk_raw = 1'b0;
     end
+    always @(negedge slicer_on)
+        if (watching) clk_raw = 1'b0;
 
     always @(posedge clk_raw) begin
         raw_rise = $realtime;
@@ -62,11 +73,14 @@ module xo_ready_reset_tb;
     always @(posedge clk) begin
         #0;
         if (watching && raw_rise != $realtime) fail("CLK rose away from a rising edge of clk_raw");
+        clk_rise = $realtime;
         clk_pulses++;
     end
     always @(negedge clk) begin
         #0;
         if (watching && raw_fall != $realtime) fail("CLK fell away from a falling edge of clk_raw");
+        if (watching && $realtime - clk_rise != HALF)
+            fail($sformatf("CLK pulse of %0.3f ns", $realtime - clk_rise));
     end
 
     // ready rises on the 1026th rising edge of clk_raw after rst_n rises
@@ -97,6 +111,7 @@ module xo_ready_reset_tb;
         else amp_ok = 1'b0;
         #0.001;
         if (ready || slicer_run) fail("ready or slicer_run stayed high after the reset fell");
+        if (!slicer_on) fail("slicer_on fell before the enable flop cleared");
         pulses = clk_pulses;
         @(negedge clk_raw);
         #1;
@@ -115,8 +130,13 @@ module xo_ready_reset_tb;
     endtask
 
     initial begin
-        // power-up with clk_raw high and every flop and latch unknown; the slicer,
-        // powered by the unknown enable flop, parks its input and clk_raw falls
+        // Power-up with clk_raw high and every flop and latch unknown. The inputs
+        // settle low after time 0, so the RTL's edge-triggered clear sees a fall too.
+        #1;
+        en = 1'b0;
+        amp_ok = 1'b0;
+
+        // the slicer, powered by the unknown enable flop, parks its input and clk_raw falls
         #(PARK) clk_raw = 1'b0;
         #1;
         watching = 1'b1;
@@ -156,10 +176,14 @@ module xo_ready_reset_tb;
         expect_ready();
         stop(1'b0, HALF + 11.0);
 
-        $display("figure clk_pulses %0d", clk_pulses);
-        $display("figure failures %0d", failures);
-        $display("done");
-        $finish;
+        report();
+    end
+
+    // a test that waits for an edge that never comes
+    initial begin
+        #(STALL);
+        fail("the test stalled");
+        report();
     end
 
 endmodule

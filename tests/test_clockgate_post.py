@@ -75,6 +75,7 @@ def test_whole_pulses_of_a_latch_gate(tmp_path, runs3):
     assert result["runts"] == 0
     assert result["earliest_en_fall_ns"] == pytest.approx(-1, abs=0.01)
     assert result["latest_en_fall_ns"] == pytest.approx(1, abs=0.01)
+    assert result["run_supply_ua"] == pytest.approx(2.0, rel=1e-6)
 
 
 def test_unequal_high_and_low_pulses(tmp_path, runs3):

@@ -76,20 +76,24 @@ def measure(run, vdd):
         raise xm.MeasureError(f"EN fell {falls.size} times")
     edge = rises[np.argmin(np.abs(rises - EDGE))]
 
+    # the logic's own supply over one whole period before EN falls
+    supply = abs(xm.window_mean(t, run["isup"], 1e-9, 1e-9 + PERIOD))
+
     # CLK must stop after EN falls
     if run["clk"][t > EDGE + 2 * PERIOD].max() > 0.1 * vdd:
         raise xm.MeasureError("CLK still runs two periods after EN fell")
-    return high, low, runts(run["clk"], 0.1 * vdd, 0.9 * vdd), falls[0] - edge
+    return high, low, runts(run["clk"], 0.1 * vdd, 0.9 * vdd), falls[0] - edge, supply
 
 
 def figures(path, vdd):
     runs = split_runs(xm.load_wrdata(path, NAMES))
     if len(runs) != RUNS:
         raise xm.MeasureError(f"{len(runs)} runs, not {RUNS}")
-    highs, lows, offsets = [], [], []
+    highs, lows, offsets, supplies = [], [], [], []
     count = 0
     for run in runs:
-        high, low, runt, offset = measure(run, vdd)
+        high, low, runt, offset, supply = measure(run, vdd)
+        supplies.append(supply)
         highs.append(high.min())
         if low.size:
             lows.append(low.min())
@@ -104,6 +108,7 @@ def figures(path, vdd):
         "runts": count,
         "earliest_en_fall_ns": min(offsets) * 1e9,
         "latest_en_fall_ns": max(offsets) * 1e9,
+        "run_supply_ua": max(supplies) * 1e6,
     }
 
 

@@ -17,11 +17,13 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# the stock post-CTS repair loses the SDC, so repair from our own hook
+# post-CTS repair from the project's hook, where the SDC is sourced again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(XO_FLOW_DIR)/post_cts.tcl
 
 export NUM_CORES = 2
 
+# No tree or port buffers on clk_raw: at 62.5 ns nothing needs balancing, and
+# every buffer there would switch at 16 MHz after ready.
 export DONT_BUFFER_PORTS = 1
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets count_clk

@@ -1,5 +1,4 @@
 #!/bin/sh
-# Runs the stock ORFS flow on xo_ready into build/flow and keeps its wall time.
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 work=$(dirname "$here")/build/flow

@@ -6,7 +6,7 @@ TABLES := build/tables
 BLOCKS := xo_core xo_ref xo_isrc
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: setup tables sizes layout model flow ready-cells cosim png run test sim signoff crossings mismatch-bound phase-noise records xrecord sweeps plots clean
+.PHONY: setup tables sizes layout model flow ready-cells png run test sim signoff crossings mismatch-bound phase-noise records xrecord sweeps plots clean
 
 setup: build/.setup
 
@@ -50,13 +50,6 @@ ready-cells: flow
 	$(PYTHON) tools/ready_netlist.py $(FLOW_RESULTS)/6_final.v $(HD)/spice/sky130_fd_sc_hd.spice \
 		$(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib cells/xo_ready.spice --source $(FLOW_RESULTS)/6_final.v
 
-# the flow's netlist for ngspice's d_cosim (Icarus), in xo_ready_cosim's two vectors
-cosim: build/xo_ready_cosim.vvp
-
-build/xo_ready_cosim.vvp: rtl/xo_ready_cosim.sv $(FLOW_RESULTS)/6_final.v
-	iverilog -g2012 -DFUNCTIONAL -s xo_ready_cosim -o $@ $(HD)/verilog/primitives.v \
-		$(HD)/verilog/sky130_fd_sc_hd.v $(FLOW_RESULTS)/6_final.v rtl/xo_ready_cosim.sv
-
 # committed pictures, rendered from the GDS
 png: $(GDS)
 	for block in $(BLOCKS); do \
@@ -67,7 +60,7 @@ png: $(GDS)
 run: build/.setup layout model
 	signoff sim $(CONFIG) rneg growth steady --corner tt --samples 0
 
-test: tables layout model flow cosim
+test: tables layout model flow
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) tools/size.py $(TABLES) --check
 

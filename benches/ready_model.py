@@ -19,7 +19,7 @@ import xomodel  # noqa: E402
 from spicerun import SimulationError, simulate  # noqa: E402
 
 # the logic, built by Verilator for d_cosim; Icarus through ivlng dropped and repeated clock edges
-LOGIC_SOURCES = ("benches/lib/xo_ready_cosim.v", "rtl/xo_ready.sv", "benches/lib/dlclkp_functional.sv")
+LOGIC_SOURCES = ("rtl/xo_ready_cosim.sv", "rtl/xo_ready.sv", "benches/lib/dlclkp_functional.sv")
 LOGIC_LIBRARY = "xo_ready_cosim.so"
 
 VECTORS = {"clk_raw": "v(clk_raw)", "clk": "v(clk)", "ready": "v(ready)", "en": "v(en)",
@@ -111,9 +111,15 @@ aout [ready_d clk_d on_d run_d] [ready clk slicer_on slicer_run] from_logic
 
 def build_logic(folder):
     """Verilator's build of the logic for d_cosim, in the run folder, from the sources as they are."""
+    # vlnggen names its library after the first file ending in .v, so the wrapper,
+    # which is plain Verilog, is copied under that ending
+    names = []
     for source in LOGIC_SOURCES:
-        shutil.copy(ROOT / source, folder)
-    names = [Path(source).name for source in LOGIC_SOURCES]
+        name = Path(source).name
+        if not names:
+            name = Path(LOGIC_LIBRARY).with_suffix(".v").name
+        shutil.copy(ROOT / source, folder / name)
+        names.append(name)
     with open(folder / "verilator.log", "w") as log:
         result = subprocess.run(["ngspice", "vlnggen", *names], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not (folder / LOGIC_LIBRARY).is_file():

@@ -46,7 +46,7 @@ module xo_ready (
     // which is the 1026th after rst_n rises; the counter wraps to 0 on that edge
     always_ff @(posedge clk_raw or negedge rst_n)
         if (!rst_n) ready <= 1'b0;
-        else if (count == CYCLES - 1) ready <= 1'b1;
+        else if (count == 10'(CYCLES - 1)) ready <= 1'b1;
 
     // The gate's enable has no reset of any kind. A clear could reach the gate's latch
     // while it closes after a rising edge and cut a pulse short, so the enable changes

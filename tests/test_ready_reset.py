@@ -28,7 +28,7 @@ def test_rtl_passes(tmp_path):
 
 
 @pytest.mark.parametrize("old,new", [
-    ("count == CYCLES - 1", "count == CYCLES - 2"),
+    ("count == 10'(CYCLES - 1)", "count == 10'(CYCLES - 2)"),
     ("assign slicer_on = rst_n | gate_on;", "assign slicer_on = rst_n;"),
     ("always_ff @(negedge clk_raw)", "always_ff @(posedge clk_raw)"),
     ("        .GCLK(clk)\n    );", "        .GCLK()\n    );\n    assign clk = clk_raw & ready;"),

@@ -10,4 +10,4 @@ The count depends on the analog step, so events are lost or repeated between Ica
 
 ## Fix
 
-The bench builds the logic with Verilator in its run folder. Verilator cannot read the kit's primitive-based cell models, so the clock gate is given by benches/lib/dlclkp_functional.sv, a latch transparent while CLK is low and GCLK = CLK & latch, as the kit's Verilog describes sky130_fd_sc_hd__dlclkp_1. d_cosim takes one input and one output vector, whose first node is the top bit (benches/lib/xo_ready_cosim.v). With this build the first full run at tt counted 1024 cycles after the synchroniser at each of the seven releases of the reset.
+The bench builds the logic with Verilator in its run folder. Verilator cannot read the kit's primitive-based cell models, so the clock gate is given by benches/lib/dlclkp_functional.sv, a latch transparent while CLK is low and GCLK = CLK & latch, as the kit's Verilog describes sky130_fd_sc_hd__dlclkp_1. d_cosim takes one input and one output vector, whose first node is the top bit (rtl/xo_ready_cosim.sv). With this build the first full run at tt counted 1024 cycles after the synchroniser at each of the seven releases of the reset.

@@ -1,0 +1,28 @@
+.subckt xo_enable vdd vss en enb vbp vbpc vbn vbnc gate
+
+* en inverter
+* 1/2 at l = 0.15 drives 50 fF of gates on enb with edges near 0.5 ns at ss_cold
+xninv enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpinv enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down switches
+* Standard devices at l = 0.5, so each leaks nanoamperes at ff_hot into lines
+* that carry 20 uA. They only hold lines whose currents have stopped, and
+* 1/0.5 slews the cascode gate of xo_isrc to vdd in under 0.5 us.
+* vbp and vbpc are joined through rx and rcp, vbn and vbnc through rcn, so
+* each pair goes to one rail.
+xpvbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpvbpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpgate gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnvbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnvbnc vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads, until drawn
+cw_en en vss 5f
+cw_enb enb vss 10f
+cw_vbp vbp vss 5f
+cw_vbpc vbpc vss 5f
+cw_vbn vbn vss 5f
+cw_vbnc vbnc vss 5f
+cw_gate gate vss 5f
+.ends xo_enable

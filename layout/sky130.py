@@ -180,6 +180,27 @@ def finger_row(cell, x, y, width, length, groups, implant="nsdm"):
     return strips, gates
 
 
+def series_row(cell, x, y, width, group, lengths, implant="nsdm"):
+    """Gates of their own lengths on one diffusion, left to right.
+
+    group lists the nets as finger_row's groups do, strip, gate, ..., strip,
+    and lengths gives each gate's length. Returns the strips and the gates as
+    ((x0, x1), net) from left to right.
+    """
+    if len(group) != 2 * len(lengths) + 1:
+        raise ValueError(f"{len(lengths)} lengths for a group of {len(group)} nets")
+    strips, gates = [], []
+    position = x
+    for index, net in enumerate(group):
+        size = STRIP if index % 2 == 0 else lengths[index // 2]
+        (strips if index % 2 == 0 else gates).append(((snap(position), snap(position + size)), net))
+        position += size
+    rect(cell, "diff", x, y, position, y + width)
+    rect(cell, implant, x - SD_IMPLANT, y - SD_IMPLANT, position + SD_IMPLANT, y + width + SD_IMPLANT)
+    for (x0, x1), _ in gates:
+        rect(cell, "poly", x0, y - ENDCAP, x1, y + width + ENDCAP)
+    return strips, gates
+
 def via(cell, x, y):
     """One via between m1 and m2, centred on (x, y)."""
     half = VIA_PAD / 2

@@ -14,7 +14,7 @@ xo_isrc regulation loop gain, opened at the cascode's gate
 .include benches/lib/crystal.spice
 
 vsup vsup 0 {vdd}
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn vdd xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror amplifier gate xo_isrc
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload

@@ -15,7 +15,7 @@ vsup vdd 0 {vdd}
 .options method=gear
 
 * gate at vdd, cascode off
-xref_high vdd 0 vbp_high vbpc_high vbn_high vbnc_high vmirror_high vbn_high xo_ref
+xref_high vdd 0 vbp_high vbpc_high vbn_high vbnc_high vmirror_high vbn_high vdd xo_ref
 xisrc_high vdd vbp_high vbpc_high xo_high 0 vbn_high vbnc_high vmirror_high gate_high gate_high xo_isrc
 xcore_high xi_high xo_high 0 xo_core
 xcload_high xi_high xo_high 0 xo_cload
@@ -23,7 +23,7 @@ xcload_high xi_high xo_high 0 xo_cload
 .ic v(gate_high)={vdd}
 
 * gate at 0, cascode fully on
-xref_low vdd 0 vbp_low vbpc_low vbn_low vbnc_low vmirror_low vbn_low xo_ref
+xref_low vdd 0 vbp_low vbpc_low vbn_low vbnc_low vmirror_low vbn_low vdd xo_ref
 xisrc_low vdd vbp_low vbpc_low xo_low 0 vbn_low vbnc_low vmirror_low gate_low gate_low xo_isrc
 xcore_low xi_low xo_low 0 xo_core
 xcload_low xi_low xo_low 0 xo_cload
@@ -31,7 +31,7 @@ xcload_low xi_low xo_low 0 xo_cload
 .ic v(gate_low)=0
 
 * running, the reference point
-xref_run vdd 0 vbp_run vbpc_run vbn_run vbnc_run vmirror_run vbn_run xo_ref
+xref_run vdd 0 vbp_run vbpc_run vbn_run vbnc_run vmirror_run vbn_run vdd xo_ref
 xisrc_run vdd vbp_run vbpc_run xo_run 0 vbn_run vbnc_run vmirror_run gate_run gate_run xo_isrc
 xcore_run xi_run xo_run 0 xo_core
 xcload_run xi_run xo_run 0 xo_cload

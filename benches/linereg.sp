@@ -5,6 +5,7 @@ linereg: quiescent core current at 1.62 V, then 1.98 V, from a transient start
 .include benches/lib/crystal.spice
 
 * the blocks that a configuration of one drawn block does not list
+.include cells/xo_enable.spice
 .include cells/xo_ref.spice
 .include cells/xo_core.spice
 .include cells/xo_cload.spice

@@ -45,7 +45,8 @@ def need(values, *names):
 def bias_deck():
     """The blocks wired as xo16m wires them, in the rneg fixture, with the source's current through a 0 V source."""
     return include_head("xo16m model: operating point in the rneg fixture", "board", "crystal") + f"""\
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
+xenable vdd 0 vdd enb vbp vbpc vbn vbnc isrc_gate xo_enable
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn vdd xo_ref
 xisrc vdd vbp vbpc source_out 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 vbias source_out xo 0
 xcore xi xo 0 xo_core
@@ -86,7 +87,7 @@ xcore_s cs_g cs_d 0 xo_core
 
 * source with its reference, output held and then swept
 vs_sup s_vdd 0 dc {vdd:.6f}
-xref_s s_vdd 0 s_vbp s_vbpc s_vbn s_vbnc s_vmirror s_vbn xo_ref
+xref_s s_vdd 0 s_vbp s_vbpc s_vbn s_vbnc s_vmirror s_vbn s_vdd xo_ref
 xisrc_s s_vdd s_vbp s_vbpc s_out 0 s_vbn s_vbnc s_vmirror s_gate s_gate xo_isrc
 vs_out s_out 0 dc {xo:.6f} ac 1
 

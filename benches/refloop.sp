@@ -7,7 +7,7 @@ xo_ref positive-feedback loop gain, opened at the gate of m2
 * and source held at m2's own, keeps the gate load that the cut removed.
 
 vsup vdd 0 {vdd}
-xref vdd 0 vbp vbpc vbn vbnc vmirror gate2 xo_ref
+xref vdd 0 vbp vbpc vbn vbnc vmirror gate2 vdd xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
 

@@ -15,37 +15,37 @@ vsup vdd 0 {vdd}
 .options srcsteps=0
 
 * every line at its off rail
-xref_all vdd 0 vbp_all vbpc_all vbn_all vbnc_all vmirror_all vbn_all xo_ref
+xref_all vdd 0 vbp_all vbpc_all vbn_all vbnc_all vmirror_all vbn_all vdd xo_ref
 xisrc_all vdd vbp_all vbpc_all xo_all 0 vbn_all vbnc_all vmirror_all isrc_gate_all isrc_gate_all xo_isrc
 xcore_all xi_all xo_all 0 xo_core
 .ic v(vbp_all)={vdd} v(vbpc_all)={vdd} v(vbn_all)=0 v(vbnc_all)=0
 
 * main loop dead, cascode lines running
-xref_main vdd 0 vbp_main vbpc_main vbn_main vbnc_main vmirror_main vbn_main xo_ref
+xref_main vdd 0 vbp_main vbpc_main vbn_main vbnc_main vmirror_main vbn_main vdd xo_ref
 xisrc_main vdd vbp_main vbpc_main xo_main 0 vbn_main vbnc_main vmirror_main isrc_gate_main isrc_gate_main xo_isrc
 xcore_main xi_main xo_main 0 xo_core
 .ic v(vbp_main)={vdd} v(vbpc_main)={vdd-0.85} v(vbn_main)=0 v(vbnc_main)=0.95
 
 * cascode lines dead, main lines running
-xref_cascode vdd 0 vbp_cascode vbpc_cascode vbn_cascode vbnc_cascode vmirror_cascode vbn_cascode xo_ref
+xref_cascode vdd 0 vbp_cascode vbpc_cascode vbn_cascode vbnc_cascode vmirror_cascode vbn_cascode vdd xo_ref
 xisrc_cascode vdd vbp_cascode vbpc_cascode xo_cascode 0 vbn_cascode vbnc_cascode vmirror_cascode isrc_gate_cascode isrc_gate_cascode xo_isrc
 xcore_cascode xi_cascode xo_cascode 0 xo_core
 .ic v(vbp_cascode)={vdd-0.6} v(vbpc_cascode)={vdd} v(vbn_cascode)=0.68 v(vbnc_cascode)=0
 
 * both pmos lines dead
-xref_pmos vdd 0 vbp_pmos vbpc_pmos vbn_pmos vbnc_pmos vmirror_pmos vbn_pmos xo_ref
+xref_pmos vdd 0 vbp_pmos vbpc_pmos vbn_pmos vbnc_pmos vmirror_pmos vbn_pmos vdd xo_ref
 xisrc_pmos vdd vbp_pmos vbpc_pmos xo_pmos 0 vbn_pmos vbnc_pmos vmirror_pmos isrc_gate_pmos isrc_gate_pmos xo_isrc
 xcore_pmos xi_pmos xo_pmos 0 xo_core
 .ic v(vbp_pmos)={vdd} v(vbpc_pmos)={vdd} v(vbn_pmos)=0.68 v(vbnc_pmos)=0.95
 
 * both nmos lines dead
-xref_nmos vdd 0 vbp_nmos vbpc_nmos vbn_nmos vbnc_nmos vmirror_nmos vbn_nmos xo_ref
+xref_nmos vdd 0 vbp_nmos vbpc_nmos vbn_nmos vbnc_nmos vmirror_nmos vbn_nmos vdd xo_ref
 xisrc_nmos vdd vbp_nmos vbpc_nmos xo_nmos 0 vbn_nmos vbnc_nmos vmirror_nmos isrc_gate_nmos isrc_gate_nmos xo_isrc
 xcore_nmos xi_nmos xo_nmos 0 xo_core
 .ic v(vbp_nmos)={vdd-0.6} v(vbpc_nmos)={vdd-0.85} v(vbn_nmos)=0 v(vbnc_nmos)=0
 
 * running, the reference point
-xref_run vdd 0 vbp_run vbpc_run vbn_run vbnc_run vmirror_run vbn_run xo_ref
+xref_run vdd 0 vbp_run vbpc_run vbn_run vbnc_run vmirror_run vbn_run vdd xo_ref
 xisrc_run vdd vbp_run vbpc_run xo_run 0 vbn_run vbnc_run vmirror_run isrc_gate_run isrc_gate_run xo_isrc
 xcore_run xi_run xo_run 0 xo_core
 .ic v(vbp_run)={vdd-0.6} v(vbpc_run)={vdd-0.85} v(vbn_run)=0.68 v(vbnc_run)=0.95

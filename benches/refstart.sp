@@ -7,13 +7,13 @@ xo_ref start-up on a slow supply ramp
 
 * ramped copy, every node at 0 before the ramp
 vramp vdd 0 pwl(0 0 1m {vdd})
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn vdd xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
 
 * running copy
 vrun vddrun 0 {vdd}
-xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun xo_ref
+xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun vddrun xo_ref
 xisrcrun vddrun vbprun vbpcrun xorun 0 vbnrun vbncrun vmirrorrun isrc_gaterun isrc_gaterun xo_isrc
 xcorerun xirun xorun 0 xo_core
 .nodeset v(vbprun)={vdd-0.6} v(vbpcrun)={vdd-0.85} v(vbnrun)=0.68 v(vbncrun)=0.95

@@ -6,6 +6,7 @@ rneg: negative resistance between the crystal pins at 16 MHz, motional branch re
 .include benches/lib/dut.spice
 
 * the blocks that a configuration of one drawn block does not list
+.include cells/xo_enable.spice
 .include cells/xo_ref.spice
 .include cells/xo_isrc.spice
 .include cells/xo_cload.spice

@@ -1,7 +1,7 @@
 xo_isrc output resistance with 300 mV across it
 
 vsup vdd 0 {vdd}
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn vdd xo_ref
 xisrc vdd vbp vbpc out 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 vout out 0 {vdd-0.3}
 .csparam vdd_deck = {vdd}

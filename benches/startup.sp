@@ -11,6 +11,7 @@ xo16m start-up on a 10 us supply ramp, whole circuit
 .include benches/lib/crystal.spice
 
 * the blocks that a configuration of one drawn block does not list
+.include cells/xo_enable.spice
 .include cells/xo_isrc.spice
 .include cells/xo_core.spice
 .include cells/xo_cload.spice
@@ -23,7 +24,7 @@ xmotional xi xo xtal_motional vc0=0
 
 * running copy of the bias chain and its load
 vrun vddrun 0 {vdd}
-xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun xo_ref
+xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun vddrun xo_ref
 xisrcrun vddrun vbprun vbpcrun xorun 0 vbnrun vbncrun vmirrorrun isrc_gaterun isrc_gaterun xo_isrc
 xcorerun xirun xorun 0 xo_core
 xcloadrun xirun xorun 0 xo_cload

@@ -12,7 +12,15 @@ import xomeasure as xm  # noqa: E402
 WINDOWS = {
     "refstart": ("refstart.txt", 1.02e-3),
     "startup": ("startup.txt", 20e-6),
+    "powerdown": ("powerdown.txt", 12e-6),
+    "ramp": ("ramp.txt", 20e-6),
 }
+
+# settle times of a restart count from EN's rise, s
+ORIGINS = {"powerdown": 2e-6, "ramp": 10e-6}
+
+# benches with a figure from each of several windows, named after the window
+GROUPS = {"restart": ("powerdown", "ramp")}
 
 # a running copy below this never started, and no figure is given against it
 LEAST_RUNNING_A = 20e-6
@@ -37,18 +45,27 @@ def settle(folder, bench):
     return error, xm.settle_time(t, ramped, running, TOLERANCE)
 
 
-def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in WINDOWS:
-        sys.exit(f"usage: bias_settle.py {'|'.join(WINDOWS)}")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    error, time = settle(folder, sys.argv[1])
-    xm.emit("settle_error_pct", error)
+def report(folder, bench, prefix=""):
+    error, time = settle(folder, bench)
+    xm.emit(f"{prefix}settle_error_pct", error)
 
     # a current that never settles has no settle time, and its error says so
     if time is None:
-        print(f"bias_settle: the current is not within {TOLERANCE:.0%} at the end of the record", file=sys.stderr)
+        print(f"bias_settle: the current is not within {TOLERANCE:.0%} at the end of {bench}", file=sys.stderr)
     else:
-        xm.emit("settle_time_us", time * 1e6)
+        xm.emit(f"{prefix}settle_time_us", (time - ORIGINS.get(bench, 0.0)) * 1e6)
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in {**WINDOWS, **GROUPS}:
+        sys.exit(f"usage: bias_settle.py {'|'.join([*WINDOWS, *GROUPS])}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    bench = sys.argv[1]
+    if bench in GROUPS:
+        for window in GROUPS[bench]:
+            report(folder, window, f"{window}_")
+    else:
+        report(folder, bench)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ The drawn cell is the reference in its open form. The gate of M2 is a port of it
 | xmp6 | n-well, right of the row, top aligned | one finger of 10/1, gate and drain joined in li above the row |
 | xm1, xm2 | bottom row | dummy, 9 units of M2, 2 units of M1, 9 units of M2, dummy, each group on its own diffusion |
 | xmn3, xmn4 | bottom row, right of the pair | one diffusion each, gates joined below the row |
-| xms | bottom row, right end | two lvt fingers of 4/1 about their source |
+| xms1, xms2, xmse1, xmse2 | bottom row, right end | one lvt diffusion: the two follower fingers of 6.5/1 about their source vbnc, each in series with a switch of 6.5/0.5 towards vdd |
 | rs, rcn, rcp | resistor column | one array of 20 strips of 1.41 by 4.03 um from the bottom: dummy, 3 of rs, 13 of rcn, 2 of rcp, dummy |
 | rx | resistor column, above the array | 14 strips of 0.35 by 4.15 um between two dummies |
 
@@ -22,9 +22,11 @@ The mirror devices xmp1 and xmp2 take the ABBA pattern inside the row and the ca
 
 Source and drain strips are 0.29 um wide, each with a licon column, li, an mcon column and a metal 1 strip, as in xo_core. Strips on a supply run in metal 1 to their ring, and every other strip runs in metal 1 to its m2 track, where it ends in a via. Metal 1 runs only vertically and metal 2 only horizontally, except for the stubs at the resistor heads.
 
-The gates of M2 join a poly bar below the row, which carries the gate2 pad. The gates of M1 join a bar above the row, whose li reaches over the source strip beside it, where a metal 1 riser goes up to the vbn track. The cascode gates join a bar below their diffusions whose li runs on to the source of xms, so vbnc reaches the cascodes without metal. On the PMOS row the vbp gates pair up over the vdd strips and are contacted above the row, and the vbpc gates are contacted below it.
+The gates of M2 join a poly bar below the row, which carries the gate2 pad. The gates of M1 join a bar above the row, whose li reaches over the source strip beside it, where a metal 1 riser goes up to the vbn track. The cascode gates join a bar below their diffusions whose li runs on to the source of the start-up followers, so vbnc reaches the cascodes without metal. On the PMOS row the vbp gates pair up over the vdd strips and are contacted above the row, and the vbpc gates are contacted below it.
 
-The n-well carries an n+ tap ring on vdd, strapped in metal 1 on three sides. Its lower side has tap and li only, so that the strips of the PMOS row cross it in metal 1 on their way to the tracks, and the ring's right side reaches down to the vdd track that feeds the drain of xms. A p+ tap ring on vss, strapped in metal 1 all round, encloses the whole cell.
+The start-up stack is one lvt diffusion of four gates, switch, follower, follower and switch, with vdd strips at both ends and vbnc in the middle. The strips between each follower and its switch carry no contact, so each finger forms a series pair with its own switch, and the schematic gives the two pairs apart. The follower gates join a bar above the stack, contacted over the left finger and dropped to the vbpc track. The switch gates run down past the cascode bar's li to a bar of their own, which carries the en pad.
+
+The n-well carries an n+ tap ring on vdd, strapped in metal 1 on three sides. Its lower side has tap and li only, so that the strips of the PMOS row cross it in metal 1 on their way to the tracks, and the ring's right side reaches down to the vdd track that feeds the start-up switches. A p+ tap ring on vss, strapped in metal 1 all round, encloses the whole cell.
 
 ## Resistors
 
@@ -48,13 +50,14 @@ The rs end of the array lies at the bottom, nearest the source strips of M2, and
 | vdd | metal 1 | the n-well tap ring, top, left and right sides |
 | vss | metal 1 | the outer p+ tap ring |
 | vbp | metal 2 | track above the PMOS row, from the mirror gates to the top of rx |
-| vbpc | metal 2 | track from the PMOS cascode gates to xmn4, rcp and the gate of xms |
-| vbnc | metal 2 | track from the drains of xmp3 to rcn and the source of xms |
+| vbpc | metal 2 | track from the PMOS cascode gates to xmn4, rcp and the gates of the start-up followers |
+| vbnc | metal 2 | track from the drains of xmp3 to rcn and the source of the start-up followers |
 | vbn | metal 2 | track from the gate of M1 to the drain of xmn3 and rcn |
 | vmirror | metal 2 | track between the two drain strips of xmp1 |
 | gate2 | metal 1 | pad on the M2 gate bar, below the NMOS row |
+| en | metal 1 | pad on the start-up switches' gate bar, below the start-up stack |
 
-Each port has a pin box on 68/16 or 69/16 and its text on 68/5 or 69/5, in the top cell. Both rings close in metal 1 or in tap and li, so a level above reaches vdd, vss and gate2 on metal 2.
+Each port has a pin box on 68/16 or 69/16 and its text on 68/5 or 69/5, in the top cell. Both rings close in metal 1 or in tap and li, so a level above reaches vdd, vss, gate2 and en on metal 2.
 
 ## Results
 
@@ -110,6 +113,17 @@ The headroom bench reads every transistor from the netlist it simulates, so with
 
 The whole `signoff run signoff/xo16m.toml -j 2` with xo_ref and xo_core extracted ended with SIGNOFF OPEN. Every row was met but model_agreement, whose bench is not built and which stands on the pending list. Both startup_gate faults were caught, by the startup and reference_degenerate_states rows at tt, ss_cold and ss_hot, while ff_hot still passed, as the patch states. The run took 61 min 32 s of wall time and 123 min of CPU time on 2 cores, with other work on the machine. `signoff run signoff/xo_core.toml -j 2` still ended with SIGNOFF PASS after the change of xo_ref's ports.
 
+The start-up switches and the fingers of 6.5/1 were checked with `signoff run signoff/xo_ref.toml -j 2` on commit 675762e, which ended with SIGNOFF PASS. DRC found no violation in KLayout or Magic, LVS matched 45 devices and 9 ports, the area stayed at 2009.1 um2, and the extracted wiring came to 295.2 fF. Its startup row, with xo_ref extracted and the other blocks as schematics:
+
+| Corner | Extracted |
+|---|---|
+| tt | 0.0059% |
+| ss_cold | 0.0220% |
+| ss_hot | 0.0015% |
+| ff_hot | 0.0052% |
+
+With xo_ref, xo_isrc and xo_core extracted (`signoff sim signoff/xo16m.toml startup refnodeset headroom --corner C --samples 0 -j 2` on the same commit), the core current enters its 10% band at 16.29 us at ss_cold, reference_degenerate_states reads at most 0.044%, and the headroom bench finds the start-up followers least at ss_hot and fs_hot, below the row (failure note 'xo_ref: start-up stack under the headroom row at ss_hot and fs_hot').
+
 ## Rules used
 
 The rules of xo_core's layout note hold here too. These were added for the PMOS row, the vias and the wide resistor:
@@ -120,6 +134,7 @@ The rules of xo_core's layout note hold here too. These were added for the PMOS 
 | N-well to n+ diffusion | 0.34 um |
 | Lvtn around an lvt gate, and from an lvt gate to a gate without it | 0.18 and 0.36 um |
 | Psdm to psdm | 0.38 um; xmp6's implant is bridged to the row's |
+| Nsdm to nsdm | 0.38 um; the start-up stack's implant is bridged to the cascodes' |
 | Via | 0.15 um, 0.17 um apart, with 0.085 um of metal 1 and metal 2 round it |
 | Metal 2 width and spacing | 0.14 um |
 | res_high_po head of 1.41 um | three licon slots 0.17 um apart, the count the kit's model assumes; metal 1 of w - 0.1 on the head |
@@ -130,5 +145,5 @@ The rules of xo_core's layout note hold here too. These were added for the PMOS 
 - `make layout` builds only the GDS files listed in the Makefile, so a new block must join that list, or a stale layout is signed off.
 - Magic extracts a 1.41 um strip as sky130_fd_pr__res_high_po_1p41 and a 0.35 um strip as sky130_fd_pr__res_high_po_0p35, not as the width-parametrised sky130_fd_pr__res_high_po. The schematic uses the fixed-width devices, so both views name the same model. With the kit's combined library the two forms give the same current in M1's branch at tt to five digits.
 - A tap ring strapped in metal 1 all round cannot be crossed by metal 1. The n-well ring leaves its metal off the side facing the tracks.
-- A fault planted in a drawn block's schematic alone leaves its extracted netlist as it was, so the startup_gate patch changes the gate connection of xms in cells/xo_ref.spice and in layout/xo_ref.py alike, lvs still matches, and its fault entries rebuild the GDS with `make layout`.
+- A fault planted in a drawn block's schematic alone leaves its extracted netlist as it was, so the startup_gate patch changes the gate connection of both follower fingers in cells/xo_ref.spice and in layout/xo_ref.py alike, lvs still matches, and its fault entries rebuild the GDS with `make layout`.
 - The trunks and the strips that rise to the tracks must not share an x range over the same heights. The first cut shorted ns to vbn this way (failure note 'xo_ref: ns trunk on the drain of xmn3').

@@ -4,8 +4,11 @@ growth: negative resistance from the growth of a small oscillation, whole circui
 .include benches/lib/board.spice
 .include benches/lib/crystal.spice
 .include benches/lib/dut.spice
+.include benches/lib/logic_running.spice
 
 vsup vsup 0 {vdd}
+* EN tied to VDD, as the port table allows
+vtie_en en vdd 0
 xc0 xi xo xtal_c0
 
 * preset of 1 V on cm, 0.5 uA of motional current and about 0.25 mV at the pins

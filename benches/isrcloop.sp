@@ -12,13 +12,17 @@ xo_isrc regulation loop gain, opened at the cascode's gate
 .include cells/xo_isrc.spice
 .include benches/lib/board.spice
 .include benches/lib/crystal.spice
+.include benches/lib/logic_running.spice
 
 vsup vsup 0 {vdd}
+* EN tied to VDD, as the port table allows
+vtie_en en vdd 0
 xref vdd 0 vbp vbpc vbn vbnc vmirror vbn vdd xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror amplifier gate xo_isrc
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload
-xslicer vdd 0 xi clk vdd vdd xo_slicer
+xslicer vdd 0 xi clk_raw slicer_on slicer_run xo_slicer
+xdetect vdd 0 xi vbn vbnc en amp_ok xo_detect
 xc0 xi xo xtal_c0
 
 lcut amplifier gate 1g

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import xomeasure as xm  # noqa: E402
 import xomodel  # noqa: E402
-from spicerun import SPICEINIT, SimulationError, include_head, simulate  # noqa: E402
+from spicerun import EN_TIED, SPICEINIT, SimulationError, include_head, simulate  # noqa: E402
 
 OSDI = ROOT / "build" / "xo16m.osdi"
 MODEL_NAME = "xo16m_fit"
@@ -241,7 +241,7 @@ nxo16m vdd 0 xi xo vdd vdd clk amp_ok {MODEL_NAME}
 """
 
 
-TRANSISTOR_DUT = f".include {ROOT}/benches/lib/dut.spice\n"
+TRANSISTOR_DUT = f".include {ROOT}/benches/lib/dut.spice\n.include {ROOT}/benches/lib/logic_running.spice\n" + EN_TIED
 
 
 def fitted_model(folder):

@@ -12,17 +12,9 @@ xmotional xi xo xtal_motional vc0=0
 ven en_source 0 0
 ren en_source en 1k
 
-* the blocks as benches/lib/dut.spice wires them, en from the bench
-xenable vdd 0 en enb vbp vbpc vbn vbnc isrc_gate xo_enable
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn en xo_ref
-xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
-xcore xi xo 0 xo_core
-xcload xi xo 0 xo_cload
-
-* The slicer has no power-down and draws about 20 uA, so it is left out, and
-* the clock load rests low as the gated CLK will. The slicer, the detector and
-* the ready logic belong here, on vdd and en, once they power down.
-rclk clk 0 1meg
+* the whole IP, en from the bench
+.include benches/lib/dut.spice
+.include benches/lib/logic_whole.spice
 
 * An operating point that fails falls back to a transient one without a word,
 * so the current is read from a transient that starts at it and must hold.

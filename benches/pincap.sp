@@ -2,15 +2,19 @@ pincap: the IP's own capacitance on each crystal pin at 16 MHz, load capacitors 
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/lib/board.spice
+.include benches/lib/logic_running.spice
 
 vsup vsup 0 {vdd}
+* EN tied to VDD, as the port table allows
+vtie_en en vdd 0
 
 * the IP as xo16m wires it, without xo_cload
 xenable vdd 0 vdd enb vbp vbpc vbn vbnc isrc_gate xo_enable
 xref vdd 0 vbp vbpc vbn vbnc vmirror vbn vdd xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
-xslicer vdd 0 xi clk vdd vdd xo_slicer
+xslicer vdd 0 xi clk_raw slicer_on slicer_run xo_slicer
+xdetect vdd 0 xi vbn vbnc en amp_ok xo_detect
 
 * test currents, one pin at a time
 ixi 0 xi dc 0 ac 1

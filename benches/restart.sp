@@ -20,16 +20,9 @@ xmotional xi xo xtal_motional vc0=0
 ven en_source 0 pwl(0 0 {rise} 0 {rise + 1n} {vdd})
 ren en_source en 1k
 
-* the blocks as benches/lib/dut.spice wires them, en from the bench
-xenable vdd 0 en enb vbp vbpc vbn vbnc isrc_gate xo_enable
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn en xo_ref
-xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
-xcore xi xo 0 xo_core
-xcload xi xo 0 xo_cload
-
-* The slicer, the detector and the ready logic belong here, on vdd, en and enb.
-* Until then the clock load rests low.
-rclk clk 0 1meg
+* the whole IP, en from the bench
+.include benches/lib/dut.spice
+.include benches/lib/logic_whole.spice
 
 * running copy of the bias chain and its load
 vrun vddrun 0 {vdd}

@@ -1,6 +1,9 @@
 ripple: core current under 50 mV of 2 MHz on the supply
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/lib/dut.spice
+.include benches/lib/logic_running.spice
+* EN tied to VDD, as the port table allows
+vtie_en en vdd 0
 .include benches/lib/board.spice
 .include benches/lib/crystal.spice
 xc0 xi xo xtal_c0

@@ -4,6 +4,9 @@ rneg: negative resistance between the crystal pins at 16 MHz, motional branch re
 .include benches/lib/board.spice
 .include benches/lib/crystal.spice
 .include benches/lib/dut.spice
+.include benches/lib/logic_running.spice
+* EN tied to VDD, as the port table allows
+vtie_en en vdd 0
 
 * the blocks that a configuration of one drawn block does not list
 .include cells/xo_enable.spice
@@ -11,6 +14,7 @@ rneg: negative resistance between the crystal pins at 16 MHz, motional branch re
 .include cells/xo_isrc.spice
 .include cells/xo_cload.spice
 .include cells/xo_slicer.spice
+.include cells/xo_detect.spice
 
 .include benches/lib/rneg_fixture.spice
 

@@ -7,6 +7,9 @@ xo16m start-up on a 10 us supply ramp, whole circuit
 * target.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/lib/dut.spice
+.include benches/lib/logic_whole.spice
+* EN tied to VDD, as the port table allows
+vtie_en en vdd 0
 .include benches/lib/board.spice
 .include benches/lib/crystal.spice
 
@@ -16,6 +19,7 @@ xo16m start-up on a 10 us supply ramp, whole circuit
 .include cells/xo_core.spice
 .include cells/xo_cload.spice
 .include cells/xo_slicer.spice
+.include cells/xo_detect.spice
 
 * ramped circuit, every node at 0 before the ramp
 vsup vsup 0 pwl(0 0 10u {vdd})

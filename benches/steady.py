@@ -57,7 +57,36 @@ OPTIONS = {
     "freq": ("tran 40p {stop} {start} 40p", "method=trap"),
 }
 
-VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)", "isup": "i(vsup)", "xi": "v(xi)", "xo": "v(xo)"}
+VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)", "isup": "i(vsup)", "xi": "v(xi)", "xo": "v(xo)",
+           "ready": "v(ready)", "hold": "v(xdetect.hold)"}
+
+# The logic holds READY, and the detector its peak, from the first instant: the motional
+# current steps in at t = 0, so a detector at rest would clear READY and stop CLK. The
+# flops' storage nodes take READY's state, and the detector's hold node the mean of the
+# run before, as the pins do.
+LOGIC = ("xo_ready_run: the synchroniser, the READY and enable flops, both clock gates and the "
+         "gates of rst_n and the slicer's switches. The counter is left out: once READY is high "
+         "its clock gate is shut and it is idle.")
+READY_FLOPS = {
+    "xready.xsync_0": ("a_543_47#", "a_761_289#", "a_1108_47#", "a_1283_21#"),
+    "xready.xsync_1": ("a_543_47#", "a_761_289#", "a_1108_47#", "a_1283_21#"),
+    "xready.xready": ("a_543_47#", "a_761_289#", "a_1108_47#", "a_1283_21#"),
+    "xready.xgate_on": ("a_466_413#", "a_634_159#", "a_891_413#", "a_1059_315#"),
+}
+# each flop's master and slave, low and high in turn, hold a 1
+READY_LEVELS = ("0", "{vdd}", "{vdd}", "0")
+DETECTOR_RUNNING = {"xdetect.ready": "{vdd}", "xdetect.out1": "0", "xdetect.out2": "{vdd}",
+                    "xdetect.okb": "0", "amp_ok": "{vdd}"}
+
+
+def presets(hold):
+    """.ic lines of READY's state and of the detector above its threshold, its hold node at hold."""
+    lines = [f".ic {' '.join(f'v({flop}.{node})={level}' for node, level in zip(nodes, READY_LEVELS))}"
+             for flop, nodes in READY_FLOPS.items()]
+    if hold is not None:
+        held = dict(DETECTOR_RUNNING, **{"xdetect.hold": f"{hold:.6g}"})
+        lines.append(f".ic {' '.join(f'v({node})={level}' for node, level in held.items())}")
+    return "\n".join(lines) + "\n"
 
 
 class SearchError(Exception):
@@ -72,6 +101,7 @@ class Point:
     rate: float
     xi: float
     xo: float
+    hold: float = None
     drift: float = 0.0
     window: tuple = None
     data: dict = None
@@ -140,7 +170,7 @@ def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS):
         current = next_current(points)
         if not np.isfinite(current) or current <= 0:
             raise SearchError(f"search stepped to a preset of {current} A")
-        pins = (point.xi, point.xo)
+        pins = (point.xi, point.xo, point.hold)
     raise SearchError(f"no run of settled pins within {RATE_TOLERANCE:g} 1/s of equilibrium in {runs} runs")
 
 
@@ -149,6 +179,7 @@ def deck(current, pins, mode, data_name):
     vectors = " ".join(VECTORS.values())
     stop, start = CYCLES * PERIOD_S, (CYCLES - MEASURED_CYCLES) * PERIOD_S
     held = "" if pins is None else f".ic v(xi)={pins[0]:.6g} v(xo)={pins[1]:.6g}\n"
+    held += presets(None if pins is None else pins[2])
     head = bench_head(f"xo16m steady oscillation from a motional current of {current:.6g} A",
                       f"xxtal xi xo xtal_motional i0={current:.6g}")
     return head + f"""\
@@ -195,7 +226,7 @@ class Bench:
         tc, amplitude = xm.cycle_amplitudes(t, data["im"], start, stop)
         return Point(current, pins, float(amplitude.mean()), xm.growth_rate(tc, amplitude),
                      xm.window_mean(t, data["xi"], start, stop), xm.window_mean(t, data["xo"], start, stop),
-                     xm.drift_pct(tc, amplitude), (start, stop), data)
+                     xm.window_mean(t, data["hold"], start, stop), xm.drift_pct(tc, amplitude), (start, stop), data)
 
     def measure(self, current, pins):
         self.runs += 1
@@ -206,12 +237,28 @@ class Bench:
         return point
 
 
+def running(data, vdd, start, stop, mode):
+    """READY stayed high and CLK rose once in every motional cycle of the measured window."""
+    t = data["t"]
+    keep = (t >= start) & (t <= stop)
+    lowest = float(data["ready"][keep].min())
+    counts = xm.edges_per_cycle(t, data["im"], 0.0, data["clk"], vdd / 2, start, stop)
+    wrong = int(np.count_nonzero(counts != 1))
+    print(f"{mode}: READY at least {lowest:.3f} V; CLK rose once in {counts.size - wrong} of {counts.size} "
+          "motional cycles", file=sys.stderr)
+    if lowest < vdd / 2 or wrong:
+        print(f"{mode}: READY fell or CLK missed a cycle in the measured window: no figure", file=sys.stderr)
+        return False
+    return True
+
+
 def main(mode):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
+    print(f"logic: {LOGIC}", file=sys.stderr)
     bench = Bench(mode, folder)
     point, points = search(bench.measure)
     relaxation = relaxation_rate(points)
@@ -240,6 +287,8 @@ def main(mode):
 
     data, (start, stop) = point.data, point.window
     t, clk = data["t"], data["clk"]
+    if not running(data, vdd, start, stop, mode):
+        return 1
     if mode == "freq":
         clock = xm.frequency_hz(t, clk, vdd / 2, start, stop)
         motional = xm.frequency_hz(t, data["im"], 0.0, start, stop)

@@ -1,5 +1,5 @@
 * xo16m top level, wiring only
-.subckt xo16m VDD VSS XI XO CLK EN
+.subckt xo16m VDD VSS XI XO EN CLK READY
 * enb is for the blocks that power down with the bias chain
 xenable VDD VSS EN enb vbp vbpc vbn vbnc isrc_gate xo_enable
 xref VDD VSS vbp vbpc vbn vbnc vmirror vbn EN xo_ref
@@ -7,5 +7,8 @@ xref VDD VSS vbp vbpc vbn vbnc vmirror vbn EN xo_ref
 xisrc VDD vbp vbpc XO VSS vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore XI XO VSS xo_core
 xcload XI XO VSS xo_cload
-xslicer VDD VSS XI CLK xo_slicer
+xslicer VDD VSS XI clk_raw slicer_on slicer_run xo_slicer
+xdetect VDD VSS XI vbn vbnc EN amp_ok xo_detect
+* CLK leaves through the logic's clock gate; the logic also switches the slicer
+xready VDD VSS EN amp_ok clk_raw READY CLK slicer_on slicer_run xo_ready
 .ends xo16m

@@ -21,10 +21,12 @@ RM = 60.0
 PIN_OPERATING_V = 0.67
 PIN_OSCILLATING_V = 0.54
 PIN_TAU_S = 3e-6
+HOLD_REST_V = 0.4
+HOLD_PER_A = 200.0
 
 
 def synthetic(current, pins, start, stop, equilibrium, duty=0.47, frequency=16e6, supply=-300e-6,
-              drift=0.0, rate=RATE, clock_ppm=0.0):
+              drift=0.0, rate=RATE, clock_ppm=0.0, ready_falls=None, clock_gap=None):
     t = np.arange(start, stop + 1e-15, steady.PERIOD_S / POINTS_PER_CYCLE)
     amplitude = equilibrium / (1 + (equilibrium / current - 1) * np.exp(-rate * t)) * (1 + drift * t / stop)
     im = amplitude * np.sin(2 * np.pi * frequency * t)
@@ -37,18 +39,24 @@ def synthetic(current, pins, start, stop, equilibrium, duty=0.47, frequency=16e6
     rise = np.clip(0.5 + ahead / ramp, 0, 1)
     fall = np.clip(0.5 - (phase - duty) / ramp, 0, 1)
     clk = 1.8 * np.where(phase < split, np.minimum(rise, fall), rise)
+    if clock_gap is not None:
+        clk[(t >= clock_gap) & (t < clock_gap + 2 * steady.PERIOD_S)] = 0.0
     isup = np.full_like(t, supply)
+    ready = np.full_like(t, 1.8) if ready_falls is None else np.where(t < ready_falls, 1.8, 0.0)
+    # the detector's peak rises with the amplitude
+    hold = HOLD_REST_V + HOLD_PER_A * amplitude
 
     held = (PIN_OPERATING_V, PIN_OPERATING_V) if pins is None else pins
     xi = PIN_OSCILLATING_V + (held[0] - PIN_OSCILLATING_V) * np.exp(-t / PIN_TAU_S)
     xo = PIN_OSCILLATING_V + (held[1] - PIN_OSCILLATING_V) * np.exp(-t / PIN_TAU_S)
-    return np.column_stack([t, im, t, clk, t, isup, t, xi, t, xo])
+    return np.column_stack([t, im, t, clk, t, isup, t, xi, t, xo, t, ready, t, hold])
 
 
 def parse(text):
     current = float(re.search(r"i0=(\S+)", text).group(1))
     held = re.search(r"^\.ic v\(xi\)=(\S+) v\(xo\)=(\S+)$", text, re.M)
-    pins = None if held is None else (float(held.group(1)), float(held.group(2)))
+    peak = re.search(r"v\(xdetect\.hold\)=(\S+)", text)
+    pins = None if held is None else (float(held.group(1)), float(held.group(2)), float(peak.group(1)))
     stop, start = (float(x) for x in re.search(r"^tran \S+ (\S+) (\S+)", text, re.M).groups())
     return current, pins, start, stop
 
@@ -99,9 +107,38 @@ def test_later_runs_hold_the_pins_at_the_last_means(folder, monkeypatch):
     simulate, runs = fake_simulator(1.7e-3)
     monkeypatch.setattr(steady, "simulate", simulate)
     _, points = steady.search(steady.Bench("steady", folder).measure)
-    assert runs[0][2] is None and ".ic" not in runs[0][3]
+    assert runs[0][2] is None and ".ic v(xi)" not in runs[0][3] and "v(xdetect.hold)=" not in runs[0][3]
     for before, (_, _, pins, _) in zip(points, runs[1:]):
-        assert pins == pytest.approx((before.xi, before.xo), abs=1e-5)
+        assert pins == pytest.approx((before.xi, before.xo, before.hold), abs=1e-5)
+    assert points[-1].hold == pytest.approx(HOLD_REST_V + HOLD_PER_A * points[-1].amplitude, rel=1e-3)
+
+
+def test_every_run_presets_ready(folder, monkeypatch):
+    simulate, runs = fake_simulator(1.7e-3)
+    monkeypatch.setattr(steady, "simulate", simulate)
+    steady.search(steady.Bench("steady", folder).measure)
+    for _, _, _, text in runs:
+        for flop in ("xsync_0", "xsync_1", "xready", "xgate_on"):
+            assert re.search(rf"v\(xready\.{flop}\.a_\w+#\)={{vdd}}", text)
+
+
+@pytest.mark.parametrize("mode", ["steady", "freq"])
+def test_ready_that_falls_gives_no_figure(folder, monkeypatch, capsys, mode):
+    # steady measures its last search run, so the fault is in every run there
+    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", ready_falls=250 * steady.PERIOD_S)
+    monkeypatch.setattr(steady, "simulate", simulate)
+    assert steady.main(mode) != 0
+    found = figures(capsys)
+    assert "duty_pct" not in found and "freq_error_ppm" not in found
+
+
+@pytest.mark.parametrize("mode", ["steady", "freq"])
+def test_missing_clock_cycle_gives_no_figure(folder, monkeypatch, capsys, mode):
+    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", clock_gap=260.3 * steady.PERIOD_S)
+    monkeypatch.setattr(steady, "simulate", simulate)
+    assert steady.main(mode) != 0
+    found = figures(capsys)
+    assert "duty_pct" not in found and "freq_error_ppm" not in found
 
 
 def test_run_from_the_operating_point_is_never_taken(folder):
@@ -110,11 +147,11 @@ def test_run_from_the_operating_point_is_never_taken(folder):
 
     def measure(current, pins):
         calls.append(pins)
-        return steady.Point(current, pins, current, 0.0, 0.54, 0.54)
+        return steady.Point(current, pins, current, 0.0, 0.54, 0.54, 0.62)
 
     point, _ = steady.search(measure)
-    assert calls == [None, (0.54, 0.54)]
-    assert point.pins == (0.54, 0.54)
+    assert calls == [None, (0.54, 0.54, 0.62)]
+    assert point.pins == (0.54, 0.54, 0.62)
 
 
 @pytest.mark.parametrize("moved", [0.011, -0.011])

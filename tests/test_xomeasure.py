@@ -209,3 +209,33 @@ def test_low_from_still_high_fails():
         xm.low_from(T, pulses(0.5), 0.9, 10 / F, 30.25 / F)
     with pytest.raises(xm.MeasureError):
         xm.low_from(T, np.zeros_like(T), 0.9, 10 / F, 50 / F)
+
+
+# clock edges in each cycle of a reference
+
+@pytest.mark.parametrize("shift", [0.0, 0.25, 0.5, 0.999])
+def test_edges_per_cycle_one_each_at_any_phase(shift):
+    clock = np.roll(pulses(0.5), int(round(shift * 400)))
+    counts = xm.edges_per_cycle(T, sine(), 0.7, clock, 0.9, 2 / F, 38 / F)
+    assert counts.size == 36 and np.all(counts == 1)
+
+
+def test_edges_per_cycle_missing_and_doubled_edges():
+    v = pulses(0.5)
+    cycle = np.floor(T * F)
+    phase = (T * F) % 1.0
+    v[cycle == 10] = 0.0
+    v[(cycle == 20) & (phase > 0.6) & (phase < 0.8)] = 1.8
+    counts = xm.edges_per_cycle(T, sine(), 0.7, v, 0.9, 2 / F, 38 / F)
+    assert sorted(counts)[0] == 0 and sorted(counts)[-1] == 2
+    assert np.count_nonzero(counts != 1) == 2
+
+
+def test_edges_per_cycle_stopped_clock():
+    counts = xm.edges_per_cycle(T, sine(), 0.7, np.zeros_like(T), 0.9, 2 / F, 38 / F)
+    assert np.all(counts == 0)
+
+
+def test_edges_per_cycle_needs_cycles():
+    with pytest.raises(xm.MeasureError):
+        xm.edges_per_cycle(T, np.full_like(T, 0.7), 0.7, pulses(0.5), 0.9, 2 / F, 38 / F)

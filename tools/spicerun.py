@@ -22,10 +22,15 @@ def include_head(title, *libraries):
     return "\n".join(lines) + "\n"
 
 
-def bench_head(title, motional):
-    """Title, includes and board of a command bench with the circuit, the supply and the
-    crystal's parallel capacitance; motional is the instance line of the crystal's motional arm."""
-    return include_head(title, "board", "crystal", "dut") + f"""
+# EN tied to VDD, as the port table allows
+EN_TIED = "vtie_en en vdd 0\n"
+
+
+def bench_head(title, motional, logic="logic_running"):
+    """Title, includes and board of a command bench with the circuit, EN tied to VDD, the supply
+    and the crystal's parallel capacitance; motional is the instance line of the crystal's motional
+    arm, and logic the file of benches/lib that holds the logic."""
+    return include_head(title, "board", "crystal", "dut", logic) + EN_TIED + f"""
 vsup vsup 0 {{vdd}}
 xc0 xi xo xtal_c0
 {motional}

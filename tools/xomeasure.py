@@ -100,6 +100,26 @@ def pulse_widths(t, v, level):
     return np.asarray(high), np.asarray(low)
 
 
+def edges_per_cycle(t, reference, reference_level, clock, clock_level, t_start, t_stop):
+    """Rising edges of clock within each cycle of reference. The cycles are bounded half a period
+    away from the clock edges' mean phase, so edges near the reference's crossings count once."""
+    t, reference, clock = _arrays(t, reference, clock)
+    _window(t, reference, t_start, t_stop)
+    starts = crossings(t, reference, reference_level, rising=True)
+    starts = starts[(starts >= t_start) & (starts <= t_stop)]
+    if starts.size < 3:
+        raise MeasureError("fewer than two cycles of the reference in the window")
+    period = float(np.median(np.diff(starts)))
+    edges = crossings(t, clock, clock_level, rising=True)
+    inside = edges[(edges >= starts[0]) & (edges < starts[-1])]
+    if inside.size:
+        index = np.searchsorted(starts, inside, side="right") - 1
+        phase = (inside - starts[index]) / np.diff(starts)[index]
+        mean = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
+        starts = starts + ((mean + 0.5) % 1.0) * period
+    return np.array([np.count_nonzero((edges >= a) & (edges < b)) for a, b in zip(starts[:-1], starts[1:])])
+
+
 def low_from(t, v, level, event, until):
     """Time after event from which v stays below level up to until; until itself must be low."""
     t, v = _arrays(t, v)

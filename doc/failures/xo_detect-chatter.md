@@ -1,0 +1,15 @@
+# xo_detect: amp_ok chatters at its thresholds
+
+## Design that failed
+
+To match the hold node's filtering of supply ripple, the replica's source carried the same 1 pF as the hold node, and the hysteresis moved the replica's gate by switching a ladder tap.
+
+## What the runs showed
+
+At tt amp_ok rose and fell 16 times over about 1 us at each threshold, once a cycle of XI. The replica's source rises only at its sink's current over 1 pF, 0.25 V/us, so the hysteresis took about 0.3 us to act, while the hold node's droop of 15 mV a cycle crossed the replica's level every cycle and the comparator, with 0.5 uA of tail, followed it. With the hysteresis switch as a single NMOS at the replica's tap near 1.1 V, its gate drive was below its threshold and the hysteresis read 6 mV.
+
+The runs were plain ngspice runs of the ramp deck on working copies of the cell, before commit 10d2053.
+
+## Fix
+
+The replica's source carries no capacitor of its own, so the hysteresis moves it within about 10 ns, and the ladder keeps its taps quiet instead (0.5 pF on the input's bias tap). The switch is a transmission gate. The comparator's tail is a quarter unit, about 0.1 uA, which averages the hold node's droop. The committed cell changes state exactly once at each threshold at every corner (the detect bench fails when amp_ok crosses vdd/2 more than twice after enable).

@@ -7,7 +7,7 @@ xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps
 * pmos bias line
 * Every branch fed from vbn has a switch on en as well, so the block draws
 * only leakage while en is low even where vbn still runs.
-* 1/4 um of a long device on vbn for about 0.4 uA at tt
+* w/l of 1/4 on vbn, about 0.4 uA at tt
 xnb bias_cascode vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnbc bias_switch vbnc bias_cascode vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnbs pbias en bias_switch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -19,8 +19,8 @@ xpbs pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 * The offset between the replica's gate and the input's bias is a tap of the
 * lvt diode's vgs, which falls with temperature about as fast as the
 * follower's rectified shift grows, so both thresholds hold within about
-* 30 mV over the corners. The ladder takes about a third of the stack's
-* current; with more, top becomes an i r drop and the thresholds spread.
+* 30 mV over the corners. The ladder takes under half of the stack's 1 uA;
+* with more, top becomes an i r drop and the thresholds spread.
 * 2.5 units, about 1 uA at tt
 xpl top pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xd2 top top mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -128,7 +128,7 @@ xp2 out2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.
 * start blanking
 * The mirror's gate is left at vdd by the off state, and for about 0.1 us
 * after en rises it pulls out1 low. ready holds amp_ok low until a quarter
-* unit has charged 0.14 pF of gate to the inverter's trip, about 3 us at tt.
+* unit has charged 0.14 pF of gate to the inverter's trip, 2 to 3 us at tt.
 xprd ready pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcrd vss ready vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnrd ready enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -32,7 +32,8 @@ xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 * The 16 MHz amplitude is 0 until 14 us, rises to 0.5 V at 54 us, and falls
 * to 0.1 V from 56 to 96 us. That is under 1 mV a cycle, while the detector
 * follows a falling amplitude at about 0.25 V/us, so the reading lags by a
-* few mV at most.
+* few mV at most. Each threshold is XI's amplitude about its mean,
+* interpolated between the cycles around the moment amp_ok crosses vdd/2.
 vamplitude amplitude 0 pwl(0 0 14u 0 54u 0.5 56u 0.5 96u 0.1 98u 0.1)
 bsignal signal 0 v = {vcore} + v(amplitude) * sin(2 * pi * 16e6 * time)
 rsignal signal xi 50

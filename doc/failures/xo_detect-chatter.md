@@ -13,3 +13,7 @@ The runs were plain ngspice runs of the ramp deck on working copies of the cell,
 ## Fix
 
 The replica's source carries no capacitor of its own, so the hysteresis moves it within about 10 ns, and the ladder keeps its taps quiet instead (0.5 pF on the input's bias tap). The switch is a transmission gate. The comparator's tail is a quarter unit, about 0.1 uA, which averages the hold node's droop. The committed cell changes state exactly once at each threshold at every corner (the detect bench fails when amp_ok crosses vdd/2 more than twice after enable).
+
+## Second finding
+
+In one of the 12 mismatch samples at tt (sample 2 of `signoff sim signoff/xo16m.toml detect --corner tt --samples 12` on commit dbd0b9e) amp_ok rose at the rising threshold, fell 7 ns later and rose again 45 ns after that. The gain stage's output out2 crosses the output gate's trip slowly, and the 50 mV of ripple moves that trip. A Schmitt trigger now takes out2, and a second one takes the blanking node ready, which ramps just as slowly. The same sample then reads 337.8 and 266.0 mV with one edge at each threshold (plain ngspice on that sample's deck with the cell of the next commit).

@@ -16,4 +16,4 @@ All runs were the ramp deck on working copies of the cell before commit 10d2053.
 
 ## Fix
 
-The followers are NMOS and follow XI's positive peaks, so hold can only rise quickly, and at start the replica, whose gate sits above the input's bias, rises first. The comparator's output is on hold's side, which needs no mirror to move, so a replica above hold sends it to "no amplitude" at once. The mirror's gate is still left near vdd by the off state and pulls the output low for about 0.1 us, so amp_ok is gated by ready, a node that a quarter unit charges through 0.14 pF of gate, about 3 us at tt. amp_ok stays at the rail from en rising to the rising ramp at every corner in the committed cell (rest_amp_ok_mv of the detect bench, `signoff sim signoff/xo16m.toml detect --corner tt` on commit c16ea8a).
+The followers are NMOS and follow XI's positive peaks, so hold can only rise quickly, and at start the replica, whose gate sits above the input's bias, rises first. The comparator's output is on hold's side, which needs no mirror to move, so a replica above hold sends it to "no amplitude" at once. The mirror's gate is still left near vdd by the off state and pulls the output low for about 0.1 us, so amp_ok is gated by ready, a node that a quarter unit charges through 0.14 pF of gate, about 3 us at tt. amp_ok stays at the rail from en rising to the rising ramp at every corner in the committed cell (rest_amp_ok_mv of the detect bench is at most 0.36 mV, at ff_hot, in `signoff sim signoff/xo16m.toml detect --corner CORNER --samples 0` on commit adaf458).

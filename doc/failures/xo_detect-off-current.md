@@ -12,4 +12,4 @@ The runs were plain ngspice operating points of working copies of the cell befor
 
 ## Fix
 
-A switch on enb holds the stack's top at 0 V, and the mirror's sources return to vss through a switch on en. Every branch fed from vbn has a switch on en too, so the block draws only leakage with en low even while the reference runs, as it still does in the detect bench. The detect bench reads 0.32 nA at tt and 248 nA at ff_hot, mostly lvt leakage at 125 C, as the mean over one ripple period before en rises (off_na, `signoff sim signoff/xo16m.toml detect --corner tt` and `--corner ff_hot` with the cell and bench of commit c16ea8a).
+A switch on enb holds the stack's top at 0 V, and the mirror's sources return to vss through a switch on en. Every branch fed from vbn has a switch on en too, so the block draws only leakage with en low even while the reference runs, as it still does in the detect bench. The detect bench reads 0.38 nA at tt and 295 nA at ff_hot, mostly lvt leakage at 125 C, as the mean over one ripple period before en rises (off_na, `signoff sim signoff/xo16m.toml detect --corner tt --samples 0` and `--corner ff_hot` on commit adaf458).

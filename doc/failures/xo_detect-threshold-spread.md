@@ -21,4 +21,4 @@ Attempts 1 to 4 were plain ngspice runs of the ramp deck on working copies of th
 
 ## Fix
 
-The followers are nfet_01v8_lvt of 10/1 in weak inversion behind 0.4 pF, so the gate sees 92% of XI while XI sees 48 fF. The offset is a fraction of the vgs of an lvt diode whose ladder takes about a third of the stack's current. That vgs falls with temperature about as fast as the followers' rectified shift grows, and the process moves both the same way. The committed cell reads 328 and 258 mV at tt and 327 and 253 mV at ss_cold (`signoff sim signoff/xo16m.toml detect --corner tt` and `--corner ss_cold` on commit c16ea8a).
+The followers are nfet_01v8_lvt of 10/1 in weak inversion behind 0.4 pF, so the gate sees 92% of XI while XI sees 48 fF. The offset is a fraction of the vgs of an lvt diode whose ladder takes about a third of the stack's current. That vgs falls with temperature about as fast as the followers' rectified shift grows, and the process moves both the same way. The cell reads 328.6 and 257.9 mV at tt, 327.7 and 252.9 mV at ss_cold, 332.1 and 257.8 mV at ss_hot, 345.1 and 272.6 mV at ff_hot and 354.1 and 282.2 mV at fs_hot (`signoff sim signoff/xo16m.toml detect --corner CORNER --samples 0` on commit adaf458).

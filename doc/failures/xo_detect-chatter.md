@@ -16,4 +16,4 @@ The replica's source carries no capacitor of its own, so the hysteresis moves it
 
 ## Second finding
 
-In one of the 12 mismatch samples at tt (sample 2 of `signoff sim signoff/xo16m.toml detect --corner tt --samples 12` on commit dbd0b9e) amp_ok rose at the rising threshold, fell 7 ns later and rose again 45 ns after that. The gain stage's output out2 crosses the output gate's trip slowly, and the 50 mV of ripple moves that trip. A Schmitt trigger now takes out2, and a second one takes the blanking node ready, which ramps just as slowly. The same sample then reads 337.8 and 266.0 mV with one edge at each threshold (plain ngspice on that sample's deck with the cell of the next commit).
+In one of the 12 mismatch samples at tt (sample 2 of `signoff sim signoff/xo16m.toml detect --corner tt --samples 12` on commit dbd0b9e) amp_ok rose at the rising threshold, fell 7 ns later and rose again 45 ns after that. The gain stage's output out2 crosses the output gate's trip slowly, and the 50 mV of ripple moves that trip. A Schmitt trigger now takes out2, and a second one takes the blanking node ready, which ramps just as slowly. The same sample then reads 337.8 and 266.0 mV with one edge at each threshold (plain ngspice on that sample's deck with the cell of commit adaf458).

@@ -13,8 +13,8 @@ ven en_source 0 0
 ren en_source en 1k
 
 * the blocks as benches/lib/dut.spice wires them, en from the bench
-xenable vdd 0 en enb vbp vbpc vbn vbnc isrc_gate xo_enable
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn en xo_ref
+xenable vdd 0 en enb vbp vbpc vbn vbnc isrc_gate start xo_enable
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn start xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload

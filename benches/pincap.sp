@@ -6,8 +6,8 @@ pincap: the IP's own capacitance on each crystal pin at 16 MHz, load capacitors 
 vsup vsup 0 {vdd}
 
 * the IP as xo16m wires it, without xo_cload
-xenable vdd 0 vdd enb vbp vbpc vbn vbnc isrc_gate xo_enable
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn vdd xo_ref
+xenable vdd 0 vdd enb vbp vbpc vbn vbnc isrc_gate start xo_enable
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn start xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
 xslicer vdd 0 xi clk vdd vdd xo_slicer

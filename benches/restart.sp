@@ -21,8 +21,8 @@ ven en_source 0 pwl(0 0 {rise} 0 {rise + 1n} {vdd})
 ren en_source en 1k
 
 * the blocks as benches/lib/dut.spice wires them, en from the bench
-xenable vdd 0 en enb vbp vbpc vbn vbnc isrc_gate xo_enable
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn en xo_ref
+xenable vdd 0 en enb vbp vbpc vbn vbnc isrc_gate start xo_enable
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn start xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload
@@ -33,8 +33,8 @@ rclk clk 0 1meg
 
 * running copy of the bias chain and its load
 vrun vddrun 0 {vdd}
-xenablerun vddrun 0 vddrun enbrun vbprun vbpcrun vbnrun vbncrun isrc_gaterun xo_enable
-xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun vddrun xo_ref
+xenablerun vddrun 0 vddrun enbrun vbprun vbpcrun vbnrun vbncrun isrc_gaterun startrun xo_enable
+xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun startrun xo_ref
 xisrcrun vddrun vbprun vbpcrun xorun 0 vbnrun vbncrun vmirrorrun isrc_gaterun isrc_gaterun xo_isrc
 xcorerun xirun xorun 0 xo_core
 xcloadrun xirun xorun 0 xo_cload

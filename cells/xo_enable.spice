@@ -1,9 +1,16 @@
-.subckt xo_enable vdd vss en enb vbp vbpc vbn vbnc gate
+.subckt xo_enable vdd vss en enb vbp vbpc vbn vbnc gate start
 
 * en inverter
 * 1/2 at l = 0.15 drives 50 fF of gates on enb with edges near 0.5 ns at ss_cold
 xninv enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpinv enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start-up supply
+* start feeds the drains of xo_ref's start-up follower and rests at vss in
+* power-down. At l = 0.15 the pfet leaked 1.5 uA at ff_hot; at 8/0.5 it drops
+* at most 4 mV while the reference restarts at ss_cold.
+xpstart start enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnstart start enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down switches
 * Standard devices at l = 0.5, so each leaks nanoamperes at ff_hot into lines
@@ -25,4 +32,5 @@ cw_vbpc vbpc vss 5f
 cw_vbn vbn vss 5f
 cw_vbnc vbnc vss 5f
 cw_gate gate vss 5f
+cw_start start vss 5f
 .ends xo_enable

@@ -1,4 +1,4 @@
-.subckt xo_ref vdd vss vbp vbpc vbn vbnc vmirror gate2 en
+.subckt xo_ref vdd vss vbp vbpc vbn vbnc vmirror gate2 start
 
 * gate2 is the gate of m2 on a port of its own, so that the loop can be opened
 * there on the drawn cell; the level above ties it to vbn
@@ -85,13 +85,11 @@ xrx14 rx13 d2 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 * lvt, because with the standard device the reference starts only near 1.55 V
 * at ss_cold. Each finger is 6.5/1, the height of the nmos row: against 4/1
 * it brings the core current into 10% about 0.3 us sooner after EN rises at
-* ss_cold. Each takes vdd through an lvt switch on en, because power-down holds
-* vbpc at vdd and vbnc at vss, where the follower would conduct hard. The
-* switch sits on the drain side, so that while the follower is off both
-* devices run in weak inversion with a few hundred mV across them and keep
-* their headroom.
-xms1 ms1 vbpc vbnc vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=1 ad=0.9425 as=0.9425 pd=6.79 ps=6.79
-xms2 ms2 vbpc vbnc vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=1 ad=0.9425 as=0.9425 pd=6.79 ps=6.79
-xmse1 vdd en ms1 vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.5 ad=1.885 as=0.9425 pd=13.58 ps=6.79
-xmse2 vdd en ms2 vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.5 ad=1.885 as=0.9425 pd=13.58 ps=6.79
+* ss_cold. The drains take start, which xo_enable holds at vdd while EN is
+* high and at vss while it is low, because power-down holds vbpc at vdd and
+* vbnc at vss, where a follower on vdd would conduct hard. A series switch
+* would take the follower's headroom in operation, where both carry only
+* leakage.
+xms1 start vbpc vbnc vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=1 ad=1.885 as=0.9425 pd=13.58 ps=6.79
+xms2 start vbpc vbnc vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=1 ad=1.885 as=0.9425 pd=13.58 ps=6.79
 .ends xo_ref

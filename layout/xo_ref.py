@@ -14,9 +14,6 @@ CASCODE_X = 21.5
 XMS_X = 25.81
 XMS_W = 6.5
 XMS_L = 1.0
-SWITCH_L = 0.5
-# poly bar of the switches' gates, below the cascode bar
-EN_BAR = (-1.25, -0.92)
 
 # resistor column: rs, rcn and rcp in strips of 1.41 by 4.03, rx in 0.35 by 4.15
 UNIT_W = 1.41
@@ -34,7 +31,7 @@ COLUMN_Y = 11.0
 RAIL = (21.3, 21.6)
 
 # m2 tracks between the nmos row and the pmos block, lowest first
-TRACKS = ["n1", "n2", "ns", "vbn", "vdd", "vbnc", "vbpc", "d2", "vmirror", "p2"]
+TRACKS = ["n1", "n2", "ns", "vbn", "start", "vbnc", "vbpc", "d2", "vmirror", "p2"]
 TRACK_Y0 = 7.6
 TRACK_PITCH = 0.6
 
@@ -143,41 +140,27 @@ def nmos(cell, tracks):
             sky.rect(cell, "li", x0, ring_top - 0.2, x1, -0.63)
 
     # start-up follower in two fingers about their source, which the cascode
-    # bar's li reaches from below, each in series with its switch towards vdd;
-    # the strips between follower and switch carry no contact, and the
-    # implant is bridged to the cascodes', which lie closer than its spacing
-    group = ["vdd", "en", "ms1", "vbpc", "vbnc", "vbpc", "ms2", "en", "vdd"]
-    lengths = [SWITCH_L, XMS_L, XMS_L, SWITCH_L]
-    strips, gates = sky.series_row(cell, XMS_X, 0.0, XMS_W, group, lengths)
+    # bar's li reaches from below; the implant is bridged to the cascodes',
+    # which lie closer than its spacing
+    strips, gates = sky.finger_row(cell, XMS_X, 0.0, XMS_W, XMS_L, [["start", "vbpc", "vbnc", "vbpc", "start"]])
     gx0, gx1 = gates[0][0][0], gates[-1][0][1]
     sky.rect(cell, "nsdm", more_strips[-1][0][1], -sky.SD_IMPLANT, XMS_X, XMS_W + sky.SD_IMPLANT)
     sky.rect(cell, "lvtn", gx0 - 0.18, -0.18 - sky.ENDCAP, gx1 + 0.18, XMS_W + sky.ENDCAP + 0.18)
     for (x0, x1), net in strips:
-        if net in ("vdd", "vbnc"):
-            contacts(cell, x0, x1, 0.0, XMS_W)
-            tracks.drop(cell, net, x0, x1, 0.225)
-    source = strips[2][0]
+        contacts(cell, x0, x1, 0.0, XMS_W)
+        tracks.drop(cell, net, x0, x1, 0.225)
+    source = strips[1][0]
     sky.rect(cell, "li", cascode_gates[-1][1], bar[0], source[1], bar[1])
     sky.rect(cell, "li", source[0], bar[0], source[1], 0.1)
 
-    # follower gates: bar above, up to the vbpc track from the left gate
-    followers = [x for x, net in gates if net == "vbpc"]
-    for x0, x1 in followers:
+    # gates: bar above, up to the vbpc track from the left gate
+    for (x0, x1), _ in gates:
         sky.rect(cell, "poly", x0, XMS_W, x1, XMS_W + 0.3)
-    sky.poly_contact(cell, (followers[0][0], XMS_W + 0.3, followers[-1][1], XMS_W + 0.63))
-    centre = sum(followers[0]) / 2
+    sky.poly_contact(cell, (gx0, XMS_W + 0.3, gx1, XMS_W + 0.63))
+    centre = sum(gates[0][0]) / 2
     sky.cuts(cell, "mcon", (centre - 0.16, XMS_W + 0.3, centre + 0.16, XMS_W + 0.63), sky.MCON, (0.075, 0.08))
     tracks.drop(cell, "vbpc", centre - 0.16, centre + 0.16, XMS_W + 0.24)
-
-    # switch gates: bar below the cascode bar, with the en pad at its middle
-    switches = [x for x, net in gates if net == "en"]
-    for x0, x1 in switches:
-        sky.rect(cell, "poly", x0, EN_BAR[1], x1, -sky.ENDCAP)
-    sky.poly_contact(cell, (switches[0][0], EN_BAR[0], switches[-1][1], EN_BAR[1]))
-    middle = (source[0] + source[1]) / 2
-    en = sky.rect(cell, "m1", middle - 0.6, EN_BAR[0] - 0.06, middle + 0.6, EN_BAR[1] + 0.06)
-    sky.cuts(cell, "mcon", en, sky.MCON, (0.06, 0.06))
-    return gate2, en
+    return gate2
 
 
 def pmos(cell, tracks):
@@ -252,10 +235,6 @@ def pmos(cell, tracks):
     # n-well tap ring, open in m1 on the side that the strips cross
     ring = sky.guard_ring(cell, NWELL_RING, implant="nsdm", metal=(False, True, True, True))
     sky.rect(cell, "nwell", ring[0] - 0.18, ring[1] - 0.18, ring[2] + 0.18, ring[3] + 0.18)
-
-    # vdd down to its track from the ring's right side
-    right = (NWELL_RING[2], NWELL_RING[2] + sky.RING_WIDTH)
-    tracks.drop(cell, "vdd", right[0], right[1], NWELL_RING[1] + 0.3)
     return ring
 
 
@@ -339,7 +318,7 @@ def resistors(cell, tracks):
 
 def draw(cell):
     tracks = Tracks()
-    gate2, en = nmos(cell, tracks)
+    gate2 = nmos(cell, tracks)
     pmos(cell, tracks)
     resistors(cell, tracks)
     tracks.draw(cell)
@@ -352,8 +331,7 @@ def draw(cell):
     sky.label(cell, "vss", (10.0, ring[1], 11.0, ring[1] + width))
     sky.label(cell, "vdd", (8.0, NWELL_RING[3], 9.0, NWELL_RING[3] + width))
     sky.label(cell, "gate2", gate2)
-    sky.label(cell, "en", en)
-    for net, x in (("vbp", 6.0), ("vbpc", 14.0), ("vbnc", 14.0), ("vbn", 25.0), ("vmirror", 6.0)):
+    for net, x in (("vbp", 6.0), ("vbpc", 14.0), ("vbnc", 14.0), ("vbn", 25.0), ("vmirror", 6.0), ("start", 26.5)):
         sky.label(cell, net, tracks.box(net, x, x + 1.0), metal="m2")
 
 

@@ -14,7 +14,7 @@ The drawn cell is the reference in its open form. The gate of M2 is a port of it
 | xmp6 | n-well, right of the row, top aligned | one finger of 10/1, gate and drain joined in li above the row |
 | xm1, xm2 | bottom row | dummy, 9 units of M2, 2 units of M1, 9 units of M2, dummy, each group on its own diffusion |
 | xmn3, xmn4 | bottom row, right of the pair | one diffusion each, gates joined below the row |
-| xms1, xms2, xmse1, xmse2 | bottom row, right end | one lvt diffusion: the two follower fingers of 6.5/1 about their source vbnc, each in series with a switch of 6.5/0.5 towards vdd |
+| xms1, xms2 | bottom row, right end | one lvt diffusion: the two follower fingers of 6.5/1 about their source vbnc, with start strips at both ends |
 | rs, rcn, rcp | resistor column | one array of 20 strips of 1.41 by 4.03 um from the bottom: dummy, 3 of rs, 13 of rcn, 2 of rcp, dummy |
 | rx | resistor column, above the array | 14 strips of 0.35 by 4.15 um between two dummies |
 
@@ -24,9 +24,9 @@ Source and drain strips are 0.29 um wide, each with a licon column, li, an mcon 
 
 The gates of M2 join a poly bar below the row, which carries the gate2 pad. The gates of M1 join a bar above the row, whose li reaches over the source strip beside it, where a metal 1 riser goes up to the vbn track. The cascode gates join a bar below their diffusions whose li runs on to the source of the start-up followers, so vbnc reaches the cascodes without metal. On the PMOS row the vbp gates pair up over the vdd strips and are contacted above the row, and the vbpc gates are contacted below it.
 
-The start-up stack is one lvt diffusion of four gates, switch, follower, follower and switch, with vdd strips at both ends and vbnc in the middle. The strips between each follower and its switch carry no contact, so each finger forms a series pair with its own switch, and the schematic gives the two pairs apart. The follower gates join a bar above the stack, contacted over the left finger and dropped to the vbpc track. The switch gates run down past the cascode bar's li to a bar of their own, which carries the en pad.
+The start-up follower is one lvt diffusion of two gates, with its source vbnc in the middle and its drain strips at both ends, which rise to the start track. Its gates join a bar above the diffusion, contacted over the left finger and dropped to the vbpc track. Its implant is bridged to the cascodes', which lie closer than the implant spacing.
 
-The n-well carries an n+ tap ring on vdd, strapped in metal 1 on three sides. Its lower side has tap and li only, so that the strips of the PMOS row cross it in metal 1 on their way to the tracks, and the ring's right side reaches down to the vdd track that feeds the start-up switches. A p+ tap ring on vss, strapped in metal 1 all round, encloses the whole cell.
+The n-well carries an n+ tap ring on vdd, strapped in metal 1 on three sides. Its lower side has tap and li only, so that the strips of the PMOS row cross it in metal 1 on their way to the tracks. A p+ tap ring on vss, strapped in metal 1 all round, encloses the whole cell.
 
 ## Resistors
 
@@ -55,9 +55,9 @@ The rs end of the array lies at the bottom, nearest the source strips of M2, and
 | vbn | metal 2 | track from the gate of M1 to the drain of xmn3 and rcn |
 | vmirror | metal 2 | track between the two drain strips of xmp1 |
 | gate2 | metal 1 | pad on the M2 gate bar, below the NMOS row |
-| en | metal 1 | pad on the start-up switches' gate bar, below the start-up stack |
+| start | metal 2 | track between the two drain strips of the start-up follower |
 
-Each port has a pin box on 68/16 or 69/16 and its text on 68/5 or 69/5, in the top cell. Both rings close in metal 1 or in tap and li, so a level above reaches vdd, vss, gate2 and en on metal 2.
+Each port has a pin box on 68/16 or 69/16 and its text on 68/5 or 69/5, in the top cell. Both rings close in metal 1 or in tap and li, so a level above reaches vdd, vss and gate2 on metal 2.
 
 ## Results
 
@@ -113,16 +113,24 @@ The headroom bench reads every transistor from the netlist it simulates, so with
 
 The whole `signoff run signoff/xo16m.toml -j 2` with xo_ref and xo_core extracted ended with SIGNOFF OPEN. Every row was met but model_agreement, whose bench is not built and which stands on the pending list. Both startup_gate faults were caught, by the startup and reference_degenerate_states rows at tt, ss_cold and ss_hot, while ff_hot still passed, as the patch states. The run took 61 min 32 s of wall time and 123 min of CPU time on 2 cores, with other work on the machine. `signoff run signoff/xo_core.toml -j 2` still ended with SIGNOFF PASS after the change of xo_ref's ports.
 
-The start-up switches and the fingers of 6.5/1 were checked with `signoff run signoff/xo_ref.toml -j 2` on commit 675762e, which ended with SIGNOFF PASS. DRC found no violation in KLayout or Magic, LVS matched 45 devices and 9 ports, the area stayed at 2009.1 um2, and the extracted wiring came to 295.2 fF. Its startup row, with xo_ref extracted and the other blocks as schematics:
+The start port in place of the start-up switches was checked with `signoff run signoff/xo_ref.toml -j 2` on commit 85b49ed, which ended with SIGNOFF PASS. DRC found no violation in KLayout or Magic, LVS matched 43 devices and 9 ports, the area stayed at 2009.1 um2, and the extracted wiring came to 291.4 fF. Its startup row, with xo_ref extracted and the other blocks as schematics:
 
 | Corner | Extracted |
 |---|---|
-| tt | 0.0059% |
-| ss_cold | 0.0220% |
-| ss_hot | 0.0015% |
-| ff_hot | 0.0052% |
+| tt | 0.0015% |
+| ss_cold | 0.0415% |
+| ss_hot | 0.0012% |
+| ff_hot | 0.0055% |
 
-With xo_ref, xo_isrc and xo_core extracted (`signoff sim signoff/xo16m.toml startup refnodeset headroom --corner C --samples 0 -j 2` on the same commit), the core current enters its 10% band at 16.29 us at ss_cold, reference_degenerate_states reads at most 0.044%, and the headroom bench finds the start-up followers least at ss_hot and fs_hot, below the row (failure note 'xo_ref: start-up stack under the headroom row at ss_hot and fs_hot').
+With xo_ref, xo_isrc and xo_core extracted (`signoff sim signoff/xo16m.toml headroom startup refnodeset restart offcurrent --corner C --samples 0 -j 2` on the same commit), the core current enters its 10% band at 16.13 us at ss_cold, and the rows of the reference read as follows:
+
+| Corner | bias_headroom | startup | reference_degenerate_states | restart_powerdown | restart_ramp |
+|---|---|---|---|---|---|
+| tt | 73.81 mV | 0.0135% | 0.0476% | 0.0006% | 0.299% |
+| ss_cold | 60.63 mV | 0.117% | 0.0539% | 0.0030% | 0.171% |
+| ss_hot | 83.72 mV | 0.0016% | 0.0073% | 0.0007% | 0.0959% |
+| ff_hot | 98.46 mV | 0.0125% | 0.0109% | 0.0010% | 0.0269% |
+| fs_hot | 80.91 mV | 0.0101% | 0.0068% | 0.0012% | 0.102% |
 
 ## Rules used
 

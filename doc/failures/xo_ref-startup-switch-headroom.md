@@ -25,6 +25,12 @@ In operation the follower is off, and it and its switch carry only the follower'
 
 The last five rows are `signoff sim signoff/xo16m.toml headroom --corner ss_hot --samples 0 -j 2 --schematic` on commit 675762e with the switch length changed in cells/xo_ref.spice. The share jumps between 0.45 and 0.5 um, where the kit's lvt model changes bin, so no switch length splits the 0.58 V evenly. Both devices need 0.187 V.
 
+## Fix
+
+The switches are gone. The follower's drains take a port of their own, start, which a CMOS inverter on enb in xo_enable holds at vdd while EN is high and at vss while it is low. Power-down then leaves the follower with no drain supply, and in operation its VDS is vdd less vbnc, as before EN existed. The inverter's pfet is 8/0.5. At 8/0.15 it leaked 1.5 uA into the off current at ff_hot, 3.44 uA against 1.96 uA (offcurrent at ff_hot on commit 85b49ed, and on the same commit with the length changed in cells/xo_enable.spice). At 8/0.5 it drops at most 4 mV while the reference restarts from power-down at ss_cold (the restart deck of the run below at ss_cold, with v(start) saved, in plain ngspice), and the startup and restart settle times at ss_cold differ from those at 8/0.15 by at most 3 ns.
+
+`signoff sim signoff/xo16m.toml headroom startup refnodeset restart offcurrent --corner C --samples 0 -j 2` on commit 85b49ed, with xo_ref, xo_isrc and xo_core extracted, reads 73.81 mV of headroom at tt, 60.63 mV at ss_cold, 83.72 mV at ss_hot, 98.46 mV at ff_hot and 80.91 mV at fs_hot. The startup, reference_degenerate_states and restart rows hold at every corner, and the layout note of xo_ref gives their figures.
+
 ## Status
 
-Open. The switch stays at 6.5/0.5, and bias_headroom misses its 50 mV at ss_hot and fs_hot. A split that holds would need the switch to leak several times more than the follower at every corner, for example a switch wider than the follower on a diffusion of its own. Such a balance of two leakages would still move with the corner, so the row's reading of two devices that carry only leakage needs a decision of its own.
+Fixed on commit 85b49ed. bias_headroom holds at every corner.

@@ -31,7 +31,7 @@ The start port that replaced xo_ref's start-up switches (commit 85b49ed) leaves 
 | bias_headroom | tt | 73.81 mV | -688.6 mV | at least 50 |
 | bias_headroom | fs_hot | 81.21 mV | -715.6 mV | at least 50 |
 
-The core current moves by at most 0.1% at every corner run (250.51 to 250.32 uA at tt), so the matched headers keep the source's strength. The headers fail bias_headroom by construction: a switch that is fully on has a few mV across it, and the row reads every transistor of xo_ref and xo_isrc. Every other device keeps at least 81.9 mV at fs_hot. The ripple rises because the copy's gate filter holds the copy's gate to vdd at 2 MHz while its source moves with the header's resistance.
+The core current moves by at most 0.11% at the four corners run (250.51 to 250.32 uA at tt, 309.18 to 308.86 uA at fs_hot), so the matched headers keep the source's strength. The headers fail bias_headroom by construction: a switch that is fully on has a few mV across it, and the row reads every transistor of xo_ref and xo_isrc. Every other device keeps at least 81.9 mV at fs_hot. The ripple rises because the copy's gate filter holds the copy's gate to vdd at 2 MHz while its source moves with the header's resistance.
 
 ## Status
 

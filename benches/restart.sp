@@ -26,8 +26,8 @@ ren en_source en 1k
 
 * running copy of the bias chain and its load
 vrun vddrun 0 {vdd}
-xenablerun vddrun 0 vddrun enbrun vbprun vbpcrun vbnrun vbncrun isrc_gaterun xo_enable
-xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun vddrun xo_ref
+xenablerun vddrun 0 vddrun enbrun vbprun vbpcrun vbnrun vbncrun isrc_gaterun startrun xo_enable
+xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun startrun xo_ref
 xisrcrun vddrun vbprun vbpcrun xorun 0 vbnrun vbncrun vmirrorrun isrc_gaterun isrc_gaterun xo_isrc
 xcorerun xirun xorun 0 xo_core
 xcloadrun xirun xorun 0 xo_cload

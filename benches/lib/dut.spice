@@ -3,8 +3,8 @@
 * names the port; the vector is xisrc:out#branch, read as i(xisrc:out))
 * EN is net en, which a bench ties to vdd or drives; the logic comes from
 * logic_running.spice or logic_whole.spice
-xenable vdd 0 en enb vbp vbpc vbn vbnc isrc_gate xo_enable
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn en xo_ref
+xenable vdd 0 en enb vbp vbpc vbn vbnc isrc_gate start xo_enable
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn start xo_ref
 xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload

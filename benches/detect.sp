@@ -13,7 +13,7 @@ vripple vsup vmid sin(0 50m 2meg)
 vclk clk 0 0
 
 * bias from the reference, with the detector's current read on its own
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn xo_ref
+xref vdd 0 vbp vbpc vbn vbnc vmirror vbn vdd xo_ref
 vmeter vdd vdd_detect 0
 vprobe xi xi_detect 0
 xdetect vdd_detect 0 xi_detect vbn vbnc en amp_ok xo_detect

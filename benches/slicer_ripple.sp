@@ -16,7 +16,7 @@ vxo xo 0 {vcore}
 xcload xi xo 0 xo_cload
 cgate xi 0 0.4p
 
-xslicer vdd 0 xi clk xo_slicer
+xslicer vdd 0 xi clk vdd vdd xo_slicer
 
 * The coupling node settles within 2 us (rf cc is 1 us), and 2 MHz is 8
 * cycles of 16 MHz, so the duty cycle is read over the 24 clock periods from

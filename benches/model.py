@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import xomeasure as xm  # noqa: E402
 import xomodel  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import detect_thresholds  # noqa: E402
 from spicerun import EN_TIED, SPICEINIT, SimulationError, include_head, simulate  # noqa: E402
 
 OSDI = ROOT / "build" / "xo16m.osdi"
@@ -244,14 +247,30 @@ nxo16m vdd 0 xi xo vdd vdd clk amp_ok {MODEL_NAME}
 TRANSISTOR_DUT = f".include {ROOT}/benches/lib/dut.spice\n.include {ROOT}/benches/lib/logic_running.spice\n" + EN_TIED
 
 
-def fitted_model(folder):
+DETECT_DECK = ROOT / "benches" / "detect.sp"
+
+
+def detector_law(folder):
+    """The detector's rising and falling thresholds in V of XI's amplitude at signoff's corner, from
+    the detector bench's own deck and measure."""
+    body = [line for line in DETECT_DECK.read_text().splitlines()[1:] if not line.lower().startswith(".include")]
+    simulate(folder, "detect", include_head("xo16m model: the detector's thresholds", "board") + "\n".join(body) + "\n")
+    figures = detect_thresholds.measure(folder / "detect.txt", float(os.environ["SIGNOFF_VDD"]))
+    return {"detect_rise": 1e-3 * figures["rise_mv"], "detect_fall": 1e-3 * figures["fall_mv"]}
+
+
+def fitted_model(folder, detector=False):
     """Set up folder for runs with the compiled model and fit the model at signoff's corner:
-    its parameters, the fits' report and its .model card, which is also written to model_card.txt."""
+    its parameters, the fits' report and its .model card, which is also written to model_card.txt.
+    With detector, the detector's thresholds come from its bench at the corner too."""
     folder.mkdir(parents=True, exist_ok=True)
     if not OSDI.is_file():
         raise SimulationError(f"no compiled model {OSDI}: run make model")
     (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
     params, report = parameters(folder, xomodel.thermal_voltage(float(os.environ["SIGNOFF_TEMP"])))
+    if detector:
+        params.update(detector_law(folder))
+        report.update({"detect_rise_mv": 1e3 * params["detect_rise"], "detect_fall_mv": 1e3 * params["detect_fall"]})
     card = xomodel.model_card(MODEL_NAME, params)
     (folder / "model_card.txt").write_text(card + "\n")
     return params, report, card

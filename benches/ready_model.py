@@ -207,7 +207,7 @@ def check(data, vdd, falls, rises, stop):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    _, _, card = fit.fitted_model(folder)
+    _, _, card = fit.fitted_model(folder, detector=True)
     build_logic(folder)
     falls, rises, stop, end = sequence()
     simulate(folder, "sequence", deck(card, vdd, falls, rises, stop, end))

@@ -158,9 +158,10 @@ def main(mode):
     def log(text):
         print(text, file=sys.stderr)
 
-    params, report, card = fit.fitted_model(folder)
+    params, report, card = fit.fitted_model(folder, detector=True)
     ready_model.build_logic(folder)
-    log(f"model: gm {report['gm_ms']:.4g} mS, bias {report['bias_ua']:.4g} uA")
+    log(f"model: gm {report['gm_ms']:.4g} mS, bias {report['bias_ua']:.4g} uA, detector rise "
+        f"{report['detect_rise_mv']:.4g} mV and fall {report['detect_fall_mv']:.4g} mV")
     rm, lm = crystal(folder)
 
     step, stop, start, options = RUNS[mode]

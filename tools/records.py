@@ -148,8 +148,8 @@ def main():
         "bench takes them. Each record starts with the bias at its operating point and 0.5 nA of motional "
         "current, the crystal's thermal-noise level, and runs for 5 ms with the trapezoidal rule at a step "
         "of at most 100 ps, with the logic xo_ready in ngspice through d_cosim (built by Verilator) and EN tied "
-        "to VDD. The model's detector law uses the thresholds and time constants of its card. The slicer's clock "
-        "is judged valid as before, and READY's margin is its time after that. The frequency error is corrected for the bias of the steps taken. Pulling is the "
+        "to VDD. The detector law's rising and falling thresholds come from the detector's own bench at the "
+        "corner, and its time constants are those of the model's card. The slicer's clock is judged valid as before, and READY's margin is its time after that. The frequency error is corrected for the bias of the steps taken. Pulling is the "
         "frequency change for both load capacitors scaled by 1% together, from two runs of 300 cycles at 40 ps.",
         "",
         "| Corner | " + " | ".join(f"{title} ({unit})" for _, title, unit, _ in COLUMNS) + " |",

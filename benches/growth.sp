@@ -14,8 +14,9 @@ xc0 xi xo xtal_c0
 * preset of 1 V on cm, 0.5 uA of motional current and about 0.25 mV at the pins
 xxtal xi xo xtal_motional vc0=1
 
-* trapezoidal rule at growth's step, checked by the xtalring bench
-.option method=trap
+* trapezoidal rule at growth's step, checked by the xtalring bench; KLU for
+* the size of the matrix
+.option method=trap klu
 .save i(v.xxtal.vpre)
 
 .control

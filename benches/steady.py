@@ -49,12 +49,14 @@ RELAXATION_SPAN = 0.01
 FOLLOW_PPM = 1.0
 
 
+# KLU solves the larger matrix of the detector and the logic about 20% faster than
+# ngspice's own solver, at the same steps
 OPTIONS = {
     # ngspice's own step control, at most 200 ps; 100 ps moved the amplitude by
     # 0.001% and the duty cycle by 0.0001 points at nearly twice the time
-    "steady": ("tran 200p {stop} {start}", "method=trap"),
+    "steady": ("tran 200p {stop} {start}", "method=trap klu"),
     # the trapezoidal rule at the step the xtalring bench checks for freq
-    "freq": ("tran 40p {stop} {start} 40p", "method=trap"),
+    "freq": ("tran 40p {stop} {start} 40p", "method=trap klu"),
 }
 
 VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)", "isup": "i(vsup)", "xi": "v(xi)", "xo": "v(xo)",

@@ -95,9 +95,13 @@ def pulse_widths(t, v, level):
     """Widths of v's whole high pulses and whole low gaps about level, in s: (high, low)."""
     rise = crossings(t, v, level, rising=True)
     fall = crossings(t, v, level, rising=False)
-    high = [fall[fall > start][0] - start for start in rise if np.any(fall > start)]
-    low = [rise[rise > start][0] - start for start in fall if np.any(rise > start)]
-    return np.asarray(high), np.asarray(low)
+    edges = sorted([(time, True) for time in rise] + [(time, False) for time in fall])
+    high, low = [], []
+    for (start, rising), (stop, next_rising) in zip(edges[:-1], edges[1:]):
+        if rising == next_rising:
+            raise MeasureError(f"two {'rising' if rising else 'falling'} crossings in a row at {start:.4g} s")
+        (high if rising else low).append(stop - start)
+    return np.array(high), np.array(low)
 
 
 def edges_per_cycle(t, reference, reference_level, clock, clock_level, t_start, t_stop):

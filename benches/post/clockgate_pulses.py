@@ -23,19 +23,6 @@ def split_runs(data):
     return [{name: vector[a:b] for name, vector in data.items()} for a, b in zip(starts[:-1], starts[1:])]
 
 
-def pulses(t, v, level):
-    """Widths of the whole high and the whole low pulses, between crossings of level."""
-    rise = xm.crossings(t, v, level, rising=True)
-    fall = xm.crossings(t, v, level, rising=False)
-    edges = sorted([(time, True) for time in rise] + [(time, False) for time in fall])
-    high, low = [], []
-    for (start, rising), (stop, next_rising) in zip(edges[:-1], edges[1:]):
-        if rising == next_rising:
-            raise xm.MeasureError(f"two {'rising' if rising else 'falling'} crossings in a row at {start:.4g} s")
-        (high if rising else low).append(stop - start)
-    return np.array(high), np.array(low)
-
-
 def runts(v, low, high):
     """Excursions that leave one rail's band and come back without reaching the other's."""
     count = 0
@@ -64,7 +51,7 @@ def measure(run, vdd):
     before = t < EDGE - 2e-9
     if run["ready"][before].min() < 0.9 * vdd:
         raise xm.MeasureError("ready was not high from the start")
-    high, low = pulses(t, run["clk"], vdd / 2)
+    high, low = xm.pulse_widths(t, run["clk"], vdd / 2)
     for rising in (True, False):
         if xm.crossings(t[before], run["clk"][before], vdd / 2, rising=rising).size < 1:
             raise xm.MeasureError("CLK did not run before EN fell")

@@ -1,24 +1,24 @@
 # xo16m
 
-xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management chip its reference clock. A single nfet_01v8 drives the crystal between XI and XO, with its gate self-biased from its drain through a res_high_po resistor. Its 250 uA comes from a constant-gm beta-multiplier reference through a regulated wide-swing cascode PMOS current source, so the core's gm, and with it the negative resistance at the pins, tracks 1/R of a res_high_po resistor rather than the transistor corner. A folded-cascode amplifier holds the source's copy at the reference's own drain voltage by driving the cascode's gate, so the source keeps its output resistance with about 2V* of headroom. An AC-coupled slicer, biased from a replica of its own first inverter, turns the pin voltage into a rail-to-rail clock whose duty cycle does not depend on the core's DC level. The IP runs from 1.62 to 1.98 V and from -40 to 125 C on 1.8 V devices, and nothing is trimmed. The reference, the source and the core are drawn and signed off extracted; the load capacitors and the slicer are schematics.
+xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management chip its reference clock. A single nfet_01v8 drives the crystal between XI and XO, with its gate self-biased from its drain through a res_high_po resistor. Its 250 uA comes from a constant-gm beta-multiplier reference through a regulated wide-swing cascode PMOS current source, so the core's gm, and with it the negative resistance at the pins, tracks 1/R of a res_high_po resistor rather than the transistor corner. A folded-cascode amplifier holds the source's copy at the reference's own drain voltage by driving the cascode's gate, so the source keeps its output resistance with about 2V* of headroom. An AC-coupled slicer, biased from a replica of its own first inverter, turns the pin voltage into a rail-to-rail clock whose duty cycle does not depend on the core's DC level. An amplitude detector on XI tells a small logic block when the crystal has built up, and the logic passes the slicer's clock to CLK through a latch-based clock gate after 1024 cycles, and raises READY. EN powers the whole IP down. The IP runs from 1.62 to 1.98 V and from -40 to 125 C on 1.8 V devices, and nothing is trimmed. The reference, the source and the core are drawn and signed off extracted; the load capacitors, the slicer, the detector and the power-down switches are schematics, and the logic is the kit's standard cells from the stock OpenROAD flow.
 
 ```
-                     VDD
-        +-------------+-------------------------------+
-   +----+----+  vbp  +-+------------+          +-----+-----+
-   | xo_ref  |------>| xo_isrc      |          | xo_slicer |---> CLK
-   | K=8, RS |------>| 25 : 2, amp  |          +-----+-----+
-   +----+----+ vbpc, +-+------------+                | in
-        |   vbn, vbnc, | out                         |
-        |   vmirror    |                             |
-        |          XO  o------- crystal -------------o  XI
-        |              |                             |
-        |        +-----+-----------------------------+-----+
-        |        | xo_core: nfet, drain XO, gate XI,       |
-        |        |          Rb from XO to XI               |
-        |        | xo_cload: 18 pF MIM on XO and on XI     |
-        |        +----------------------+------------------+
-        +-------------------------------+ VSS
+        EN ----+--------------------------------------------+------------+
+               |                    VDD                     |            |
+          +----+------+   +-------------+-----------+       |            |
+          | xo_enable |   |             |           |       |            |
+          +----+------+   |             |           |       |            |
+    bias lines |     +----+----+  +-----+------+    |       |            |
+    off rails, |     | xo_ref  |--| xo_isrc    |    |       |            |
+    start      +---->| K=8, RS |--| 25 : 2, amp|    |       |            |
+                     +----+----+  +-----+------+    |       |            |
+                          | vbn, vbnc   | XO        |       |            |
+                          |   XO  o-----+-- crystal -----o XI            |
+                          |       |                  |   |               |
+                          |  +----+------------------+-+ +--> xo_slicer --+--> clk_raw
+                          |  | xo_core, xo_cload       |  |      ^ on, run |      |
+                          |  +-------------------------+  |      |         |      v
+                          +-----------------------------> xo_detect -> amp_ok -> xo_ready --> CLK, READY
 ```
 
 ## Ports
@@ -27,27 +27,36 @@ xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and return |
-| XI | analog | crystal pin, core gate, slicer input |
+| XI | analog | crystal pin, core gate, slicer and detector input |
 | XO | analog | crystal pin, core drain, current-source output |
-| CLK | output | clock at the crystal frequency, VDD swing, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
+| EN | input | high runs the IP, low powers it down; it may rise with VDD or be tied to it |
+| CLK | output | clock at the crystal frequency, VDD swing, low while READY is low, starting and stopping on whole cycles; for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
+| READY | output | high once the crystal's amplitude has passed the detector's threshold and 1024 cycles have run since; low within 20 us of EN falling or of the amplitude falling below the detector's lower threshold |
 
-CLK is not valid until the crystal has built up, and the chip's logic must ignore it for 2.0 ms after VDD is valid. Until then the slicer's first inverter sits at its trip point, so supply ripple toggles CLK at the ripple frequency (20 full-swing edges in 10 us under 50 mV of 2 MHz at tt, on the schematic, in the run of the failure note on CLK before build-up). The 2.0 ms comes from the behavioural model's records from the crystal's thermal-noise level (doc/records.md): CLK is valid from 1065 us at the latest corner, ss_hot, and the 20 us that the bias may take and a margin of 80% are added. The margin covers the transistors' later CLK-valid time in the transistor-level record, the slower growth of the worst mismatch sample and the larger amplitude that the real slicer needs under supply ripple, as the datasheet (doc/datasheet.md) explains.
+READY_TEXT
+
+## Power-down
+
+EN low holds the reference's lines at their off rails (vbp, vbpc and the source's cascode gate at VDD, vbn and vbnc at VSS) through switches in xo_enable, and takes the supply from the reference's start-up follower, which xo_enable feeds from a buffer of EN. The detector's branches have switches of their own on EN. The logic clears READY at once and lets the slicer run until the clock gate has closed on the next falling edge of its clock, then turns the slicer off with its output low, so that no CLK pulse is cut short. POWERDOWN_TEXT
 
 ## Blocks
 
 | Block | Contents | Supply current at tt |
 |---|---|---|
-| xo_ref | beta multiplier with K = 8 (M1 of 2 core units, M2 of 18 carrying 1.14 times M1's current over RS of res_high_po), low-voltage cascodes biased by an I R drop in each main branch, a level-shifted diode connection on the PMOS mirror, and a two-finger lvt follower start-up that acts on both loops. Its lines vbp, vbpc, vbn and vbnc and its mirror drain vmirror are ports, and so is gate2, the gate of M2, which the level above ties to vbn | 42.8 uA |
+| xo_ref | beta multiplier with K = 8 (M1 of 2 core units, M2 of 18 carrying 1.14 times M1's current over RS of res_high_po), low-voltage cascodes biased by an I R drop in each main branch, a level-shifted diode connection on the PMOS mirror, and a two-finger lvt follower start-up that acts on both loops, whose drain takes the port start. Its lines vbp, vbpc, vbn and vbnc and its mirror drain vmirror are ports, and so is gate2, the gate of M2, which the level above ties to vbn | 42.8 uA |
 | xo_isrc | copy of 25 units of the reference's 40/1 pfet_01v8_lvt mirror unit, and a cascode of 25 fingers of 32/1. A folded-cascode amplifier of about 10 uA holds the copy's drain at vmirror by driving the cascode's gate. The amplifier's output and the cascode's gate are ports that the level above ties. The copy's gate takes vbp through 100 kohm of res_high_po over an n-well at VDD, with a 1 pF MIM to VDD | 250.5 uA out, 9.9 uA in the amplifier |
 | xo_core | nfet_01v8 of 25 core units of 6.5/0.5 um, and Rb of 160 kohm at tt, drawn as 10 strips | carries the source's current |
 | xo_cload | two 18 pF cap_mim_m3_1, top plate on the pin | none |
-| xo_slicer | 1 pF MIM coupling, replica-biased first inverter through 1 Mohm, second inverter and buffer | 20.1 uA quiescent, 13.8 uA at 0.2 V of input |
+| xo_slicer | 1 pF MIM coupling, replica-biased first inverter through 1 Mohm, second inverter and buffer. Matched lvt headers on the replica and the first inverter cut them off while its input on is low, an NMOS then holds its output low, and a weak pull of about 0.5 uA parks the first inverter's input while on is high and run low, so that a resting crystal still gives the falling edge that closes the clock gate | 20.1 uA quiescent, 13.8 uA at 0.2 V of input |
+| xo_enable | EN's inverter, switches that hold vbp, vbpc and the source's cascode gate at VDD and vbn and vbnc at VSS while EN is low, and the buffer of EN that feeds the start-up follower's drain | leakage |
+| xo_detect | AC-coupled lvt follower that holds XI's peaks on 1 pF against a replica at rest, a ladder of res_high_po that sets the rising and falling thresholds with a hysteresis switch, a PMOS-input comparator, blanking for 2 to 3 us after EN rises, and a rail-to-rail output amp_ok. It takes its bias from the reference's vbn and vbnc | 2.26 uA |
+| xo_ready | rtl/xo_ready.sv through the kit's stock OpenROAD flow (flow/), 37 cells: a two-flop synchroniser of the reset's release, a 10-bit counter clocked through its own sky130_fd_sc_hd__dlclkp while it counts, the READY flop, the clock gate's enable flop on the clock's falling edge, and the CLK gate. cells/xo_ready.spice is its final netlist as the kit's cells, written by tools/ready_netlist.py | 2.2 to 3.2 uA with READY high |
 
-The currents come from an operating point at tt with each block on a supply of its own (plain ngspice, xo_ref, xo_isrc and xo_core extracted, on commit 2b3ecd7, the extracted netlist of its CI run), and the slicer's 13.8 uA from its own bench at tt in the same CI run (schematic, the mean supply current under 0.2 V of 16 MHz sine). Each block is one hand-written SPICE subcircuit in cells/, and the top level cells/xo16m.spice only wires them. The core unit (nfet_01v8 6.5/0.5) is the common cell of M1, M2 and the core, so the core's gm is 12.5 times M1's at every corner. `make sizes` sweeps the kit's devices into gm/ID and inverter delay tables (build/tables) and prints each computed size with its reason, and `make test` checks those sizes against the cells.
+The currents come from an operating point at tt with each block on a supply of its own (plain ngspice, xo_ref, xo_isrc and xo_core extracted, on commit 2b3ecd7, the extracted netlist of its CI run), and the slicer's 13.8 uA from its own bench at tt in the same CI run (schematic, the mean supply current under 0.2 V of 16 MHz sine). The detector's 2.26 uA is its own supply at rest under ripple in the detect bench at tt (`signoff sim signoff/xo16m.toml detect --corner tt` on 6ee946c, schematic), and the logic's is the supply of its running cells with READY high in the clockgate bench at ss_cold and ff_hot (on 6eb046b, the kit's cells as schematics), CLK's 50 fF and the clkbuf_4's input included. Each block is one hand-written SPICE subcircuit in cells/, and the top level cells/xo16m.spice only wires them. The core unit (nfet_01v8 6.5/0.5) is the common cell of M1, M2 and the core, so the core's gm is 12.5 times M1's at every corner. `make sizes` sweeps the kit's devices into gm/ID and inverter delay tables (build/tables) and prints each computed size with its reason, and `make test` checks those sizes against the cells.
 
 ## Behavioural model
 
-model/xo16m.va is a Verilog-A model of the whole IP for OpenVAF, with the top cell's ports, and `make model` compiles it to build/xo16m.osdi. The core is an EKV transconductor with output conductance and mobility reduction, which enters triode near ground and conducts backwards below it, with its gate, drain and gate-to-drain capacitances and Rb. The source saturates with a tanh knee as XO nears VDD. The load capacitors, the slicer's input admittance and a continuous CLK that follows XI through the slicer's coupling and gain complete it. The model bench takes every parameter from simulations of the blocks at the corner (tools/xomodel.py fits them) and compares the model's rneg with the transistors' in the same fixture. The datasheet gives the laws and parameters.
+model/xo16m.va is a Verilog-A model of the IP's analog part for OpenVAF, and `make model` compiles it to build/xo16m.osdi. Its ports are VDD, VSS, XI, XO, EN, the slicer's power input, the slicer's clock and amp_ok; the logic runs beside it in ngspice through d_cosim, built from rtl/xo_ready.sv by Verilator. The core is an EKV transconductor with output conductance and mobility reduction, which enters triode near ground and conducts backwards below it, with its gate, drain and gate-to-drain capacitances and Rb. The source saturates with a tanh knee as XO nears VDD, and it and the quiescent current follow EN through a bias state of 2 us. The load capacitors, the slicer's input admittance and a continuous clock that follows XI through the slicer's coupling and gain complete it, and the clock rests low while the slicer is off. The detector is a peak envelope of XI about its mean (10 ns to charge, 4 us to leak) against rising and falling thresholds with hysteresis. The model bench takes every parameter from simulations of the blocks at the corner (tools/xomodel.py fits them) and compares the model's rneg with the transistors' in the same fixture. For the records and the logic's bench around the model, the detector's thresholds come from the detector's own bench at the corner too. The datasheet gives the laws and parameters.
 
 ## Layout
 
@@ -122,9 +131,9 @@ The project needs ngspice 45, OpenVAF, KLayout, Magic and Netgen, the sky130A PD
 | Command | What it does |
 |---|---|
 | `make run` | installs the Python packages, then runs the oscillator at tt and prints its figures (rneg, growth and steady, without mismatch samples) |
-| `make test` | installs the Python packages, builds the gm/ID tables, the GDS of the drawn blocks and the Verilog-A model, and runs the project's tests, as CI does |
+| `make test` | installs the Python packages, builds the gm/ID tables, the GDS of the drawn blocks, the Verilog-A model and the logic through the stock OpenROAD flow (about a minute), and runs the project's tests, as CI does |
 
-CI (.ci/run) runs `make test` and then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`.
+CI (.ci/run) runs `make run` and `make test` on its clean checkout, then `signoff run` whole on every configuration in signoff/ (the drawn blocks' configurations beside xo16m's), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. `make ready-cells` reruns the flow and writes cells/xo_ready.spice, and a test checks that the committed netlist is the flow's. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`.
 
 Several make targets run outside CI and write their reports into doc/. `make crossings` runs the short benches of every block (rneg, headroom, refnodeset, isrcloop, isrcnodeset and slicer) at the crossings of the specification's ranges (signoff/crossings/xo16m.toml), and `make mismatch-bound` reruns rneg's mismatch samples with the PMOS mismatch coefficient of the kit's model cards. `make records` runs the behavioural model's long records at every corner (doc/records.md), `make xrecord` the transistor-level record at tt (doc/xrecord.md), `make phase-noise` the estimate of CLK's phase-noise floor (doc/phase-noise.md), and `make sweeps` rneg against temperature at each process corner. `make plots CI=ROOT` draws the datasheet's plots from these runs and from the CI run left in ROOT. Their configurations are in signoff/records/, which CI does not run. The datasheet is doc/datasheet.md.
 
@@ -152,12 +161,24 @@ Benches are plain ngspice decks in benches/, except steady, freq, headroom and m
 | isrcloop | the source's regulation loop opened between the amplifier and the cascode's gate, .ac | phase margin, unity-gain frequency, loop and amplifier gain |
 | isrcnodeset | the cascode's gate held at VDD and at 0 through the operating point, then released for 30 us | worst core current error |
 | model | command: each block alone at the pins' operating voltages gives the model's parameters, then the Verilog-A model and the transistors run rneg's fixture | the model's rneg and its error against the transistors' |
+| offcurrent | EN low through 1 kohm, the whole IP and the whole logic, 40 us of transient | supply current once settled |
+| restart | EN rising through 1 kohm with a 1 ns edge, once from the settled power-down state and once at the end of a 10 us supply ramp, the whole logic | core current error 10 us after EN rises, against a running copy |
+| detect | the detector alone on the reference, XI's 16 MHz amplitude ramped up from rest to 0.5 V and down to 0.1 V under 50 mV of 2 MHz supply ripple, .ac for its input | XI's amplitude where amp_ok crosses VDD/2 rising and falling, amp_ok at rest, supply current, input capacitance |
+| slicer_ripple | the slicer alone at 0.2 V of 16 MHz sine under 50 mV of 2 MHz supply ripple | duty cycle over whole ripple periods |
+| clockgate | xo_ready_run's cells with READY high, clk_raw from a copy of the slicer's buffer, EN falling in 41 steps of 50 ps across 2 ns around a rising edge | shortest CLK pulse, runts |
+| ready_model | command: the model fitted at tt and the logic through d_cosim; READY's count after each of seven releases, EN falling and rising at spread phases of the clock, a crystal whose pins are shorted at once | failed checks, cycles counted, READY's and CLK's delays, shortest pulse |
+| reset | command: Icarus on the flow's netlist with the kit's cell models, started with the clock high and every flop and latch unknown | unknown outputs, READY's edge, whole CLK pulses |
+| flow | command: the flow's reports | routing and antenna violations, worst slacks at the slow and fast corners with a 5% derate |
+
+Every bench that holds the whole IP ties EN to VDD unless it drives EN, and holds the logic from benches/lib. The benches that start the IP (startup, restart, offcurrent) hold the whole logic. steady, freq, growth and the short benches hold xo_ready_run, the cells that switch while READY is high (the synchroniser, the READY and enable flops, both clock gates and the gates that make the reset and the slicer's switches), because the counter is idle once READY is high and its clock gate shut; steady and freq print this. steady and freq preset READY's state on the flops' storage nodes, and the detector's peak on its hold node from the mean of the run before, as the pins are, because the motional current steps in at t = 0 and a detector at rest would clear READY. They give no figure unless READY stayed above VDD/2 and CLK rose once in every motional cycle of the measured window.
 
 A steady run counts only when its envelope grows or decays at under 15 1/s, which is 1% of amplitude at the slowest relaxation that a current-limited core allows (Rm / 2 Lm, 1500 1/s), and its pins stayed within 10 mV of the levels they were held at. The drift limit is set the same way, 0.0094% over the 100 measured cycles, and no figure is given when the relaxation rate measured between the search runs is slower. freq gives no figure unless CLK's frequency over the measured cycles agrees with the motional current's within 1 ppm.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low), and signoff/xo16m.toml adds fs_hot (fs, 1.62 V, 125 C), a crossing that once failed, so every row holds there too. Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt.
 
 The planted fault tests/faults/startup_gate.patch ties the start-up follower's gate to the wrong line in the schematic and the layout of xo_ref alike, and two fault entries apply it and rebuild the GDS: one must fail the startup row, the other the reference_degenerate_states row. tests/faults/core_contact.patch leaves out the mcons between xo_core's gate bar and its xi strap, and must fail LVS. tests/faults/isrc_quarter.patch leaves xo_isrc with 6 of its 25 copies, in the schematic and the layout alike. One entry must fail neg_resistance at every corner, and a second must fail the model's own rneg row, because the model bench fits the faulty source too. In the clean-clone CI run of e5df1a4 the faulty copy read 130.6 to 238.8 ohm over the five corners (least at ss_hot) and the model 180.8 ohm at tt, with xo_ref, xo_isrc and xo_core extracted.
+
+tests/faults/clockgate_and.patch writes CLK as a plain AND of the slicer's clock and READY in place of the clock gate. One entry rebuilds the logic's netlist through the flow and must fail clock_gate_pulse, and a second must fail ready_sequence, whose bench builds the logic from the RTL. tests/faults/detect_hysteresis_sign.patch swaps the gates of the detector's hysteresis switch, so that the hysteresis acts the wrong way, and must fail detect_hysteresis. tests/faults/enable_vbpc_rail.patch holds vbpc at VSS in power-down, against vbp at VDD across the reference's resistors, and must fail off_current.
 
 CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BENCH --corner ss_cold --samples 0 -j 1`, user and system time, this machine, with the three drawn blocks extracted, on commit ca07e83), from which each bench's time-out in signoff/xo16m.toml is set at four times, and at least 2 minutes:
 

@@ -32,21 +32,39 @@ xp12 b a hb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2
 
 * power switches
 * one header each for the replica and the first inverter, alike, so the trip point
-* still matches; 6/0.35 drops a few mV at the replica's 7 uA
-xhr hr onb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xhb hb onb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* still matches; standard vt, because an lvt pair leaked 4.4 uA at fs_hot while
+* off; 6/0.15 drops a few mV at the replica's 7 uA
+xhr hr onb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xhb hb onb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 * holds b, and so clk, low while off
 xnoff b onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnon onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpon onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 
 * park
-* While draining, about 0.5 uA lifts the first inverter's input through rf, so a
-* resting or stopped crystal still gives one falling edge within a few us. Into the
-* 1 pF coupling node it moves the input by under 20 mV in half a period, so the last
-* pulse before the gate closes keeps all but a few percent of its width.
-xpk1 park1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpk2 a onb park1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* While draining (on high, run low) the first inverter's input is pulled weakly
+* toward the slicer's own output, about 0.5 uA either way. A resting or stopped
+* crystal then sets the slicer ringing slowly through rf and the coupling node,
+* so a falling edge comes within about a us even if the clock rests low, and it
+* closes the clock gate. Into the 1 pF coupling node the pull moves a running
+* crystal's crossing by under 20 mV in half a period, a few percent of the last
+* pulse's width.
+xprunb runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xnrunb runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* The switch on run sits next to the input, so that while the slicer runs the
+* input sees only its off drain. With it further out, the long devices' channel
+* charge was switched onto the input every half cycle and moved the duty cycle
+* by 3 points at ss_cold. Only the devices on the static on and onb are long,
+* and those on c are small, to keep the second inverter's load.
+xpk1 park1 onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpk2 park2 onb park1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpk3 park3 c park2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpk4 a run park3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* nmos 0.42/30 in all, within a factor of two of the pmos current
+xnk4 a runb park4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnk3 park4 c park5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnk2 park5 on park6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnk1 park6 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * second inverter
 * small, so the first inverter stays fast at ss_cold; b is rail to rail by then
@@ -54,9 +72,11 @@ xn2 c b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42
 xp2 c b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * output buffer
-* the PMOS is three times wider, to match the rising and falling edges on the clock load
+* the PMOS is three times wider, to match the rising and falling edges on the
+* logic's clock pins; standard vt, because the lvt device leaked 3.3 uA at fs_hot
+* while the slicer was off and its output low
 xn3 clk c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp3 clk c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp3 clk c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * estimated wire loads, until drawn
 cw_in in vss 10f

@@ -339,3 +339,87 @@ commit 2b3ecd7, which simulated xo_ref, xo_isrc and xo_core extracted.
      - No instance is wider than 1000 um.
      - every bench's operating point at the four corners
      - met: the widest instance is the 1000 um copy; the cascode is 800 um
+
+Review of the revision beyond the specification
+-----------------------------------------------
+
+The revision that adds EN, READY, the gated CLK, the amplitude detector
+xo_detect and the logic xo_ready was reviewed before it was built, and the
+first command of the README was tried on a clean clone as a new user would.
+The six findings are below. Each result names its run: the whole
+``signoff run signoff/xo16m.toml`` of this revision (RUN_WHOLE), with xo_ref,
+xo_isrc and xo_core extracted and the other blocks as schematics, or a
+one-bench run named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 15 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - LR1
+     - ``make run`` on a clean clone stops at "layout of xo_ref: there is no
+       file build/gds/xo_ref.gds", because it builds only the model, and
+       CI cannot see it, because ``make test`` builds the layout first.
+     - major
+     - ``make run`` builds the layout and the model it simulates, and
+       .ci/run runs ``make run`` on its clean checkout before ``make test``.
+     - .ci/run
+     - RESULT_LR1
+   * - BR1
+     - The detector at rest clears the preset READY at t = 0 of every
+       steady and freq run, so CLK stops and duty cycle and frequency give
+       no figure.
+     - blocker
+     - steady and freq preset READY's state on the flops' storage nodes and
+       the detector's hold node, comparator and output from the run before,
+       as the pins are, and give no figure unless READY stays high and CLK
+       rises once in every measured motional cycle.
+     - steady and freq at every corner, tests/test_steady.py
+     - RESULT_BR1
+   * - BR2
+     - An asynchronous clear on the clock gate's enable cuts a CLK pulse
+       short when it lands in the 0.1 to 0.35 ns in which the gate's latch
+       closes after a rising edge.
+     - major
+     - The gate's enable is a flop on the clock's falling edge that copies
+       READY and has no reset. The slicer keeps running after EN or
+       amp_ok falls until that flop has closed the gate, and its output
+       rests low once it is off.
+     - clockgate (row clock_gate_pulse at ss_cold and ff_hot), ready_model
+       (row ready_sequence), reset (row ready_reset), the fault
+       clockgate_and
+     - RESULT_BR2
+   * - BR3
+     - The detector's falling threshold may sit below the amplitude that
+       the slicer needs under supply ripple, so READY could stay high while
+       CLK's duty cycle leaves 45 to 55%.
+     - major
+     - The detector falls at no less than 200 mV and rises at no more than
+       400 mV of XI's amplitude, both under 50 mV of 2 MHz ripple, and the
+       slicer alone holds 45 to 55% at 0.2 V under the same ripple.
+     - detect (rows detect_rise, detect_fall, detect_hysteresis,
+       detect_rest and their mismatch rows), slicer_ripple (row
+       slicer_duty_ripple)
+     - RESULT_BR3
+   * - BR4
+     - With EN held low until VDD is valid, the locked startup row, read
+       20 us after the ramp starts, would leave the bias 10 us.
+     - major
+     - EN may rise with VDD or be tied to it, and the locked startup bench
+       ties it to VDD. The restart rows read the core current 10 us after
+       EN rises, from the power-down state and at the end of the ramp.
+     - startup, restart (rows restart_powerdown, restart_ramp)
+     - RESULT_BR4
+   * - BR5
+     - The flow's whole netlist in the long transients would take CI to
+       one or one and a half hours.
+     - major
+     - The counter is clock-gated and idle once READY is high, and steady,
+       freq and growth hold only the cells that switch then.
+     - the CPU time of steady and freq at ss_cold, the CI time
+     - RESULT_BR5

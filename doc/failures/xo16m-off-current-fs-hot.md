@@ -76,8 +76,8 @@ Each figure below is `signoff sim signoff/xo16m.toml BENCH --corner C --samples 
 | after the ramp, before | 2.90 us | 7.45 us | 1.68 us | 1.52 us |
 | after the ramp, with the header | 3.10 us | 7.82 us | 2.83 us | 1.39 us |
 
-The rout, refnodeset and isrcnodeset decks hold no xo_enable and read the same. Every row but off_current holds at the four corners. The off_current figures follow the state of xo_ready's gate_on flip-flop, which has no reset, in each run's operating point. With the header, the operating point at tt leaves that flip-flop between its states, with 6.9 uA through it. At ss_cold and fs_hot with the header, and at ff_hot before, it comes up set, so slicer_on is high with EN low and the slicer runs, because clk_raw already rests low and the falling edge that would clear gate_on never comes. Where the flip-flop comes up clear, the slicer's lvt devices still leak 7.8 uA at fs_hot with the slicer off (xp3 3.3 uA, xhr and xhb 2.2 uA each) of the 13.53 uA before, and 6.3 uA at ff_hot of the 6.55 uA with the header.
+The rout, refnodeset and isrcnodeset decks hold no xo_enable and read the same. Every row but off_current and off_current_typical holds at the four corners. The off_current figures follow the state of xo_ready's gate_on flip-flop, which has no reset, in each run's operating point. With the header, the operating point at tt leaves that flip-flop between its states, with 6.9 uA through it. At ss_cold and fs_hot with the header, and at ff_hot before, it comes up set, so slicer_on is high with EN low and the slicer runs, because clk_raw already rests low and the falling edge that would clear gate_on never comes. Where the flip-flop comes up clear, the slicer's lvt devices still leak 7.8 uA at fs_hot with the slicer off (xp3 3.3 uA, xhr and xhb 2.2 uA each) of the 13.53 uA before, and 6.3 uA at ff_hot of the 6.55 uA with the header.
 
 ## Status
 
-Open. The row is not eased. The header in xo_enable cuts the bias chain's share at fs_hot from 5.33 uA to 0.76 uA and keeps every other row at the four corners, with a slower restart at ss_cold. It is not adopted, because off_current still fails at tt, fs_hot and ff_hot and off_current_typical at tt. Those failures come from outside the bias chain. xo_ready's gate_on must have a defined state while EN is low, both for the bench's operating point and for a chip that powers up with EN low, and the slicer's lvt devices leak 7.8 uA at fs_hot with the slicer off. The header can return once both are fixed.
+Open. The row is not eased. The header in xo_enable cuts the bias chain's share at fs_hot from 5.33 uA to 0.76 uA and keeps every other row at the four corners, with a slower restart at ss_cold. It is not adopted, because off_current still fails at tt, fs_hot and ff_hot and off_current_typical at tt. Those failures come from outside the bias chain. xo_ready's gate_on must have a defined state while EN is low, both for the bench's operating point and for a chip that powers up with EN low, and the slicer's lvt devices leak 7.8 uA at fs_hot with the slicer off. Commit 1353341 holds the header and its wiring, and commit 6e99562 reverts it, so it can return as it is once both are fixed.

@@ -48,9 +48,9 @@ def need(values, *names):
 def bias_deck():
     """The blocks wired as xo16m wires them, in the rneg fixture, with the source's current through a 0 V source."""
     return include_head("xo16m model: operating point in the rneg fixture", "board", "crystal") + f"""\
-xenable vdd 0 vdd enb vbp vbpc vbn vbnc isrc_gate start xo_enable
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn start xo_ref
-xisrc vdd vbp vbpc source_out 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
+xenable vdd 0 vdd enb vbp vbpc vbn vbnc isrc_gate start vdd_bias xo_enable
+xref vdd_bias 0 vbp vbpc vbn vbnc vmirror vbn start xo_ref
+xisrc vdd_bias vbp vbpc source_out 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 vbias source_out xo 0
 xcore xi xo 0 xo_core
 xcload xi xo 0 xo_cload

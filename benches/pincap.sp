@@ -9,9 +9,9 @@ vsup vsup 0 {vdd}
 vtie_en en vdd 0
 
 * the IP as xo16m wires it, without xo_cload
-xenable vdd 0 vdd enb vbp vbpc vbn vbnc isrc_gate start xo_enable
-xref vdd 0 vbp vbpc vbn vbnc vmirror vbn start xo_ref
-xisrc vdd vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
+xenable vdd 0 vdd enb vbp vbpc vbn vbnc isrc_gate start vdd_bias xo_enable
+xref vdd_bias 0 vbp vbpc vbn vbnc vmirror vbn start xo_ref
+xisrc vdd_bias vbp vbpc xo 0 vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore xi xo 0 xo_core
 xslicer vdd 0 xi clk_raw slicer_on slicer_run xo_slicer
 xdetect vdd 0 xi vbn vbnc en amp_ok xo_detect

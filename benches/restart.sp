@@ -26,9 +26,9 @@ ren en_source en 1k
 
 * running copy of the bias chain and its load
 vrun vddrun 0 {vdd}
-xenablerun vddrun 0 vddrun enbrun vbprun vbpcrun vbnrun vbncrun isrc_gaterun startrun xo_enable
-xrefrun vddrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun startrun xo_ref
-xisrcrun vddrun vbprun vbpcrun xorun 0 vbnrun vbncrun vmirrorrun isrc_gaterun isrc_gaterun xo_isrc
+xenablerun vddrun 0 vddrun enbrun vbprun vbpcrun vbnrun vbncrun isrc_gaterun startrun vdd_biasrun xo_enable
+xrefrun vdd_biasrun 0 vbprun vbpcrun vbnrun vbncrun vmirrorrun vbnrun startrun xo_ref
+xisrcrun vdd_biasrun vbprun vbpcrun xorun 0 vbnrun vbncrun vmirrorrun isrc_gaterun isrc_gaterun xo_isrc
 xcorerun xirun xorun 0 xo_core
 xcloadrun xirun xorun 0 xo_cload
 .nodeset v(vbprun)={vdd-0.6} v(vbpcrun)={vdd-0.85} v(vbnrun)=0.68 v(vbncrun)=0.95

@@ -1,10 +1,10 @@
 * xo16m top level, wiring only
 .subckt xo16m VDD VSS XI XO EN CLK READY
 * power-down of the bias lines, and the supply of the start-up follower
-xenable VDD VSS EN enb vbp vbpc vbn vbnc isrc_gate start xo_enable
-xref VDD VSS vbp vbpc vbn vbnc vmirror vbn start xo_ref
+xenable VDD VSS EN enb vbp vbpc vbn vbnc isrc_gate start vdd_bias xo_enable
+xref vdd_bias VSS vbp vbpc vbn vbnc vmirror vbn start xo_ref
 * the source's regulation loop closes here, from its amplifier to its cascode's gate
-xisrc VDD vbp vbpc XO VSS vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
+xisrc vdd_bias vbp vbpc XO VSS vbn vbnc vmirror isrc_gate isrc_gate xo_isrc
 xcore XI XO VSS xo_core
 xcload XI XO VSS xo_cload
 xslicer VDD VSS XI clk_raw slicer_on slicer_run xo_slicer

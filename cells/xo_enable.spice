@@ -1,4 +1,4 @@
-.subckt xo_enable vdd vss en enb vbp vbpc vbn vbnc gate start
+.subckt xo_enable vdd vss en enb vbp vbpc vbn vbnc gate start vdd_bias
 
 * en inverter
 * 1/2 at l = 0.15 drives 50 fF of gates on enb with edges near 0.5 ns at ss_cold
@@ -12,12 +12,22 @@ xpinv enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xpstart start enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnstart start enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* bias supply header
+* vdd_bias feeds xo_ref and xo_isrc alone, so the reference's mirror and the
+* source's copy share one source rail and still match. Standard vt at 1200/0.5
+* drops about 3 mV at ff_hot and leaks under 0.1 nA at fs_hot.
+xphead1 vdd_bias enb vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=20 ad=95.7 as=95.7 pd=36.38 ps=36.38
+xphead2 vdd_bias enb vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=20 ad=95.7 as=95.7 pd=36.38 ps=36.38
+
 * power-down switches
 * Standard devices at l = 0.5, so each leaks nanoamperes at ff_hot into lines
 * that carry 20 uA. They only hold lines whose currents have stopped, and
 * 1/0.5 slews the cascode gate of xo_isrc to vdd in under 0.5 us.
 * vbp and vbpc are joined through rx and rcp, vbn and vbnc through rcn, so
 * each pair goes to one rail.
+* The pull-ups stay on vdd rather than vdd_bias, so every pmos gate of the bias
+* blocks sits above its floating source in power-down and the rail's leakage
+* falls with the rail.
 xpvbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpvbpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpgate gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,4 +43,5 @@ cw_vbn vbn vss 5f
 cw_vbnc vbnc vss 5f
 cw_gate gate vss 5f
 cw_start start vss 5f
+cw_vdd_bias vdd_bias vss 20f
 .ends xo_enable

@@ -54,17 +54,28 @@ xnrunb runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.121
 * The switch on run sits next to the input, so that while the slicer runs the
 * input sees only its off drain. With it further out, the long devices' channel
 * charge was switched onto the input every half cycle and moved the duty cycle
-* by 3 points at ss_cold. Only the devices on the static on and onb are long,
-* and those on c are small, to keep the second inverter's load.
+* by 3 points at ss_cold. Those switches are 2 um long, because at 0.15 um their
+* leakage at fs_hot offset the input by about 8 mV through rf. Only the devices
+* on the static on and onb are long, and those on the direction are small.
 xpk1 park1 onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpk2 park2 onb park1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpk3 park3 c park2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpk4 a run park3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpk3 park3 direction park2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpk4 a run park3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * nmos 0.42/30 in all, within a factor of two of the pmos current
-xnk4 a runb park4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnk3 park4 c park5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnk4 a runb park4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnk3 park4 direction park5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnk2 park5 on park6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnk1 park6 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* the park's direction, clk inverted with hysteresis
+* Without hysteresis the loop through the park has one slow pole, at the input,
+* and settled with the inverters half on (26 uA at tt) instead of ringing.
+xps1 schmitt_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xps2 direction clk schmitt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xps3 schmitt_p direction vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xns2 direction clk schmitt_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xns1 schmitt_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xns3 schmitt_n direction vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * second inverter
 * small, so the first inverter stays fast at ss_cold; b is rail to rail by then

@@ -8,9 +8,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 import xomeasure as xm  # noqa: E402
 
-# windows, s
-EARLY = (10e-6, 25e-6)
-LATE = (25e-6, 40e-6)
+# windows, s, after the 10 us supply ramp and the slicer's drain
+EARLY = (40e-6, 55e-6)
+LATE = (55e-6, 70e-6)
 
 # a current that still moves between the windows has not settled, and gets no figure
 SETTLED_SHARE = 0.10

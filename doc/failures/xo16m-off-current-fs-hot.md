@@ -80,4 +80,4 @@ The rout, refnodeset and isrcnodeset decks hold no xo_enable and read the same. 
 
 ## Status
 
-Open. The row is not eased. The header in xo_enable cuts the bias chain's share at fs_hot from 5.33 uA to 0.76 uA and keeps every other row at the four corners, with a slower restart at ss_cold. It is not adopted, because off_current still fails at tt, fs_hot and ff_hot and off_current_typical at tt. Those failures come from outside the bias chain. xo_ready's gate_on must have a defined state while EN is low, both for the bench's operating point and for a chip that powers up with EN low, and the slicer's lvt devices leak 7.8 uA at fs_hot with the slicer off. Commit 1353341 holds the header and its wiring, and commit 6e99562 reverts it, so it can return as it is once both are fixed.
+Met with attempt 2. The causes outside the bias chain were fixed in the slicer (doc/failures/xo_slicer-off-current.md): standard-vt headers and output pfet, and a park that makes a resting slicer ring until a falling edge clears gate_on. The offcurrent bench now powers the IP up with EN low from a 10 us supply ramp, because an operating point at full supply could leave a latch of the logic at its balance, where a noiseless transient keeps it. The header was then applied again as commit 1353341 holds it. `signoff sim signoff/xo16m.toml offcurrent --corner C --samples 0` on the working tree of dd4920f read 0.0024 uA at tt, 0.00075 uA at ss_cold, 0.035 uA at ss_hot and 1.41 uA at fs_hot, and the run before the ramp read 1.54 uA at ff_hot. The whole sign-off run gives the figures at every corner.

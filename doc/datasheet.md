@@ -2,25 +2,25 @@
 
 xo16m drives a 16 MHz crystal between its pins XI and XO and gives the chip a rail-to-rail clock, CLK. It is built on the SKY130 PDK with 1.8 V devices and runs from 1.62 to 1.98 V and from -40 to 125 C. Nothing in it is trimmed.
 
-A single nfet_01v8 is the Pierce amplifier. Its drain is XO, its gate is XI, and a res_high_po resistor Rb from XO to XI biases the gate at the drain's DC level. Its current, 250 uA at tt, comes from a constant-gm beta-multiplier reference through a regulated wide-swing cascode PMOS source. The core's gm is therefore a fixed multiple of 1/R of a res_high_po resistor, so the negative resistance at the pins follows the resistor and the load capacitors rather than the transistor corner. An AC-coupled slicer whose first inverter is biased from a replica of itself turns the pin voltage into CLK, with a duty cycle that does not depend on the core's DC level. The oscillation is not amplitude-regulated: it grows until the source's current limit and the core's triode region near ground hold it.
+A single nfet_01v8 is the Pierce amplifier. Its drain is XO, its gate is XI, and a res_high_po resistor Rb from XO to XI biases the gate at the drain's DC level. Its current, 250 uA at tt, comes from a constant-gm beta-multiplier reference through a regulated wide-swing cascode PMOS source. The core's gm is therefore a fixed multiple of 1/R of a res_high_po resistor, so the negative resistance at the pins follows the resistor and the load capacitors rather than the transistor corner. An AC-coupled slicer whose first inverter is biased from a replica of itself turns the pin voltage into CLK, with a duty cycle that does not depend on the core's DC level. The oscillation is not amplitude-regulated: it grows until the source's current limit and the core's triode region near ground hold it. An amplitude detector on XI tells a small logic block when the crystal has built up. The logic then counts 1024 cycles of the slicer's clock, raises READY and opens a latch-based clock gate, so that CLK starts and stops on whole cycles. EN powers the IP down.
 
 ```
-                     VDD
-        +-------------+-------------------------------+
-   +----+----+  vbp  +-+------------+          +-----+-----+
-   | xo_ref  |------>| xo_isrc      |          | xo_slicer |---> CLK
-   | K=8, RS |------>| 25 : 2, amp  |          +-----+-----+
-   +----+----+ vbpc, +-+------------+                | in
-        |   vbn, vbnc, | out                         |
-        |   vmirror    |                             |
-        |          XO  o------- crystal -------------o  XI
-        |              |                             |
-        |        +-----+-----------------------------+-----+
-        |        | xo_core: nfet, drain XO, gate XI,       |
-        |        |          Rb from XO to XI               |
-        |        | xo_cload: 18 pF MIM on XO and on XI     |
-        |        +----------------------+------------------+
-        +-------------------------------+ VSS
+        EN ----+--------------------------------------------+------------+
+               |                    VDD                     |            |
+          +----+------+   +-------------+-----------+       |            |
+          | xo_enable |   |             |           |       |            |
+          +----+------+   |             |           |       |            |
+    bias lines |     +----+----+  +-----+------+    |       |            |
+    off rails, |     | xo_ref  |--| xo_isrc    |    |       |            |
+    start      +---->| K=8, RS |--| 25 : 2, amp|    |       |            |
+                     +----+----+  +-----+------+    |       |            |
+                          | vbn, vbnc   | XO        |       |            |
+                          |   XO  o-----+-- crystal -----o XI            |
+                          |       |                  |   |               |
+                          |  +----+------------------+-+ +--> xo_slicer --+--> clk_raw
+                          |  | xo_core, xo_cload       |  |      ^ on, run |      |
+                          |  +-------------------------+  |      |         |      v
+                          +-----------------------------> xo_detect -> amp_ok -> xo_ready --> CLK, READY
 ```
 
 | Block | Function | View |
@@ -29,7 +29,10 @@ A single nfet_01v8 is the Pierce amplifier. Its drain is XO, its gate is XI, and
 | xo_isrc | 25 copies of the reference's mirror unit with a cascode, held at the reference's drain voltage by a folded-cascode amplifier | drawn, extracted |
 | xo_core | nfet_01v8 of 25 units of 6.5/0.5 um, Rb of 160 kohm | drawn, extracted |
 | xo_cload | 18 pF cap_mim_m3_1 on each pin | schematic |
-| xo_slicer | 1 pF coupling, replica-biased first inverter, second inverter, buffer | schematic |
+| xo_slicer | 1 pF coupling, replica-biased first inverter, second inverter, buffer, power switches and park | schematic |
+| xo_enable | EN's inverter, the bias lines' power-down switches, the start-up follower's supply, the bias rail's header | schematic |
+| xo_detect | peak follower on XI against a replica at rest, res_high_po threshold ladder with hysteresis, comparator, blanking | schematic |
+| xo_ready | synchroniser, gated 10-bit counter, READY flop, clock gate with its enable flop on the falling edge | kit's standard cells from the stock OpenROAD flow |
 
 ## Ports
 
@@ -37,11 +40,13 @@ A single nfet_01v8 is the Pierce amplifier. Its drain is XO, its gate is XI, and
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and return |
-| XI | analog | crystal pin, core gate, slicer input |
+| XI | analog | crystal pin, core gate, slicer and detector input |
 | XO | analog | crystal pin, core drain, current-source output |
-| CLK | output | clock at the crystal frequency, VDD swing, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
+| EN | input | high runs the IP, low powers it down; it may rise with VDD or be tied to it |
+| CLK | output | clock at the crystal frequency, VDD swing, low while READY is low, starting and stopping on whole cycles; for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
+| READY | output | high once the crystal's amplitude has passed the detector's rising threshold and 1024 cycles have run; low within 20 us of EN falling or of the amplitude falling below the detector's falling threshold |
 
-CLK is not valid until the crystal has built up. The chip's logic must ignore it for 2.0 ms after VDD is valid (see Start-up).
+CLK is valid while READY is high (see READY).
 
 ## Operating conditions
 

@@ -101,6 +101,8 @@ def measure_rest(data, vdd):
     if data["slicer_on"][0] < 0.9 * vdd:
         raise xm.MeasureError("slicer_on was not high at the start: the set enable flop did not hold")
 
+    if data["slicer_on"][-1] > vdd / 2:
+        raise xm.MeasureError(f"the slicer is still on at the end of the resting run, {t[-1]:.4g} s")
     off = rests_low(t, data["slicer_on"], vdd, t[0], "slicer_on")
     rests_low(t, data["clk_raw"], vdd, t[0], "clk_raw")
     rests_low(t, data["clk"], vdd, t[0], "CLK")
@@ -120,7 +122,7 @@ def measure_rest(data, vdd):
     return off - t[0], int(pulses), late
 
 
-def figures(folder, vdd):
+def phase_figures(folder, vdd):
     runs = split_runs(xm.load_wrdata(folder / "drain_phases.txt", NAMES))
     if len(runs) != PHASES:
         raise xm.MeasureError(f"{len(runs)} runs, not {PHASES}")
@@ -133,7 +135,6 @@ def figures(folder, vdd):
         count += runt
         stops.append(stop)
         currents.append(current)
-    rest_off, rest_pulses, rest_current = measure_rest(xm.load_wrdata(folder / "drain_rest.txt", NAMES), vdd)
     return {
         "shortest_high_pct": 100 * min(highs) / PERIOD,
         "shortest_low_pct": 100 * min(lows) / PERIOD,
@@ -141,18 +142,33 @@ def figures(folder, vdd):
         "runts": count,
         "latest_off_ns": max(stops) * 1e9,
         "drain_current_ua": max(currents) * 1e6,
-        "rest_off_us": rest_off * 1e6,
-        "rest_pulses": rest_pulses,
-        "rest_current_ua": rest_current * 1e6,
-        "off_current_ua": max(max(currents), rest_current) * 1e6,
     }
+
+
+def rest_figures(folder, vdd):
+    off, pulses, current = measure_rest(xm.load_wrdata(folder / "drain_rest.txt", NAMES), vdd)
+    return {"rest_off_us": off * 1e6, "rest_pulses": pulses, "rest_current_ua": current * 1e6}
+
+
+def figures(folder, vdd):
+    result = phase_figures(folder, vdd)
+    result.update(rest_figures(folder, vdd))
+    result["off_current_ua"] = max(result["drain_current_ua"], result["rest_current_ua"])
+    return result
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    for name, value in figures(folder, vdd).items():
+
+    # the phases' figures are printed even when the resting run gives none
+    phases = phase_figures(folder, vdd)
+    for name, value in phases.items():
         xm.emit(name, value)
+    rest = rest_figures(folder, vdd)
+    for name, value in rest.items():
+        xm.emit(name, value)
+    xm.emit("off_current_ua", max(phases["drain_current_ua"], rest["rest_current_ua"]))
 
 
 if __name__ == "__main__":

@@ -182,3 +182,17 @@ def test_missing_or_garbled_record_fails(tmp_path, phases3):
     (tmp_path / "drain_rest.txt").write_text((ROOT / "tests" / "cases" / "drain_garbled.txt").read_text())
     with pytest.raises(xm.MeasureError):
         dp.figures(tmp_path, VDD)
+
+
+def test_clock_starting_between_the_rails_rests_low_from_the_turn_off(tmp_path, phases3):
+    # clk_raw starts at 0.75 V, under vdd/2, and decays without a crossing while the
+    # slicer turns off at 15 ns; it must read as resting low from then on
+    runs = [phase_run(offset) for offset in (2e-9, 20e-9, 40e-9)]
+    t, (clk, _, en, ready, slicer_on, xi, islicer) = rest_run(off_us=0.015, pulses=1)
+    raw = 0.75 * np.exp(-t / 5e-9)
+    result = dp.figures(folder(tmp_path, runs, (t, [clk, raw, en, ready, slicer_on, xi, islicer])), VDD)
+    assert result["rest_off_us"] == pytest.approx(0.016, abs=2e-3)
+    late = raw.copy()
+    late[(t > 3e-6) & (t < 3.1e-6)] = 0.6
+    with pytest.raises(dp.xm.MeasureError, match="clk_raw does not rest low"):
+        dp.figures(folder(tmp_path, runs, (t, [clk, late, en, ready, slicer_on, xi, islicer])), VDD)

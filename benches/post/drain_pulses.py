@@ -104,8 +104,10 @@ def measure_rest(data, vdd):
     if data["slicer_on"][-1] > vdd / 2:
         raise xm.MeasureError(f"the slicer is still on at the end of the resting run, {t[-1]:.4g} s")
     off = rests_low(t, data["slicer_on"], vdd, t[0], "slicer_on")
-    rests_low(t, data["clk_raw"], vdd, t[0], "clk_raw")
-    rests_low(t, data["clk"], vdd, t[0], "CLK")
+    # from the operating point clk_raw may start between the rails and fall without
+    # crossing vdd/2, so both clocks are held to rest low from the slicer's turn-off
+    rests_low(t, data["clk_raw"], vdd, off, "clk_raw")
+    rests_low(t, data["clk"], vdd, off, "CLK")
     if off > t[-1] - 2 * REST_WINDOW:
         raise xm.MeasureError(f"the slicer turns off at {off:.4g} s, too late to read its current")
 

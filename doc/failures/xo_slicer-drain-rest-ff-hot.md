@@ -20,4 +20,11 @@ The park is fed back from c, the second inverter's output, and not from the outp
 
 ## Fix
 
-Open. The rows stand unchanged, and at ff_hot every row of the drain bench is not measured, because its post script stops at the resting run after printing the phases' figures (shortest CLK pulse 44.86%, the slicer's current 1 us after EN falls 0.829 uA). The park must make the slicer's output itself swing through the logic's threshold, for example by closing the park from clk_raw, by hysteresis in the path so that the ring is a relaxation between the rails, or by a slower park loop whose half cycle lets b and c reach the rails. The drain bench's resting run is the check.
+The park's direction now comes from a Schmitt trigger on the slicer's output (commit dd4920f), so the loop through the park relaxes between the rails instead of settling or ringing about the trip point, and its switches next to the input are 2 um long. On that slicer the drain bench (`signoff sim signoff/xo16m.toml drain --corner C --samples 0 -j 4` on the working tree of 31f2d4e, with the resting run read from the slicer's turn-off as its post script now does) gave:
+
+| Corner | Shortest CLK pulse | Resting turn-off | Off current |
+|---|---|---|---|
+| tt | 45.74% | 0.035 us | 0.0032 uA |
+| ss_cold | 47.28% | 0.015 us | 0.0024 uA |
+| fs_hot | 47.05% | 0.042 us | 0.254 uA |
+| ff_hot | 45.04% | 0.027 us | 0.883 uA |

@@ -20,7 +20,7 @@ The park is fed back from c, the second inverter's output, and not from the outp
 
 ## Fix
 
-The park's direction now comes from a Schmitt trigger on the slicer's output (commit dd4920f), so the loop through the park relaxes between the rails instead of settling or ringing about the trip point, and its switches next to the input are 2 um long. On that slicer the drain bench (`signoff sim signoff/xo16m.toml drain --corner C --samples 0 -j 4` on the working tree of 31f2d4e, with the resting run read from the slicer's turn-off as its post script now does) gave:
+The park's direction now comes from a Schmitt trigger on the slicer's output (commit dd4920f), so the loop through the park relaxes between the rails instead of settling or ringing about the trip point, and its switches next to the input are 2 um long. On that slicer the drain bench (`signoff sim signoff/xo16m.toml drain --corner C --samples 0 -j 4` on 3d80516, the ss_cold run read again by the post script of 42db918, which holds the clocks to rest low from the slicer's turn-off) gave:
 
 | Corner | Shortest CLK pulse | Resting turn-off | Off current |
 |---|---|---|---|

@@ -144,7 +144,7 @@ def main():
         "",
         f"Written by tools/records.py (`make records`) on commit {commit}, from `signoff sim {CONFIG} BENCH "
         "--corner NAME --samples 0`. At each corner the model's parameters come from block simulations of "
-        "that corner (xo_ref, xo_isrc and xo_core extracted, xo_cload and xo_slicer schematic), as the model "
+        "that corner (xo_ref, xo_isrc and xo_core extracted, xo_cload, xo_slicer, xo_enable and xo_detect schematic), as the model "
         "bench takes them. Each record starts with the bias at its operating point and 0.5 nA of motional "
         "current, the crystal's thermal-noise level, and runs for 5 ms with the trapezoidal rule at a step "
         "of at most 100 ps, with the logic xo_ready in ngspice through d_cosim (built by Verilator) and EN tied "

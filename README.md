@@ -33,7 +33,7 @@ xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management
 | CLK | output | clock at the crystal frequency, VDD swing, low while READY is low, starting and stopping on whole cycles; for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 | READY | output | high once the crystal's amplitude has passed the detector's threshold and 1024 cycles have run since; low within 20 us of EN falling or of the amplitude falling below the detector's lower threshold |
 
-READY_TEXT
+READY rises on the 1026th rising edge of the slicer's clock after EN and amp_ok are both high: two synchroniser stages and 1024 counted cycles, 64 us. CLK's gate opens on the next falling edge, so CLK's first pulse is whole, and CLK is low while READY is low. From the crystal's thermal-noise level the model's records (`make records` on c5d399b, doc/records.md) give READY at 1290 us at tt and 1752 us at the latest corner, ss_cold, each time after the slicer's clock is valid; this replaces the blind 2.0 ms of the earlier release. A crystal that stops takes amp_ok, and so READY, low within a few us, and CLK ends low. The enable flop of the clock gate has no reset, so that it changes only on the clock's falling edge; if it powers up set while EN is low, the slicer rings through its park until its first falling edge clears it, within 50 ns, and CLK can give one pulse then, before READY has ever risen. The chip's logic must take CLK as valid only while READY is high.
 
 ## Power-down
 

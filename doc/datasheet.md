@@ -109,28 +109,53 @@ The supply current is the mean over the last 100 of 300 cycles of steady oscilla
 | Supply current, steady (uA) | 314.1 | 227.9 | 329.7 | 462.7 | 384.6 |
 | Core current (uA) | 250.5 | 185.0 | 266.1 | 363.1 | 307.8 |
 
-## Start-up
+## Start-up and READY
 
-The bias starts with the supply. From all nodes at 0 and a 10 us supply ramp, the core current enters 10% of its final value 16.5 us after the ramp starts at ss_cold and 10.7 us at tt, and it is within 0.17% at 20 us (run A, extracted).
+The bias starts with the supply, or with EN if EN rises later. From all nodes at 0 and a 10 us supply ramp with EN tied to VDD, the core current enters 10% of its final value STARTUP_SS_COLD us after the ramp starts at ss_cold and STARTUP_TT us at tt (run A). From the power-down state it does so RESTART_WORST us after EN rises at the slowest corner (run A).
 
-The crystal then builds up from its thermal-noise level, about 0.5 nA of motional current, at a rate of (Rneg - Rm) / 2 Lm. The model's records (run B) start there with the bias running:
+The crystal then builds up from its thermal-noise level, about 0.5 nA of motional current, at a rate of (Rneg - Rm) / 2 Lm. The slicer stays off until the detector's amp_ok rises, so CLK and the slicer's clock rest low until then. Once amp_ok is high the logic counts 1026 rising edges of the slicer's clock (two synchroniser stages and 1024 counts), about 64 us, raises READY and opens the clock gate at the next falling edge. The model's records (run B) start from 0.5 nA with the bias running and the logic in ngspice through d_cosim, and take the detector's thresholds from the detector's own bench at each corner:
 
 | Corner | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| Negative resistance from growth (ohm) | 589.8 | 469.3 | 448.6 | 724.1 | 573.2 |
-| CLK valid (us) | 746 | 1056 | 1065 | 611 | 823 |
-| Envelope at 90% (us) | 1744 | 2107 | 2133 | 1572 | 1786 |
-| Envelope at 99% (us) | 2596 | 2932 | 2986 | 2480 | 2649 |
+| Negative resistance from growth (ohm) | 589.8 | 469.4 | 448.6 | 724.1 | 573.2 |
+| Detector's rise, XI amplitude (mV) | 328.5 | 327.7 | 332.1 | 345.1 | 354.1 |
+| amp_ok rises (us) | 1226 | 1688 | 1637 | 941 | 1241 |
+| READY rises (us) | 1290 | 1752 | 1701 | 1005 | 1305 |
+| Envelope at 90% (us) | 1744 | 2106 | 2133 | 1571 | 1785 |
 
-CLK counts as valid from the time after which the mean period over every 16 cycles is within 100 ppm of the final period and every duty cycle is within 45 to 55%. An edge counts only where CLK has swung from below 10% to above 90% of VDD, or back. The latest CLK-valid time is 1065 us, at ss_hot. With the 20 us that the bias may take and a margin of 80%, CLK must be ignored for 2.0 ms after VDD is valid.
+At every corner READY rose after the slicer's clock was valid (every mean period over 16 cycles within 100 ppm of the final period and every duty cycle within 45 to 55%), and CLK had no pulse before READY. The latest READY is 1752 us, at ss_cold. The model's slicer gives full-swing edges as soon as it is on and has no supply sensitivity, so READY's margin over the real slicer's need rests on the detector's rise: under 50 mV of supply ripple the slicer alone holds 45 to 55% from 0.2 V of XI amplitude (row slicer_duty_ripple), and the detector keeps READY high down to no less than FALL_LEAST mV over the corners and mismatch samples (run A). The worst mismatch sample's slower growth (427.7 ohm against ss_hot's 449.1 ohm in the specification's run) adds about 100 us at ss_hot.
 
-The margin covers what the model leaves out, which adds up to about 530 us at ss_hot against the 870 us that the margin gives:
+A transistor-level record of the whole circuit with the whole logic (run F) starts just under the detector's rise at tt: READY_RECORD_TEXT
 
-- At tt the transistors' CLK is valid 89 us later than the model's, from the same start (run E against run B). At ss_hot's slower growth the same amplitude takes about 120 us.
-- The worst mismatch sample's 427.7 ohm grows 5.5% slower than ss_hot's 449.1 ohm, about 60 us later.
-- The model's slicer has no supply sensitivity, and it gives full-swing edges from about 5 mV at XI. Under 50 mV of supply ripple the real slicer's trip point moves by about 25 mV against its filtered bias. A threshold offset d on a sine of amplitude A moves the duty cycle by asin(d / A) / pi, so the duty cycle stays within 45 to 55% only from about 160 mV at XI, which the crystal reaches about 350 us later at ss_hot's growth rate. This is an estimate from the growth rate, not a simulated record.
+A flop without reset (the clock gate's enable) can power up set. If it does while EN is low, the slicer rings through its park until its first falling edge clears the flop, within 50 ns at every corner (row drain_rest_off), and CLK can show one pulse then, before READY has ever risen. The chip's logic must take CLK as valid only while READY is high.
 
 ![Start-up envelope](startup-envelope.png)
+
+## Power-down
+
+EN low holds the reference's lines at their off rails, takes the supply from the start-up follower, switches off the header that feeds xo_ref and xo_isrc, and switches the detector's branches off. The logic clears READY at once, lets the slicer run until the clock gate has closed on the next falling edge of its clock, and then turns it off with its output low, so that CLK's last pulse is whole. EN low also resets the logic, and EN may be tied to VDD.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | fs_hot | Limit |
+|---|---|---|---|---|---|---|
+| Supply current with EN low (uA) | OFF_TT | OFF_SS_COLD | OFF_SS_HOT | OFF_FF | OFF_FS | 0.1 at tt, 5 |
+| Core current into 10% after EN rises from power-down (us) | RP_TT | RP_SS_COLD | RP_SS_HOT | RP_FF | RP_FS | within 10% by 10 us |
+| The same with EN rising at the end of the supply ramp (us) | RR_TT | RR_SS_COLD | RR_SS_HOT | RR_FF | RR_FS | within 10% by 10 us |
+| Shortest CLK pulse, EN falling at 8 phases, 0.2 V of XI (% of a period) | DP_TT | DP_SS_COLD | DP_SS_HOT | DP_FF | DP_FS | at least 40 |
+
+The off current is read once settled after the IP has powered up with EN low from a 10 us supply ramp (run A). At the hot corners it is the lvt devices' leakage. The clock gate alone, driven from a copy of the slicer's buffer, gives no pulse shorter than 49.3% of a period with EN falling in 41 steps of 50 ps across a rising edge, at ss_cold and ff_hot (run A).
+
+## Amplitude detector
+
+xo_detect follows XI's peaks with an lvt follower behind 0.4 pF onto a 1 pF hold node, against a replica follower at rest whose gate sits a tap of a res_high_po ladder lower. The tap is a fraction of an lvt diode's gate voltage, which falls with temperature about as fast as the follower's rectified shift grows, so both thresholds hold within about 30 mV over the corners. A transmission gate on amp_ok shorts part of the ladder for the hysteresis. A PMOS-input comparator, a gain stage with a Schmitt trigger and 2 to 3 us of blanking after EN rises drive amp_ok rail to rail. It draws its bias from the reference's vbn and vbnc.
+
+| Figure, under 50 mV of 2 MHz supply ripple | tt | ss_cold | ss_hot | ff_hot | fs_hot | Limit |
+|---|---|---|---|---|---|---|
+| Rises at XI amplitude (mV) | DR_TT | DR_SS_COLD | DR_SS_HOT | DR_FF | DR_FS | at most 400 |
+| Falls at XI amplitude (mV) | DF_TT | DF_SS_COLD | DF_SS_HOT | DF_FF | DF_FS | at least 200 |
+| Hysteresis (mV) | DH_TT | DH_SS_COLD | DH_SS_HOT | DH_FF | DH_FS | at least 50 |
+| Input capacitance at 16 MHz (fF) | DC_TT | DC_SS_COLD | DC_SS_HOT | DC_FF | DC_FS | at most 100 |
+
+Over 12 mismatch samples at tt, ss_cold and ss_hot it rises at no more than MM_RISE mV and falls at no less than MM_FALL mV (run A). At rest under the same ripple amp_ok stays at the rail. Its supply is DS_TT uA at tt.
 
 ## Frequency
 

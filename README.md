@@ -133,7 +133,7 @@ The project needs ngspice 45, OpenVAF, KLayout, Magic and Netgen, the sky130A PD
 | `make run` | installs the Python packages, then runs the oscillator at tt and prints its figures (rneg, growth and steady, without mismatch samples) |
 | `make test` | installs the Python packages, builds the gm/ID tables, the GDS of the drawn blocks, the Verilog-A model and the logic through the stock OpenROAD flow (about a minute), and runs the project's tests, as CI does |
 
-CI (.ci/run) runs `make run` and `make test` on its clean checkout, then `signoff run` whole on every configuration in signoff/ (the drawn blocks' configurations beside xo16m's), prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. `make ready-cells` reruns the flow and writes cells/xo_ready.spice, and a test checks that the committed netlist is the flow's. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`.
+CI (.ci/run) builds the layout, the model and the logic's flow, starts `signoff run` whole on every configuration in signoff/ in the background, runs `make run` and then `make test` on its clean checkout beside them, prints every configuration's log and signoff/pending, and fails on SIGNOFF FAIL or ERROR. The sign-off runs start first because xo16m's long transients set CI's length, while `make run` keeps few cores busy and writes to a folder of its own. `make ready-cells` reruns the flow and writes cells/xo_ready.spice, and a test checks that the committed netlist is the flow's. One bench at one corner runs with `make sim BENCH=rneg CORNER=ss_hot`.
 
 Several make targets run outside CI and write their reports into doc/. `make crossings` runs the short benches of every block (rneg, headroom, refnodeset, isrcloop, isrcnodeset and slicer) at the crossings of the specification's ranges (signoff/crossings/xo16m.toml), and `make mismatch-bound` reruns rneg's mismatch samples with the PMOS mismatch coefficient of the kit's model cards. `make records` runs the behavioural model's long records at every corner (doc/records.md), `make xrecord` the transistor-level record at tt (doc/xrecord.md), `make phase-noise` the estimate of CLK's phase-noise floor (doc/phase-noise.md), and `make sweeps` rneg against temperature at each process corner. `make plots CI=ROOT` draws the datasheet's plots from these runs and from the CI run left in ROOT. Their configurations are in signoff/records/, which CI does not run. The datasheet is doc/datasheet.md.
 

@@ -49,14 +49,14 @@ RELAXATION_SPAN = 0.01
 FOLLOW_PPM = 1.0
 
 
-# KLU solves the larger matrix of the detector and the logic about 20% faster than
-# ngspice's own solver, at the same steps
+# ngspice's own solver: KLU was about 20% faster on the detector's and the logic's
+# larger matrix, but its operating point failed at ss_cold
 OPTIONS = {
     # ngspice's own step control, at most 200 ps; 100 ps moved the amplitude by
     # 0.001% and the duty cycle by 0.0001 points at nearly twice the time
-    "steady": ("tran 200p {stop} {start}", "method=trap klu"),
+    "steady": ("tran 200p {stop} {start}", "method=trap"),
     # the trapezoidal rule at the step the xtalring bench checks for freq
-    "freq": ("tran 40p {stop} {start} 40p", "method=trap klu"),
+    "freq": ("tran 40p {stop} {start} 40p", "method=trap"),
 }
 
 VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)", "isup": "i(vsup)", "xi": "v(xi)", "xo": "v(xo)",

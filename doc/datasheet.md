@@ -63,7 +63,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
 
 ## Electrical characteristics
 
-Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter.
+Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. This table is run P's, the release before EN, the detector and the logic. In run A of this revision, with the detector, the logic and the power-down in place, rneg reads 591.0 ohm at tt, the supply current 317.5 uA at tt (332.7 uA at ss_hot, 386.8 uA at fs_hot, 467.2 uA at ff_hot), the duty cycle 49.2 to 49.6% over the corners and samples read, XI's own capacitance 0.595 to 0.612 pF and XO's 0.416 to 0.461 pF, the headroom 60.6 mV at least, and the frequency error -3.6 ppm at tt, with CLK following the motional current within 0.18 ppm. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter; the table's run A stands for run P below.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The supply current is the mean over the last 100 of 300 cycles of steady oscilla
 
 ## Start-up and READY
 
-The bias starts with the supply, or with EN if EN rises later. From all nodes at 0 and a 10 us supply ramp with EN tied to VDD, the core current enters 10% of its final value STARTUP_SS_COLD us after the ramp starts at ss_cold and STARTUP_TT us at tt (run A). From the power-down state it does so RESTART_WORST us after EN rises at the slowest corner (run A).
+The bias starts with the supply, or with EN if EN rises later. From all nodes at 0 and a 10 us supply ramp with EN tied to VDD, the core current enters 10% of its final value 16.2 us after the ramp starts at ss_cold and 10.7 us at tt (run A). From the power-down state it does so 7.65 us after EN rises at the slowest corner, ss_cold (run A). The startup figures at ss_cold and tt are from `signoff sim signoff/xo16m.toml startup` on d4fd90e, because run A stopped startup at those corners on its time-out (doc/failures/ci-klu-and-time-outs.md).
 
 The crystal then builds up from its thermal-noise level, about 0.5 nA of motional current, at a rate of (Rneg - Rm) / 2 Lm. The slicer stays off until the detector's amp_ok rises, so CLK and the slicer's clock rest low until then. Once amp_ok is high the logic counts 1026 rising edges of the slicer's clock (two synchroniser stages and 1024 counts), about 64 us, raises READY and opens the clock gate at the next falling edge. The model's records (run B) start from 0.5 nA with the bias running and the logic in ngspice through d_cosim, and take the detector's thresholds from the detector's own bench at each corner:
 
@@ -123,9 +123,9 @@ The crystal then builds up from its thermal-noise level, about 0.5 nA of motiona
 | READY rises (us) | 1290 | 1752 | 1701 | 1005 | 1305 |
 | Envelope at 90% (us) | 1744 | 2106 | 2133 | 1571 | 1785 |
 
-At every corner READY rose after the slicer's clock was valid (every mean period over 16 cycles within 100 ppm of the final period and every duty cycle within 45 to 55%), and CLK had no pulse before READY. The latest READY is 1752 us, at ss_cold. The model's slicer gives full-swing edges as soon as it is on and has no supply sensitivity, so READY's margin over the real slicer's need rests on the detector's rise: under 50 mV of supply ripple the slicer alone holds 45 to 55% from 0.2 V of XI amplitude (row slicer_duty_ripple), and the detector keeps READY high down to no less than FALL_LEAST mV over the corners and mismatch samples (run A). The worst mismatch sample's slower growth (427.7 ohm against ss_hot's 449.1 ohm in the specification's run) adds about 100 us at ss_hot.
+At every corner READY rose after the slicer's clock was valid (every mean period over 16 cycles within 100 ppm of the final period and every duty cycle within 45 to 55%), and CLK had no pulse before READY. The latest READY is 1752 us, at ss_cold. The model's slicer gives full-swing edges as soon as it is on and has no supply sensitivity, so READY's margin over the real slicer's need rests on the detector's rise: under 50 mV of supply ripple the slicer alone holds 45 to 55% from 0.2 V of XI amplitude (row slicer_duty_ripple), and the detector keeps READY high down to no less than 242.2 mV over the corners and mismatch samples (run A and the detector's mismatch run). The worst mismatch sample's slower growth (427.7 ohm against ss_hot's 449.1 ohm in the specification's run) adds about 100 us at ss_hot.
 
-A transistor-level record of the whole circuit with the whole logic (run F) starts just under the detector's rise at tt: READY_RECORD_TEXT
+A transistor-level record of the whole circuit with the whole logic starts just under the detector's rise at tt. Its first run stopped on its time-out 107 us in, and up to there READY rose after 187 cycles and fell again while the reset stayed released, with one CLK pulse before it. The cause is not found yet (doc/failures/ready-record-early-ready.md), so READY's timing at transistor level is open; every bench of the logic at the gate and model level, and of its running cells at transistor level, counts and gates as designed.
 
 A flop without reset (the clock gate's enable) can power up set. If it does while EN is low, the slicer rings through its park until its first falling edge clears the flop, within 50 ns at every corner (row drain_rest_off), and CLK can show one pulse then, before READY has ever risen. The chip's logic must take CLK as valid only while READY is high.
 
@@ -137,12 +137,12 @@ EN low holds the reference's lines at their off rails, takes the supply from the
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | fs_hot | Limit |
 |---|---|---|---|---|---|---|
-| Supply current with EN low (uA) | OFF_TT | OFF_SS_COLD | OFF_SS_HOT | OFF_FF | OFF_FS | 0.1 at tt, 5 |
-| Core current into 10% after EN rises from power-down (us) | RP_TT | RP_SS_COLD | RP_SS_HOT | RP_FF | RP_FS | within 10% by 10 us |
-| The same with EN rising at the end of the supply ramp (us) | RR_TT | RR_SS_COLD | RR_SS_HOT | RR_FF | RR_FS | within 10% by 10 us |
-| Shortest CLK pulse, EN falling at 8 phases, 0.2 V of XI (% of a period) | DP_TT | DP_SS_COLD | DP_SS_HOT | DP_FF | DP_FS | at least 40 |
+| Supply current with EN low (uA) | 0.0024 | 0.0007 | 0.035 | 1.56 | 1.41 | 0.1 at tt, 5 |
+| Core current into 10% after EN rises from power-down (us) | 2.78 | 7.65 | 3.25 | 1.63 | 1.51 | within 10% by 10 us |
+| The same with EN rising at the end of the supply ramp (us) | 3.13 | 7.82 | 3.65 | 1.39 | 2.83 | within 10% by 10 us |
+| Shortest CLK pulse, EN falling at 8 phases, 0.2 V of XI (% of a period) | 45.7 | 47.3 | not run | 45.0 | 47.1 | at least 40 |
 
-The off current is read once settled after the IP has powered up with EN low from a 10 us supply ramp (run A). At the hot corners it is the lvt devices' leakage. The clock gate alone, driven from a copy of the slicer's buffer, gives no pulse shorter than 49.3% of a period with EN falling in 41 steps of 50 ps across a rising edge, at ss_cold and ff_hot (run A).
+The shortest-pulse figures are from the drain bench on 3d80516 (doc/failures/xo_slicer-drain-rest-ff-hot.md), which runs at tt, ss_cold and ff_hot in CI. The off current is read once settled after the IP has powered up with EN low from a 10 us supply ramp (run A). At the hot corners it is the lvt devices' leakage. The clock gate alone, driven from a copy of the slicer's buffer, gives no pulse shorter than 49.3% of a period with EN falling in 41 steps of 50 ps across a rising edge, at ss_cold and ff_hot (run A).
 
 ## Amplitude detector
 
@@ -150,12 +150,12 @@ xo_detect follows XI's peaks with an lvt follower behind 0.4 pF onto a 1 pF hold
 
 | Figure, under 50 mV of 2 MHz supply ripple | tt | ss_cold | ss_hot | ff_hot | fs_hot | Limit |
 |---|---|---|---|---|---|---|
-| Rises at XI amplitude (mV) | DR_TT | DR_SS_COLD | DR_SS_HOT | DR_FF | DR_FS | at most 400 |
-| Falls at XI amplitude (mV) | DF_TT | DF_SS_COLD | DF_SS_HOT | DF_FF | DF_FS | at least 200 |
-| Hysteresis (mV) | DH_TT | DH_SS_COLD | DH_SS_HOT | DH_FF | DH_FS | at least 50 |
-| Input capacitance at 16 MHz (fF) | DC_TT | DC_SS_COLD | DC_SS_HOT | DC_FF | DC_FS | at most 100 |
+| Rises at XI amplitude (mV) | 328.5 | 327.7 | 332.1 | 345.1 | 354.1 | at most 400 |
+| Falls at XI amplitude (mV) | 257.9 | 252.9 | 257.8 | 272.6 | 282.2 | at least 200 |
+| Hysteresis (mV) | 70.6 | 74.9 | 74.2 | 72.5 | 72.0 | at least 50 |
+| Input capacitance at 16 MHz (fF) | 48.2 | 50.8 | 48.5 | 46.0 | 47.2 | at most 100 |
 
-Over 12 mismatch samples at tt, ss_cold and ss_hot it rises at no more than MM_RISE mV and falls at no less than MM_FALL mV (run A). At rest under the same ripple amp_ok stays at the rail. Its supply is DS_TT uA at tt.
+Over 12 mismatch samples it rises at no more than 354.3 mV and falls at no less than 243.9 mV at tt (run A), and at no more than 357.5 mV and no less than 242.2 mV at ss_cold and ss_hot (`signoff sim signoff/xo16m.toml detect --samples 12` on 460073c, the same cell). At rest under the same ripple amp_ok stays at the rail. Its supply is 2.26 uA at tt.
 
 ## Frequency
 
@@ -227,10 +227,11 @@ xo_ref, xo_isrc and xo_core are drawn by one gdstk script each and pass DRC (KLa
 
 | Run | What | Command | Commit |
 |---|---|---|---|
-| A | sign-off of every configuration on a clean clone | `.ci/run` | e5df1a4 |
-| B | the model's long records at every corner | `make records` | 1e7bf3b |
+| A | sign-off of every configuration on a clean clone, this revision | `.ci/run` | 84a12e9 |
+| P | sign-off of every configuration on a clean clone, the release before EN, the detector and the logic | `.ci/run` | e5df1a4 |
+| B | the model's long records at every corner, with the logic through d_cosim | `make records` | c5d399b |
 | C | rneg against temperature at each process corner | `make sweeps` | 85563ad |
 | D | phase-noise floor | `make phase-noise` | 708e73b |
-| E | transistor-level record at tt | `make xrecord` | 50a5806 |
+| E | transistor-level record at tt, the release before EN | `make xrecord` | 50a5806 |
 
-The plots are made by `make plots CI=ROOT` (tools/plots.py) from runs A, B, C and E.
+Run A was read while it ran, and its xo16m configuration did not pass: startup stopped on its time-out at tt and ss_cold, and steady and freq found no operating point at ss_cold with KLU. Both were fixed after it (doc/failures/ci-klu-and-time-outs.md). The plots are made by `make plots CI=ROOT` (tools/plots.py) from runs P, B, C and E.

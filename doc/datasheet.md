@@ -63,33 +63,33 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
 
 ## Electrical characteristics
 
-Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. This table is run P's, the release before EN, the detector and the logic. In run A of this revision, with the detector, the logic and the power-down in place, rneg reads 591.0 ohm at tt, the supply current 317.5 uA at tt (332.7 uA at ss_hot, 386.8 uA at fs_hot, 467.2 uA at ff_hot), the duty cycle 49.2 to 49.6% over the corners and samples read, XI's own capacitance 0.595 to 0.612 pF and XO's 0.416 to 0.461 pF, the headroom 60.6 mV at least, and the frequency error -3.6 ppm at tt, with CLK following the motional current within 0.18 ppm. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter; the table's run A stands for run P below.
+Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. This table is run P's, the release before EN, the detector and the logic. In run A of this revision, with the detector, the logic and the power-down in place, rneg reads 591.0 ohm at tt, the supply current 317.5 uA at tt (332.7 uA at ss_hot, 386.8 uA at fs_hot, 467.2 uA at ff_hot), the duty cycle 49.2 to 49.6% over the corners and samples read, XI's own capacitance 0.595 to 0.612 pF and XO's 0.416 to 0.461 pF, the headroom 60.6 mV at least, and the frequency error -3.6 ppm at tt, with CLK following the motional current within 0.18 ppm. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Negative resistance at 16 MHz | motional arm removed, C0 and loads in place | 449.1 | 590.7 | 725.4 | ohm | at least 300 | extracted | A |
-| Negative resistance, mismatch | 12 samples at tt, ss_cold and ss_hot | 427.7 | | 611.7 | ohm | at least 300 | extracted | A |
-| Margin over 5 ESR | over the corners, least in the worst mismatch sample (ss_hot) | 1.43 | 1.97 | 2.42 | x 300 ohm | | extracted | A |
-| Negative resistance from growth | whole circuit, small signal | | 590.7 | | ohm | at least 300 | extracted | A |
-| Supply current, steady | mean of 100 cycles, CLK loaded | 227.9 | 314.1 | 462.7 | uA | at most 400 at tt | extracted | A |
-| Core current | operating point | 185.0 | 250.5 | 363.1 | uA | | extracted | A |
-| Core current change, 1.62 to 1.98 V | quiescent | 0.52 | 0.64 | 0.79 | % | at most 1.5 | extracted | A |
-| Core current ripple | 50 mV of 2 MHz on VDD | | 0.64 | | % | at most 1 (stretch) | extracted | A |
-| Source output resistance | 300 mV across it, ss_cold | 27.5 | | | Mohm | at least 1 (stretch) | extracted | A |
-| Bias start-up | core current into 10% after a 10 us ramp starts | 6.2 | 10.7 | 16.5 | us | within 10% by 20 us | extracted | A |
-| Bias error at 20 us | 10 us ramp from all nodes at 0 | 0.002 | 0.002 | 0.17 | % | at most 10 | extracted | A |
+| Negative resistance at 16 MHz | motional arm removed, C0 and loads in place | 449.1 | 590.7 | 725.4 | ohm | at least 300 | extracted | P |
+| Negative resistance, mismatch | 12 samples at tt, ss_cold and ss_hot | 427.7 | | 611.7 | ohm | at least 300 | extracted | P |
+| Margin over 5 ESR | over the corners, least in the worst mismatch sample (ss_hot) | 1.43 | 1.97 | 2.42 | x 300 ohm | | extracted | P |
+| Negative resistance from growth | whole circuit, small signal | | 590.7 | | ohm | at least 300 | extracted | P |
+| Supply current, steady | mean of 100 cycles, CLK loaded | 227.9 | 314.1 | 462.7 | uA | at most 400 at tt | extracted | P |
+| Core current | operating point | 185.0 | 250.5 | 363.1 | uA | | extracted | P |
+| Core current change, 1.62 to 1.98 V | quiescent | 0.52 | 0.64 | 0.79 | % | at most 1.5 | extracted | P |
+| Core current ripple | 50 mV of 2 MHz on VDD | | 0.64 | | % | at most 1 (stretch) | extracted | P |
+| Source output resistance | 300 mV across it, ss_cold | 27.5 | | | Mohm | at least 1 (stretch) | extracted | P |
+| Bias start-up | core current into 10% after a 10 us ramp starts | 6.2 | 10.7 | 16.5 | us | within 10% by 20 us | extracted | P |
+| Bias error at 20 us | 10 us ramp from all nodes at 0 | 0.002 | 0.002 | 0.17 | % | at most 10 | extracted | P |
 | CLK valid | from 0.5 nA of motional current | 611 | 746 | 1065 | us | | model | B |
 | Envelope at 90% | from 0.5 nA | 1572 | 1744 | 2133 | us | | model | B |
 | Envelope at 99% | from 0.5 nA | 2480 | 2596 | 2986 | us | | model | B |
-| Duty cycle | steady, last 100 of 300 cycles | 49.08 | 49.88 | 49.94 | % | 45 to 55 | extracted | A |
-| Duty cycle, mismatch | 8 samples at tt | 49.48 | | 50.10 | % | 45 to 55 | extracted | A |
-| Frequency error | against 15.998749 MHz | -16.1 | -3.4 | +6.3 | ppm | -30 to +30 | extracted | A |
+| Duty cycle | steady, last 100 of 300 cycles | 49.08 | 49.88 | 49.94 | % | 45 to 55 | extracted | P |
+| Duty cycle, mismatch | 8 samples at tt | 49.48 | | 50.10 | % | 45 to 55 | extracted | P |
+| Frequency error | against 15.998749 MHz | -16.1 | -3.4 | +6.3 | ppm | -30 to +30 | extracted | P |
 | Frequency pulling | both load capacitors 1% up | -1.18 | -1.15 | -1.11 | ppm | | model | B |
-| Motional current, steady | peak | 1.441 | 1.658 | 2.004 | mA | | extracted | A |
-| Crystal drive level | Im^2 Rm / 2 | 62.3 | 82.5 | 120.4 | uW | | extracted | A |
-| IP capacitance on XI | load capacitor excluded | 0.578 | 0.601 | 0.601 | pF | at most 0.8 | extracted | A |
-| IP capacitance on XO | load capacitor excluded | 0.416 | 0.424 | 0.461 | pF | at most 0.5 | extracted | A |
-| Model against transistors, rneg | tt | | 0.14 | | % | at most 15 | model, extracted | A |
+| Motional current, steady | peak | 1.441 | 1.658 | 2.004 | mA | | extracted | P |
+| Crystal drive level | Im^2 Rm / 2 | 62.3 | 82.5 | 120.4 | uW | | extracted | P |
+| IP capacitance on XI | load capacitor excluded | 0.578 | 0.601 | 0.601 | pF | at most 0.8 | extracted | P |
+| IP capacitance on XO | load capacitor excluded | 0.416 | 0.424 | 0.461 | pF | at most 0.5 | extracted | P |
+| Model against transistors, rneg | tt | | 0.14 | | % | at most 15 | model, extracted | P |
 | Phase-noise floor of CLK | 1 MHz from the carrier, estimate | -151.5 | -149.7 | -146.1 | dBc/Hz | | extracted, estimate | D |
 
 The design review's own rows (slicer alone, crystal ringing, headroom, amplifier gain, loop stability, degenerate start-up states) are met at every corner in run A and are listed in the README.
@@ -159,7 +159,7 @@ Over 12 mismatch samples it rises at no more than 354.3 mV and falls at no less 
 
 ## Frequency
 
-The frequency is measured over the last 100 of 300 cycles of steady oscillation with the trapezoidal rule at 40 ps, against the crystal's resonance with a 10 pF load, 15.998749 MHz. It lies within -16.1 and +6.3 ppm over the corners (run A). CLK follows the motional current within 0.16 ppm. The model's frequency at the end of its records agrees with these within 0.5 ppm at every corner (run B, corrected for its step).
+The frequency is measured over the last 100 of 300 cycles of steady oscillation with the trapezoidal rule at 40 ps, against the crystal's resonance with a 10 pF load, 15.998749 MHz. It lies within -16.1 and +6.3 ppm over the corners (run P). CLK follows the motional current within 0.16 ppm. The model's frequency at the end of its records agrees with these within 0.5 ppm at every corner (run B, corrected for its step).
 
 Scaling both load capacitors up by 1% lowers the frequency by 1.11 to 1.18 ppm (run B). The MIM capacitors' own spread moves the frequency by the same factor per percent, and it is already inside the frequency figures, because ss_cold and ss_hot run with cap high and ff_hot with cap low.
 
@@ -173,7 +173,7 @@ The drive level is Im^2 Rm / 2 in steady oscillation. Without amplitude regulati
 | Drive level (uW), transistors | 82.5 | 62.3 | 83.6 | 120.4 | 101.2 |
 | Drive level (uW), model | 85.0 | 64.0 | 87.7 | 126.8 | 107.5 |
 
-The crystal's drive-level rating must cover at least 120 uW. The model reads 1.4 to 3.0% high in motional current (run B against run A).
+The crystal's drive-level rating must cover at least 120 uW. The model reads 1.4 to 3.0% high in motional current (run B against run P).
 
 ![Duty cycle and drive level](duty-drive.png)
 
@@ -195,7 +195,7 @@ model/xo16m.va is a Verilog-A model of the whole IP for OpenVAF, with the ports 
 | slicer transfer | XI high-passed with the coupling's time constant, one pole, gain into the rails, inverted | gain and phase at the second inverter's output at 16 MHz, coupling from the phase at 20 kHz |
 | supply | the source's current and a constant for the reference, amplifier and slicer | the blocks' supply currents |
 
-The model bench (benches/model.py) simulates the blocks at the corner through signoff's netlists, fits the parameters, and runs the model and the transistors in the same rneg fixture. At tt the model reads 589.85 ohm against 590.66 ohm, 0.14% apart (run A). The same bench gave 0.12% at ss_hot and 0.16% at ff_hot when run alone. The core's law is within 2.5% rms of the extracted core over its gate swing, and the source's within 2.2%.
+The model bench (benches/model.py) simulates the blocks at the corner through signoff's netlists, fits the parameters, and runs the model and the transistors in the same rneg fixture. At tt the model reads 589.85 ohm against 590.66 ohm, 0.14% apart (run P). The same bench gave 0.12% at ss_hot and 0.16% at ff_hot when run alone. The core's law is within 2.5% rms of the extracted core over its gate swing, and the source's within 2.2%.
 
 The model's long records run about 100 times faster than the transistors. Against the transistor-level record at tt (run E), both from 0.5 uA of motional current for 2 ms:
 
@@ -213,7 +213,7 @@ Near its final amplitude the envelope relaxes with a time constant of 354 us (tr
 
 ## Layout
 
-xo_ref, xo_isrc and xo_core are drawn by one gdstk script each and pass DRC (KLayout and Magic) and LVS in their own configurations (run A). xo_cload and xo_slicer are schematics.
+xo_ref, xo_isrc and xo_core are drawn by one gdstk script each and pass DRC (KLayout and Magic) and LVS in their own configurations (run P). xo_cload and xo_slicer are schematics.
 
 | Block | Size | Area, as LVS measures it | Matching |
 |---|---|---|---|

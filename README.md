@@ -37,7 +37,7 @@ READY rises on the 1026th rising edge of the slicer's clock after EN and amp_ok 
 
 ## Power-down
 
-EN low holds the reference's lines at their off rails (vbp, vbpc and the source's cascode gate at VDD, vbn and vbnc at VSS) through switches in xo_enable, and takes the supply from the reference's start-up follower, which xo_enable feeds from a buffer of EN. The detector's branches have switches of their own on EN. The logic clears READY at once and lets the slicer run until the clock gate has closed on the next falling edge of its clock, then turns the slicer off with its output low, so that no CLK pulse is cut short. POWERDOWN_TEXT
+EN low holds the reference's lines at their off rails (vbp, vbpc and the source's cascode gate at VDD, vbn and vbnc at VSS) through switches in xo_enable, and takes the supply from the reference's start-up follower, which xo_enable feeds from a buffer of EN. The detector's branches have switches of their own on EN. The logic clears READY at once and lets the slicer run until the clock gate has closed on the next falling edge of its clock, then turns the slicer off with its output low, so that no CLK pulse is cut short. With EN low the IP draws 0.0024 uA at tt and at most 1.56 uA over the corners (ff_hot), after powering up with EN low, and after EN rises the core current enters 10% of its final value within 7.65 us (ss_cold), all in the CI run of 84a12e9 below.
 
 ## Blocks
 
@@ -73,6 +73,33 @@ xo_ref, xo_isrc and xo_core are drawn by one gdstk script each (layout/xo_ref.py
 In signoff/xo16m.toml each drawn block has its layout, so every row there simulates it as Magic extracts it, with capacitance only. A configuration of kind analog for each drawn block runs its DRC (KLayout and Magic), LVS and extraction, and holds one binding row on that block extracted at the four corners: neg_resistance for xo_core (signoff/xo_core.toml), startup for xo_ref (signoff/xo_ref.toml) and supply_regulation for xo_isrc (signoff/xo_isrc.toml). Those decks include the schematics of the blocks that their configuration does not list, and signoff drops the copies where it supplies a block itself. The drawn xo_ref and xo_isrc are the loop-open forms of their blocks, so refloop and isrcloop open their loops on the extracted layouts.
 
 ## Results
+
+The figures of this revision come from the clean-clone CI run of commit 84a12e9 (`.ci/run` with an empty HOME on this machine), read from its benches' logs while it ran, with xo_ref, xo_isrc and xo_core extracted and xo_cload, xo_slicer, xo_enable and xo_detect as schematics. That run did not pass. startup stopped on its time-out at tt and ss_cold, in xo16m's configuration and in xo_ref's, under CI's load of eight or more jobs. steady and freq found no operating point at ss_cold with KLU. Both were fixed after it (commits 2404233 and 999655f, doc/failures/ci-klu-and-time-outs.md), and no whole run has been made since. Its freq runs at four corners, the drain and slicer_ripple benches, the detector's mismatch samples at ss_cold and ss_hot and the fault entries had not ended when this was written. xo_isrc's and xo_core's configurations ended SIGNOFF PASS in it.
+
+| Row | tt | ss_cold | ss_hot | ff_hot | fs_hot | Unit |
+|---|---|---|---|---|---|---|
+| Negative resistance at 16 MHz | 591.0 | 469.8 | 449.1 | 725.3 | 573.8 | ohm |
+| Core current change, 1.62 to 1.98 V | 0.65 | 0.79 | 0.53 | 0.61 | 0.67 | % |
+| Core current error at 20 us, EN tied | not read | not read | 0.008 | 0.008 | 0.012 | % |
+| Duty cycle, steady | 49.41 | not read | 49.23 | 49.64 | 49.31 | % |
+| Supply current, steady | 317.5 | not read | 332.7 | 467.2 | 386.8 | uA |
+| Supply current, EN low | 0.0024 | 0.0007 | 0.0346 | 1.5564 | 1.4050 | uA |
+| Restart from power-down, error at 10 us | 0.0023 | 0.0226 | 0.0012 | 0.0010 | 0.0015 | % |
+| Restart at the end of the ramp, error at 10 us | 2.309 | 0.058 | 1.722 | 0.007 | 0.016 | % |
+| Detector rises at XI amplitude | 328.5 | 327.7 | 332.1 | 345.1 | 354.1 | mV |
+| Detector falls at XI amplitude | 257.9 | 252.9 | 257.8 | 272.6 | 282.2 | mV |
+| Detector hysteresis | 70.6 | 74.9 | 74.2 | 72.5 | 72.0 | mV |
+| XI's own capacitance | 0.602 | 0.612 | 0.595 | 0.606 | 0.601 | pF |
+| XO's own capacitance | 0.424 | 0.438 | 0.461 | 0.416 | 0.441 | pF |
+| Bias headroom | 73.8 | 60.6 | 83.7 | 98.4 | 80.9 | mV |
+| Slicer alone, duty at 0.2 V | 49.60 | 48.99 | 49.54 | 49.42 | 48.88 | % |
+| Source loop phase margin | 88.4 | 88.6 | 88.3 | 88.1 | 88.5 | deg |
+| Reference loop gain | 0.439 | 0.434 | 0.411 | 0.453 | 0.412 |  |
+| Clock gate, shortest pulse | not read | 49.30 | not read | 49.73 | not read | % |
+
+In the same run the model agreed with the transistors within 0.20% at tt (591.0 against 589.9 ohm), growth read 591.0 ohm, freq read -3.6 ppm at tt with CLK within 0.18 ppm of the motional current, the logic around the model counted 1024 cycles at each of seven releases with no pulse under 49.5%, the Icarus reset test and the flow passed (no violation; worst slack 0.25 ns of hold at the fast corner), and the detector's tt mismatch samples rose at 319.3 to 354.3 mV and fell at 243.9 to 283.7 mV. The startup figures at tt and ss_cold from `signoff sim signoff/xo16m.toml startup` on d4fd90e were 0.0095% and 0.015%, into 10% at 10.7 and 16.2 us.
+
+### The release before EN, the detector and the logic
 
 The table below is the one that the clean-clone CI run of commit e5df1a4 wrote (`signoff run signoff/xo16m.toml` in .ci/run, build/signoff/xo16m/spec/table.md), with one column added here: the netlist that each row's bench simulated. In that run xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. signoff's status reads 'met on the schematic' while any block that a bench holds is a schematic, and 'met' where every block it holds is extracted. The run ended with SIGNOFF PASS, and the four fault entries were caught. Both stretch rows are met and gate nothing.
 
@@ -197,4 +224,4 @@ The design review of the plan and of its revisions is kept in doc/design_review.
 
 ## Status
 
-xo_ref, xo_isrc and xo_core are drawn, and each of their configurations of kind analog ends with SIGNOFF PASS. signoff/xo16m.toml ends with SIGNOFF PASS, with every row of the specification met at its corners and the model within 0.14% of the transistors at tt. The model's long records, the transistor-level record, the phase-noise estimate and the datasheet are in doc/.
+xo_ref, xo_isrc and xo_core are drawn. xo_ref now takes the start-up follower's supply on its port start, and its drawing was checked by DRC, LVS and extraction (`signoff run signoff/xo_ref.toml` on 85b49ed ended SIGNOFF PASS). EN, the detector, the logic, its flow and checks, the slicer's power-down and the model's EN, detector law and READY are built, and every row read in the CI run of 84a12e9 is met except those that stopped on its time-outs or failed their operating point with KLU, which were fixed after it. That run, and so this revision, is not signed off: no whole run has been made since those fixes. Open: the transistor-level READY record showed READY early and falling again (doc/failures/ready-record-early-ready.md), CI takes well over the 30 minutes aimed at, and the 10 ps check of the records and the model-against-transistor comparison were not rerun for this circuit (doc/records.md).

@@ -92,7 +92,7 @@ Typical is tt. Minimum and maximum are over the five corners, and over the misma
 | Model against transistors, rneg | tt | | 0.14 | | % | at most 15 | model, extracted | P |
 | Phase-noise floor of CLK | 1 MHz from the carrier, estimate | -151.5 | -149.7 | -146.1 | dBc/Hz | | extracted, estimate | D |
 
-The design review's own rows (slicer alone, crystal ringing, headroom, amplifier gain, loop stability, degenerate start-up states) are met at every corner in run A and are listed in the README.
+The design review's own rows (slicer alone, crystal ringing, headroom, amplifier gain, loop stability, degenerate start-up states) are met at every corner in run P.
 
 ## Negative resistance
 

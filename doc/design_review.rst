@@ -385,7 +385,7 @@ one-bench run named in the row.
      - met: steady at tt held READY at 1.799 V or more and CLK rose once in
        every one of the 99 measured motional cycles (``signoff sim
        signoff/xo16m.toml steady --corner tt`` on 9cc7e08); in run CI the
-       duty cycle reads STEADY_DUTY over the corners and samples
+       duty cycle reads 49.18 to 49.64% over the corners and samples
    * - BR2
      - An asynchronous clear on the clock gate's enable cuts a CLK pulse
        short when it lands in the 0.1 to 0.35 ns in which the gate's latch
@@ -399,10 +399,10 @@ one-bench run named in the row.
        (row ready_sequence), reset (row ready_reset), the fault
        clockgate_and
      - met: the clock gate alone gives no pulse under 49.3% of a period and
-       no runt at ss_cold and ff_hot (CLOCKGATE_RESULT); the plain AND of
+       no runt at ss_cold and ff_hot (run CI: 49.30% at ss_cold and 49.73% at ff_hot); the plain AND of
        the fault gives 0.086%; the logic around the model counts 1024 cycles
        at each of seven releases with no pulse under 49.5% (run CI); the
-       slicer and logic at transistor level give no pulse under DRAIN_LEAST
+       slicer and logic at transistor level give no pulse under 45.0% of a period (the drain bench on 3d80516 at tt, ss_cold, fs_hot and ff_hot)
        with EN falling at 8 phases (run CI)
    * - BR3
      - The detector's falling threshold may sit below the amplitude that
@@ -415,10 +415,13 @@ one-bench run named in the row.
      - detect (rows detect_rise, detect_fall, detect_hysteresis,
        detect_rest and their mismatch rows), slicer_ripple (row
        slicer_duty_ripple)
-     - met: the detector rises at DETECT_RISE and falls at DETECT_FALL over the
-       corners and mismatch samples, with at least DETECT_HYST of
-       hysteresis, and the slicer alone holds RIPPLE_DUTY under ripple
-       (run CI)
+     - met: the detector rises at 327.7 to 354.1 mV and falls at 252.9
+       to 282.2 mV at the corners (run CI), at most 357.5 mV and at least
+       242.2 mV over the mismatch samples (run CI at tt, the detector's
+       mismatch run on 460073c at ss_cold and ss_hot), with at least
+       68.0 mV of hysteresis; the slicer alone holds 48.80 to 49.51% at
+       0.2 V under ripple at tt, ss_cold and fs_hot (``signoff sim
+       signoff/xo16m.toml slicer_ripple`` on 9cd311a)
    * - BR4
      - With EN held low until VDD is valid, the locked startup row, read
        20 us after the ramp starts, would leave the bias 10 us.
@@ -428,8 +431,8 @@ one-bench run named in the row.
        EN rises, from the power-down state and at the end of the ramp.
      - startup, restart (rows restart_powerdown, restart_ramp)
      - met: the locked startup row, EN tied, and the restart rows hold at
-       every corner (STARTUP_RESULT); the core current enters 10% at most
-       RESTART_WORST after EN rises
+       every corner (startup read 0.008 to 0.012% at ss_hot, ff_hot and fs_hot in run CI, where tt and ss_cold stopped on the time-out that was then raised; 0.0095% and 0.015% there on d4fd90e); the core current enters 10% at most
+       7.65 us (ss_cold, run CI) after EN rises
    * - BR5
      - The flow's whole netlist in the long transients would take CI to
        one or one and a half hours.
@@ -439,6 +442,7 @@ one-bench run named in the row.
      - the CPU time of steady and freq at ss_cold, the CI time
      - met in part: the counter is left out and its absence printed, but
        the detector and the running logic still double the cost of a step,
-       so one steady run at ss_cold took STEADY_CPU s and one freq run
-       FREQ_CPU s of CPU, and CI took CI_MINUTES minutes on 8 cores against
+       so one steady run took 745 to 1118 s (two or three search runs, ss_hot and ff_hot; ss_cold failed its operating point in that run) and one freq run
+       2130 (tt) s of CPU, and run CI took over 80 minutes on 8 cores (its sign-off alone
+       over an hour, with other jobs on the machine) against
        the 30 minutes aimed at

@@ -446,3 +446,13 @@ one-bench run named in the row.
        2130 (tt) s of CPU, and run CI took over 80 minutes on 8 cores (its sign-off alone
        over an hour, with other jobs on the machine) against
        the 30 minutes aimed at
+
+Found while building, beyond the review: the start-up follower's series switch
+took its headroom (the follower now takes a supply of its own from xo_enable);
+the source's lvt stack and the slicer's lvt devices leaked past the off-current
+row at fs_hot (a header in xo_enable on a rail of its own, standard-vt devices
+in the slicer); an enable flop that powered up set could hold the slicer on
+with EN low (the slicer's park rings through a Schmitt trigger until a falling
+edge clears it); KLU's operating point failed at ss_cold; and the whole
+circuit's transistor-level READY record showed READY early and falling again,
+which is open. Each has its note in doc/failures.

@@ -63,7 +63,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
 
 ## Electrical characteristics
 
-Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. This table is run P's, the release before EN, the detector and the logic. In run A of this revision, with the detector, the logic and the power-down in place, rneg reads 591.0 ohm at tt, the supply current 317.5 uA at tt (332.7 uA at ss_hot, 386.8 uA at fs_hot, 467.2 uA at ff_hot), the duty cycle 49.2 to 49.6% over the corners and samples read, XI's own capacitance 0.595 to 0.612 pF and XO's 0.416 to 0.461 pF, the headroom 60.6 mV at least, and the frequency error -3.6 ppm at tt, with CLK following the motional current within 0.18 ppm. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter.
+Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. This table is run P's, the release before EN, the detector and the logic. In run A of this revision, with the detector, the logic and the power-down in place, rneg reads 591.0 ohm at tt, the supply current 317.5 uA at tt (332.7 uA at ss_hot, 386.8 uA at fs_hot, 467.2 uA at ff_hot), the duty cycle 49.2 to 49.6% over the corners and samples read, XI's own capacitance 0.595 to 0.612 pF and XO's 0.416 to 0.461 pF, the headroom 60.6 mV at least, the frequency error -16.2 to +6.5 ppm at tt, ss_hot, ff_hot and fs_hot, with CLK following the motional current within 0.18 ppm, and the slicer alone under ripple 48.80 to 49.51% at every corner. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|

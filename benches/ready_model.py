@@ -31,11 +31,12 @@ COUNT = 1024
 LATE_S = 20e-6
 SHORTEST_SHARE = 0.40
 
-# sequence: the preset puts XI a little under the detector's rise, then EN falls and
-# rises again EVENTS times, each a sixth of a period later in phase, and at last the
-# pins are shorted, as a crystal that stops
+# sequence: the preset puts XI a little under the detector's rise. EN first falls at
+# 220 us, because with the detector's fitted rise at tt amp_ok rose at 84 us and READY
+# needs 64 us more. It then falls and rises again EVENTS times, each a sixth of a period
+# later in phase, and at last the pins are shorted, as a crystal that stops.
 PRESET_A = 0.7e-3
-FIRST_FALL_S = 120e-6
+FIRST_FALL_S = 220e-6
 EVENT_SPACING_S = 100e-6
 EVENTS = 6
 OFF_S = 8e-6

@@ -74,7 +74,7 @@ In signoff/xo16m.toml each drawn block has its layout, so every row there simula
 
 ## Results
 
-The figures of this revision come from the clean-clone CI run of commit 84a12e9 (`.ci/run` with an empty HOME on this machine), read from its benches' logs while it ran, with xo_ref, xo_isrc and xo_core extracted and xo_cload, xo_slicer, xo_enable and xo_detect as schematics. That run did not pass. startup stopped on its time-out at tt and ss_cold, in xo16m's configuration and in xo_ref's, under CI's load of eight or more jobs. steady and freq found no operating point at ss_cold with KLU. Both were fixed after it (commits 2404233 and 999655f, doc/failures/ci-klu-and-time-outs.md), and no whole run has been made since. Its drain bench, the detector's mismatch samples at ss_cold and ss_hot and the fault entries had not ended when this was written. xo_isrc's and xo_core's configurations ended SIGNOFF PASS in it.
+The figures of this revision come from the clean-clone CI run of commit 84a12e9 (`.ci/run` with an empty HOME on this machine), read from its benches' logs while it ran, with xo_ref, xo_isrc and xo_core extracted and xo_cload, xo_slicer, xo_enable and xo_detect as schematics. That run did not pass. startup stopped on its time-out at tt and ss_cold, in xo16m's configuration and in xo_ref's, under CI's load of eight or more jobs. steady and freq found no operating point at ss_cold with KLU. These were fixed after it, with the two below (commits 2404233 and 999655f, doc/failures/ci-klu-and-time-outs.md), and no whole run has been made since. Its drain bench, the detector's mismatch samples at ss_cold and ss_hot and the fault entries had not ended when this was written. xo_isrc's and xo_core's configurations ended SIGNOFF PASS in it.
 
 | Row | tt | ss_cold | ss_hot | ff_hot | fs_hot | Unit |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The figures of this revision come from the clean-clone CI run of commit 84a12e9 
 | Reference loop gain | 0.439 | 0.434 | 0.411 | 0.453 | 0.412 |  |
 | Clock gate, shortest pulse | not read | 49.30 | not read | 49.73 | not read | % |
 
-In the same run the model agreed with the transistors within 0.20% at tt (591.0 against 589.9 ohm), growth read 591.0 ohm, freq read -16.2 ppm (ss_hot) to +6.5 ppm (ff_hot) at the four corners where it ran, with CLK within 0.18 ppm of the motional current, the slicer alone under 50 mV of 2 MHz ripple held 48.80 to 49.51% at every corner, the logic around the model counted 1024 cycles at each of seven releases with no pulse under 49.5%, the Icarus reset test and the flow passed (no violation; worst slack 0.25 ns of hold at the fast corner), and the detector's tt mismatch samples rose at 319.3 to 354.3 mV and fell at 243.9 to 283.7 mV. The startup figures at tt and ss_cold from `signoff sim signoff/xo16m.toml startup` on d4fd90e were 0.0095% and 0.015%, into 10% at 10.7 and 16.2 us.
+In the same run the model agreed with the transistors within 0.20% at tt (591.0 against 589.9 ohm), growth read 591.0 ohm, freq read -16.2 ppm (ss_hot) to +6.5 ppm (ff_hot) at the four corners where it ran, with CLK within 0.18 ppm of the motional current, the slicer alone under 50 mV of 2 MHz ripple held 48.80 to 49.51% at every corner, the logic around the model counted 1024 cycles at each of the six releases that reached READY with no pulse under 49.5%, but its row failed, because with the detector's fitted rise amp_ok first rose at 84 us and EN's first fall at 120 us came before READY (the first fall is now at 220 us), signoff refused the detector's rest figure of 0.36 mV for its unit until the bench was given as_printed, and two of steady's eight tt samples also failed their operating point with KLU, the Icarus reset test and the flow passed (no violation; worst slack 0.25 ns of hold at the fast corner), and the detector's tt mismatch samples rose at 319.3 to 354.3 mV and fell at 243.9 to 283.7 mV. The startup figures at tt and ss_cold from `signoff sim signoff/xo16m.toml startup` on d4fd90e were 0.0095% and 0.015%, into 10% at 10.7 and 16.2 us.
 
 ### The release before EN, the detector and the logic
 

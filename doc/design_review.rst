@@ -402,7 +402,8 @@ one-bench run named in the row.
        no runt at ss_cold and ff_hot (run CI: 49.30% at ss_cold and 49.73% at ff_hot); the plain AND of
        the fault gives 0.086%; the logic around the model counts 1024 cycles
        at each release with no pulse under 49.5% (six releases in run CI,
-       whose first EN fall came before the first READY; seven on 8b4158b); the
+       whose first EN fall came before the first READY; seven in the runs
+       made with the model's default thresholds); the
        slicer and logic at transistor level give no pulse under 45.0% of a period (the drain bench on 3d80516 at tt, ss_cold, fs_hot and ff_hot)
        with EN falling at 8 phases (run CI)
    * - BR3

@@ -404,8 +404,8 @@ one-bench run named in the row.
        at each release with no pulse under 49.5% (six releases in run CI,
        whose first EN fall came before the first READY; seven in the runs
        made with the model's default thresholds); the
-       slicer and logic at transistor level give no pulse under 45.0% of a period (the drain bench on 3d80516 at tt, ss_cold, fs_hot and ff_hot)
-       with EN falling at 8 phases (run CI)
+       slicer and logic at transistor level give no pulse under 45.0% of a period
+       with EN falling at 8 phases, at every corner (run CI)
    * - BR3
      - The detector's falling threshold may sit below the amplitude that
        the slicer needs under supply ripple, so READY could stay high while

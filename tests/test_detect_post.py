@@ -52,6 +52,8 @@ def test_thresholds_and_current(tmp_path, rise, fall):
     assert figures["fall_mv"] == pytest.approx(1e3 * fall, abs=1.0)
     assert figures["supply_ua"] == pytest.approx(2.5, rel=1e-3)
     assert figures["off_na"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["hysteresis_mv"] == pytest.approx(1e3 * (rise - fall), abs=1.0)
+    assert figures["edges"] == 2
 
 
 @pytest.mark.parametrize("rest", [[(8e-6, 0.005), (10e-6, -0.02)], [(8e-6, -0.02), (10e-6, 0.005)]])
@@ -61,7 +63,7 @@ def test_rest_level_is_the_largest_magnitude(tmp_path, rest):
     assert dt.measure(path, VDD)["rest_amp_ok_mv"] == pytest.approx(20, abs=1e-6)
 
 
-def test_rise_at_rest_fails(tmp_path):
+def test_rise_at_rest_fails_the_rest_level(tmp_path):
     path = tmp_path / "detect.txt"
     t_up, t_down = 8e-6, 8.2e-6
     record(path)
@@ -69,20 +71,53 @@ def test_rise_at_rest_fails(tmp_path):
     t = rows[:, 0]
     rows[(t > t_up) & (t < t_down), 3] = VDD
     np.savetxt(path, rows)
-    with pytest.raises(xm.MeasureError):
-        dt.measure(path, VDD)
+    figures = dt.measure(path, VDD)
+    assert figures["rest_amp_ok_mv"] == pytest.approx(1e3 * VDD, rel=1e-6)
+    assert figures["edges"] == 4
+    assert figures["hysteresis_mv"] == pytest.approx(70, abs=1.0)
 
 
-def test_chatter_fails(tmp_path):
-    path = tmp_path / "detect.txt"
-    record(path)
+def dropout(path, amplitude, rising):
+    """amp_ok low for 60 ns just after the XI amplitude passes amplitude on one ramp."""
     rows = np.loadtxt(path)
     t = rows[:, 0]
-    edge = moment(0.33, True)
-    rows[(t > edge + 100e-9) & (t < edge + 160e-9), 3] = 0.0
+    edge = moment(amplitude, rising)
+    rows[(t > edge) & (t < edge + 60e-9), 3] = 0.0
     np.savetxt(path, rows)
-    with pytest.raises(xm.MeasureError):
-        dt.measure(path, VDD)
+
+
+def test_chatter_on_the_rising_ramp_leaves_no_hysteresis(tmp_path):
+    path = tmp_path / "detect.txt"
+    record(path)
+    dropout(path, 0.34, True)
+    figures = dt.measure(path, VDD)
+    assert figures["edges"] == 4
+    assert figures["rise_mv"] == pytest.approx(340, abs=1.0)
+    assert figures["fall_mv"] == pytest.approx(260, abs=1.0)
+    assert figures["hysteresis_mv"] == pytest.approx(-10, abs=1.0)
+
+
+def test_chatter_on_the_falling_ramp_takes_the_first_rise(tmp_path):
+    path = tmp_path / "detect.txt"
+    record(path)
+    dropout(path, 0.30, False)
+    figures = dt.measure(path, VDD)
+    assert figures["edges"] == 4
+    assert figures["rise_mv"] == pytest.approx(330, abs=1.0)
+    assert figures["fall_mv"] == pytest.approx(260, abs=1.0)
+    assert figures["hysteresis_mv"] == pytest.approx(30, abs=1.0)
+
+
+def test_chatter_takes_the_first_fall_and_the_last_drop(tmp_path):
+    # a detector whose falling threshold lies above its rising one
+    path = tmp_path / "detect.txt"
+    record(path, rise=0.20, fall=0.26)
+    dropout(path, 0.21, True)
+    figures = dt.measure(path, VDD)
+    assert figures["edges"] == 4
+    assert figures["rise_mv"] == pytest.approx(210, abs=1.0)
+    assert figures["fall_mv"] == pytest.approx(210, abs=1.0)
+    assert figures["hysteresis_mv"] == pytest.approx(-50, abs=1.0)
 
 
 def test_no_rise_fails(tmp_path):

@@ -155,7 +155,7 @@ xo_detect follows XI's peaks with an lvt follower behind 0.4 pF onto a 1 pF hold
 | Hysteresis (mV) | 70.6 | 74.9 | 74.2 | 72.5 | 72.0 | at least 50 |
 | Input capacitance at 16 MHz (fF) | 48.2 | 50.8 | 48.5 | 46.0 | 47.2 | at most 100 |
 
-Over 12 mismatch samples it rises at no more than 354.3 mV and falls at no less than 243.9 mV at tt (run A), and at no more than 357.5 mV and no less than 242.2 mV at ss_cold and ss_hot (`signoff sim signoff/xo16m.toml detect --samples 12` on 460073c, the same cell). At rest under the same ripple amp_ok stays at the rail. Its supply is 2.26 uA at tt.
+The rising figure is the highest amplitude at which amp_ok rises on the two ramps, the falling figure the lowest at which it falls, and the hysteresis the smallest drop from a rise to the fall after it, so a detector that chatters shows no hysteresis. Over 12 mismatch samples it rises at no more than 354.3 mV and falls at no less than 243.9 mV at tt (run A), and at no more than 357.5 mV and no less than 242.2 mV at ss_cold and ss_hot (`signoff sim signoff/xo16m.toml detect --samples 12` on 460073c, the same cell). At rest under the same ripple amp_ok stays at the rail. Its supply is 2.26 uA at tt.
 
 ## Frequency
 

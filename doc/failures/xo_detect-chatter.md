@@ -12,7 +12,7 @@ The runs were plain ngspice runs of the ramp deck on working copies of the cell,
 
 ## Fix
 
-The replica's source carries no capacitor of its own, so the hysteresis moves it within about 10 ns, and the ladder keeps its taps quiet instead (0.5 pF on the input's bias tap). The switch is a transmission gate. The comparator's tail is a quarter unit, about 0.1 uA, which averages the hold node's droop. The committed cell changes state exactly once at each threshold at every corner (the detect bench fails when amp_ok crosses vdd/2 more than twice after enable).
+The replica's source carries no capacitor of its own, so the hysteresis moves it within about 10 ns, and the ladder keeps its taps quiet instead (0.5 pF on the input's bias tap). The switch is a transmission gate. The comparator's tail is a quarter unit, about 0.1 uA, which averages the hold node's droop. The committed cell changes state exactly once at each threshold at every corner (in the detect bench a chattering amp_ok reads as a hysteresis of a few mV or less, the smallest drop in amplitude from a rise to the fall after it).
 
 ## Second finding
 

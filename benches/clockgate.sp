@@ -4,7 +4,6 @@ xo_ready clock gate and its enable flop, EN falling across a rising edge of clk_
 * falls at offset from the second rising edge of clk_raw, from -1 ns to +1 ns in
 * 50 ps steps. Every run is appended to clockgate.txt.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/xo_ready.spice
 
 .param period=62.5n edge=93.75n offset=0 skew=0.1n
 
@@ -23,25 +22,19 @@ ven en_in 0 pwl(0 {vdd} {edge+offset+skew-50p} {vdd} {edge+offset+skew+50p} 0)
 xen en_in 0 0 drive drive en sky130_fd_sc_hd__buf_2
 xamp drive 0 0 drive drive amp_ok sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 en amp_ok clk_raw ready clk slicer_on slicer_run xo_ready_run
+.include benches/lib/logic_running.spice
 
 * next stages: the IP's CLK pin load, the chip's logic on ready, the slicer's switches
 cclk clk 0 50f
 xclkload clk 0 0 drive drive clkload sky130_fd_sc_hd__clkbuf_4
-xready ready 0 0 drive drive ready_load sky130_fd_sc_hd__inv_1
+xreadyload ready 0 0 drive drive ready_load sky130_fd_sc_hd__inv_1
 xon slicer_on 0 0 drive drive on_load sky130_fd_sc_hd__inv_1
 xrun slicer_run 0 0 drive drive run_load sky130_fd_sc_hd__inv_1
 
 * ready high, gate open: every flop holds 1. The gates' latches are transparent
 * while clk_raw is low at the start, so they take their enables at the operating point.
-.ic v(xdut.xsync_0.a_543_47#)=0 v(xdut.xsync_0.a_761_289#)={vdd}
-+ v(xdut.xsync_0.a_1108_47#)={vdd} v(xdut.xsync_0.a_1283_21#)=0
-.ic v(xdut.xsync_1.a_543_47#)=0 v(xdut.xsync_1.a_761_289#)={vdd}
-+ v(xdut.xsync_1.a_1108_47#)={vdd} v(xdut.xsync_1.a_1283_21#)=0
-.ic v(xdut.xready.a_543_47#)=0 v(xdut.xready.a_761_289#)={vdd}
-+ v(xdut.xready.a_1108_47#)={vdd} v(xdut.xready.a_1283_21#)=0
-.ic v(xdut.xgate_on.a_466_413#)=0 v(xdut.xgate_on.a_634_159#)={vdd}
-+ v(xdut.xgate_on.a_891_413#)={vdd} v(xdut.xgate_on.a_1059_315#)=0
+.param running=1
+.include benches/lib/ready_presets.spice
 
 * The step bound stays off the clock's grid: with 20 ps a step landed within
 * 1e-22 s of the pulse source's breakpoint at 93.75 ns and ngspice stopped with

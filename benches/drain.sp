@@ -29,17 +29,7 @@ xamp drive 0 0 drive drive amp_ok sky130_fd_sc_hd__buf_2
 xreadyload ready 0 0 drive drive ready_load sky130_fd_sc_hd__inv_1
 
 * flop presets
-* running = 1 holds a 1 in every flop (ready high, gate open), running = 0 a 0
-* in the synchroniser and the READY flop, which EN low clears anyway. The
-* enable flop holds a 1 in both cases, as one that powered up set would.
-.ic v(xready.xsync_0.a_543_47#)={vdd*(1-running)} v(xready.xsync_0.a_761_289#)={vdd*running}
-+ v(xready.xsync_0.a_1108_47#)={vdd*running} v(xready.xsync_0.a_1283_21#)={vdd*(1-running)}
-.ic v(xready.xsync_1.a_543_47#)={vdd*(1-running)} v(xready.xsync_1.a_761_289#)={vdd*running}
-+ v(xready.xsync_1.a_1108_47#)={vdd*running} v(xready.xsync_1.a_1283_21#)={vdd*(1-running)}
-.ic v(xready.xready.a_543_47#)={vdd*(1-running)} v(xready.xready.a_761_289#)={vdd*running}
-+ v(xready.xready.a_1108_47#)={vdd*running} v(xready.xready.a_1283_21#)={vdd*(1-running)}
-.ic v(xready.xgate_on.a_466_413#)=0 v(xready.xgate_on.a_634_159#)={vdd}
-+ v(xready.xgate_on.a_891_413#)={vdd} v(xready.xgate_on.a_1059_315#)=0
+.include benches/lib/ready_presets.spice
 
 * EN falls at 8 phases of the 16 MHz clock, then the input rests with EN low.
 * ngspice forgets a save list on reset, so it is given after each one. Steps of

@@ -69,22 +69,14 @@ VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)", "isup": "i(vsup)", "xi": "v
 LOGIC = ("xo_ready_run: the synchroniser, the READY and enable flops, both clock gates and the "
          "gates of rst_n and the slicer's switches. The counter is left out: once READY is high "
          "its clock gate is shut and it is idle.")
-READY_FLOPS = {
-    "xready.xsync_0": ("a_543_47#", "a_761_289#", "a_1108_47#", "a_1283_21#"),
-    "xready.xsync_1": ("a_543_47#", "a_761_289#", "a_1108_47#", "a_1283_21#"),
-    "xready.xready": ("a_543_47#", "a_761_289#", "a_1108_47#", "a_1283_21#"),
-    "xready.xgate_on": ("a_466_413#", "a_634_159#", "a_891_413#", "a_1059_315#"),
-}
-# each flop's master and slave, low and high in turn, hold a 1
-READY_LEVELS = ("0", "{vdd}", "{vdd}", "0")
+READY_PRESETS = ROOT / "benches" / "lib" / "ready_presets.spice"
 DETECTOR_RUNNING = {"xdetect.ready": "{vdd}", "xdetect.out1": "0", "xdetect.out2": "{vdd}",
                     "xdetect.okb": "0", "amp_ok": "{vdd}"}
 
 
 def presets(hold):
     """.ic lines of READY's state and of the detector above its threshold, its hold node at hold."""
-    lines = [f".ic {' '.join(f'v({flop}.{node})={level}' for node, level in zip(nodes, READY_LEVELS))}"
-             for flop, nodes in READY_FLOPS.items()]
+    lines = [".param running=1", f".include {READY_PRESETS}"]
     if hold is not None:
         held = dict(DETECTOR_RUNNING, **{"xdetect.hold": f"{hold:.6g}"})
         lines.append(f".ic {' '.join(f'v({node})={level}' for node, level in held.items())}")

@@ -118,8 +118,11 @@ def test_every_run_presets_ready(folder, monkeypatch):
     monkeypatch.setattr(steady, "simulate", simulate)
     steady.search(steady.Bench("steady", folder).measure)
     for _, _, _, text in runs:
-        for flop in ("xsync_0", "xsync_1", "xready", "xgate_on"):
-            assert re.search(rf"v\(xready\.{flop}\.a_\w+#\)={{vdd}}", text)
+        assert ".param running=1\n" in text
+        assert f".include {steady.READY_PRESETS}\n" in text
+    presets = steady.READY_PRESETS.read_text()
+    for flop in ("xsync_0", "xsync_1", "xready", "xgate_on"):
+        assert re.search(rf"v\(xready\.{flop}\.a_\w+#\)={{vdd(\*running)?}}", presets)
 
 
 @pytest.mark.parametrize("mode", ["steady", "freq"])

@@ -19,8 +19,12 @@ PERIOD_S = 1 / 16e6
 # 15.9987494 MHz, rounded to 1 Hz
 REFERENCE_HZ = 15.998749e6
 
-# every run
-CYCLES = 300
+# The first run starts from the circuit's own operating point, and its pin bias recovers
+# through Rb with a time constant near 2.5 us, so it measures after 200 cycles. A run whose
+# pins are held at the means of the run before starts within a few mV of them: in freq's
+# runs at tt and ff_hot the motional frequency after 50 cycles was within 0.04 ppm, and the
+# envelope rate within 1.6 1/s, of their values after 200.
+CYCLES = {"own": 300, "held": 150}
 MEASURED_CYCLES = 100
 
 # Near equilibrium the envelope relaxes at a rate of at least Rm / (2 Lm), 1500 1/s, per
@@ -168,10 +172,16 @@ def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS):
     raise SearchError(f"no run of settled pins within {RATE_TOLERANCE:g} 1/s of equilibrium in {runs} runs")
 
 
+def window(pins):
+    """Start and stop of a run's measured cycles."""
+    cycles = CYCLES["own" if pins is None else "held"]
+    return (cycles - MEASURED_CYCLES) * PERIOD_S, cycles * PERIOD_S
+
+
 def deck(current, pins, mode, data_name):
     tran, options = OPTIONS[mode]
     vectors = " ".join(VECTORS.values())
-    stop, start = CYCLES * PERIOD_S, (CYCLES - MEASURED_CYCLES) * PERIOD_S
+    start, stop = window(pins)
     held = "" if pins is None else f".ic v(xi)={pins[0]:.6g} v(xo)={pins[1]:.6g}\n"
     held += presets(None if pins is None else pins[2])
     head = bench_head(f"xo16m steady oscillation from a motional current of {current:.6g} A",
@@ -215,7 +225,7 @@ class Bench:
         data = xm.load_wrdata(self.folder / f"{name}.txt", list(VECTORS))
         data["rm"] = resistance(self.folder / f"{name}.txt.rm")
         t = data["t"]
-        stop, start = CYCLES * PERIOD_S, (CYCLES - MEASURED_CYCLES) * PERIOD_S
+        start, stop = window(pins)
         start, stop = xm.record_window(t, start, stop, 0.01 * PERIOD_S, f"{name}: record")
         tc, amplitude = xm.cycle_amplitudes(t, data["im"], start, stop)
         return Point(current, pins, float(amplitude.mean()), xm.growth_rate(tc, amplitude),

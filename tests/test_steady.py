@@ -33,7 +33,9 @@ def synthetic(current, pins, start, stop, equilibrium, duty=0.47, frequency=16e6
 
     # clock edges are ramps of three samples, so interpolated crossings are exact
     ramp = 3 / POINTS_PER_CYCLE
-    phase = (t * frequency * (1 + 1e-6 * clock_ppm)) % 1.0
+    # the clock lags the motional current by a quarter cycle, as the slicer's delay and XI's
+    # phase put it, so no edge sits on a zero crossing of the current
+    phase = (t * frequency * (1 + 1e-6 * clock_ppm) - 0.25) % 1.0
     split = (1 + duty) / 2
     ahead = np.where(phase < split, phase, phase - 1)
     rise = np.clip(0.5 + ahead / ramp, 0, 1)
@@ -128,7 +130,7 @@ def test_every_run_presets_ready(folder, monkeypatch):
 @pytest.mark.parametrize("mode", ["steady", "freq"])
 def test_ready_that_falls_gives_no_figure(folder, monkeypatch, capsys, mode):
     # steady measures its last search run, so the fault is in every run there
-    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", ready_falls=250 * steady.PERIOD_S)
+    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", ready_falls=110 * steady.PERIOD_S)
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main(mode) != 0
     found = figures(capsys)
@@ -137,7 +139,7 @@ def test_ready_that_falls_gives_no_figure(folder, monkeypatch, capsys, mode):
 
 @pytest.mark.parametrize("mode", ["steady", "freq"])
 def test_missing_clock_cycle_gives_no_figure(folder, monkeypatch, capsys, mode):
-    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", clock_gap=260.3 * steady.PERIOD_S)
+    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", clock_gap=120.3 * steady.PERIOD_S)
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main(mode) != 0
     found = figures(capsys)
@@ -274,7 +276,7 @@ def test_drifting_freq_run_gives_no_figure(folder, monkeypatch, capsys):
     assert steady.main("freq") != 0
     found = figures(capsys)
     # the planted drift, plus at most the relaxation that the search accepted
-    assert found["drift_pct"] == pytest.approx(0.1 / 3, abs=steady.DRIFT_LIMIT_PCT)
+    assert found["drift_pct"] == pytest.approx(0.1 * steady.MEASURED_CYCLES / steady.CYCLES["held"], abs=steady.DRIFT_LIMIT_PCT)
     assert "freq_error_ppm" not in found
 
 

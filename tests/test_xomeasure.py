@@ -217,7 +217,18 @@ def test_low_from_still_high_fails():
 def test_edges_per_cycle_one_each_at_any_phase(shift):
     clock = np.roll(pulses(0.5), int(round(shift * 400)))
     counts = xm.edges_per_cycle(T, sine(), 0.7, clock, 0.9, 2 / F, 38 / F)
-    assert counts.size == 36 and np.all(counts == 1)
+    assert counts.size in (35, 36) and np.all(counts == 1)
+
+
+@pytest.mark.parametrize("shift", [0.1, 0.6])
+def test_edges_per_cycle_window_to_the_record_end(shift):
+    # cycles moved toward the clock's phase must end inside the record
+    # the reference's last rising crossing lies just inside the record
+    lead = 0.002
+    reference = 0.7 + 0.5 * np.sin(2 * math.pi * F * (T + lead / F))
+    clock = np.roll(pulses(0.5), int(round((shift - lead) * 400)))
+    counts = xm.edges_per_cycle(T, reference, 0.7, clock, 0.9, 2 / F, T[-1])
+    assert counts.size >= 36 and np.all(counts == 1)
 
 
 def test_edges_per_cycle_missing_and_doubled_edges():

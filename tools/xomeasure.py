@@ -121,6 +121,10 @@ def edges_per_cycle(t, reference, reference_level, clock, clock_level, t_start, 
         phase = (inside - starts[index]) / np.diff(starts)[index]
         mean = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
         starts = starts + ((mean + 0.5) % 1.0) * period
+    # a cycle moved past the window's end would miss its edge
+    starts = starts[starts <= t_stop]
+    if starts.size < 2:
+        raise MeasureError("no whole cycle of the reference in the window")
     return np.array([np.count_nonzero((edges >= a) & (edges < b)) for a, b in zip(starts[:-1], starts[1:])])
 
 

@@ -29,12 +29,13 @@ xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 * pin source
 * As in the slicer bench: XI carries its load capacitor, the pad strays and
 * the core's gate, sits at the core's DC level and is driven through 50 ohm.
-* The 16 MHz amplitude is 0 until 14 us, rises to 0.5 V at 54 us, and falls
-* to 0.1 V from 56 to 96 us. That is under 1 mV a cycle, while the detector
-* follows a falling amplitude at about 0.25 V/us, so the reading lags by a
-* few mV at most. Each threshold is XI's amplitude about its mean,
-* interpolated between the cycles around the moment amp_ok crosses vdd/2.
-vamplitude amplitude 0 pwl(0 0 14u 0 54u 0.5 56u 0.5 96u 0.1 98u 0.1)
+* The 16 MHz amplitude is 0 until 14 us, steps to 0.2 V, below every falling
+* threshold, rises to 0.45 V at 34 us, and falls to 0.15 V from 36 to 66 us.
+* That is under 1 mV a cycle, while the detector follows a falling amplitude
+* at about 0.25 V/us, so the reading lags by a few mV at most. Each threshold
+* is XI's amplitude about its mean, interpolated between the cycles around the
+* moment amp_ok crosses vdd/2.
+vamplitude amplitude 0 pwl(0 0 14u 0 14.1u 0.2 34u 0.45 36u 0.45 66u 0.15 68u 0.15)
 bsignal signal 0 v = {vcore} + v(amplitude) * sin(2 * pi * 16e6 * time)
 rsignal signal xi 50
 vxo xo 0 {vcore}
@@ -58,7 +59,7 @@ destroy all
 alterparam enable_start = 0
 reset
 save v(xi) v(amp_ok) i(vmeter)
-tran 0.5n 98u 0 0.5n
+tran 0.5n 68u 0 0.5n
 wrdata detect.txt v(xi) v(amp_ok) i(vmeter)
 .endc
 .end

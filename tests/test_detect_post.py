@@ -16,14 +16,14 @@ POINTS = 32
 
 
 def envelope(t):
-    # the bench's ramp: 0 to 0.5 V from 14 to 54 us, then down to 0.1 V from 56 to 96 us
-    return np.interp(t, [0, 14e-6, 54e-6, 56e-6, 96e-6, 98e-6], [0, 0, 0.5, 0.5, 0.1, 0.1])
+    # the bench's ramp: a step to 0.2 V at 14 us, up to 0.45 V at 34 us, down to 0.15 V from 36 to 66 us
+    return np.interp(t, [0, 14e-6, 14.1e-6, 34e-6, 36e-6, 66e-6, 68e-6], [0, 0, 0.2, 0.45, 0.45, 0.15, 0.15])
 
 
 def moment(amplitude, rising):
     if rising:
-        return 14e-6 + amplitude / 0.5 * 40e-6
-    return 56e-6 + (0.5 - amplitude) / 0.4 * 40e-6
+        return 14.1e-6 + (amplitude - 0.2) / 0.25 * 19.9e-6
+    return 36e-6 + (0.45 - amplitude) / 0.3 * 30e-6
 
 
 def step(t, at, up):
@@ -32,7 +32,7 @@ def step(t, at, up):
     return share if up else 1 - share
 
 
-def record(path, rise=0.33, fall=0.26, rest=(), supply=2.5e-6, off=0.4e-9, stop=98e-6):
+def record(path, rise=0.33, fall=0.26, rest=(), supply=2.5e-6, off=0.4e-9, stop=68e-6):
     t = np.arange(0, stop + 1e-12, 1 / (dt.FREQUENCY * POINTS))
     xi = 0.52 + envelope(t) * np.sin(2 * np.pi * dt.FREQUENCY * t)
     amp_ok = step(t, moment(rise, True), True) * step(t, moment(fall, False), False)
@@ -111,13 +111,13 @@ def test_chatter_on_the_falling_ramp_takes_the_first_rise(tmp_path):
 def test_chatter_takes_the_first_fall_and_the_last_drop(tmp_path):
     # a detector whose falling threshold lies above its rising one
     path = tmp_path / "detect.txt"
-    record(path, rise=0.20, fall=0.26)
-    dropout(path, 0.21, True)
+    record(path, rise=0.22, fall=0.26)
+    dropout(path, 0.23, True)
     figures = dt.measure(path, VDD)
     assert figures["edges"] == 4
-    assert figures["rise_mv"] == pytest.approx(210, abs=1.0)
-    assert figures["fall_mv"] == pytest.approx(210, abs=1.0)
-    assert figures["hysteresis_mv"] == pytest.approx(-50, abs=1.0)
+    assert figures["rise_mv"] == pytest.approx(230, abs=1.0)
+    assert figures["fall_mv"] == pytest.approx(230, abs=1.0)
+    assert figures["hysteresis_mv"] == pytest.approx(-30, abs=1.0)
 
 
 def test_no_rise_fails(tmp_path):
@@ -132,7 +132,7 @@ def test_sag_while_high_fails(tmp_path):
     record(path)
     rows = np.loadtxt(path)
     t = rows[:, 0]
-    rows[(t > 60e-6) & (t < 61e-6), 3] = 0.8 * VDD
+    rows[(t > 38e-6) & (t < 39e-6), 3] = 0.8 * VDD
     np.savetxt(path, rows)
     with pytest.raises(xm.MeasureError):
         dt.measure(path, VDD)
@@ -144,6 +144,6 @@ def test_missing_garbled_or_short_record_fails(tmp_path):
     with pytest.raises(xm.MeasureError):
         dt.measure(ROOT / "tests" / "cases" / "detect_garbled.txt", VDD)
     short = tmp_path / "detect.txt"
-    record(short, stop=80e-6)
+    record(short, stop=60e-6)
     with pytest.raises(xm.MeasureError):
         dt.measure(short, VDD)

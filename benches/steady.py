@@ -35,6 +35,9 @@ RELAXATION_RATE = 1500.0
 AMPLITUDE_TOLERANCE = 0.01
 RATE_TOLERANCE = AMPLITUDE_TOLERANCE * RELAXATION_RATE
 DRIFT_LIMIT_PCT = 100 * RATE_TOLERANCE * MEASURED_CYCLES * PERIOD_S
+# freq's 40 ps run grew 3.8 1/s faster than the 200 ps search run it starts from at
+# ss_cold, so freq's search stops at half the tolerance to keep that run's drift in bounds
+SEARCH_TOLERANCE = {"steady": RATE_TOLERANCE, "freq": RATE_TOLERANCE / 2}
 
 # search
 # The motional current is preset at its peak, where the pins sit at their means, and the
@@ -152,8 +155,8 @@ def relaxation_rate(points):
     return (low.rate - high.rate) / np.log(high.amplitude / low.amplitude)
 
 
-def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS):
-    """Run of settled pins whose envelope is within the amplitude tolerance of equilibrium.
+def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS, tolerance=RATE_TOLERANCE):
+    """Run of settled pins whose envelope grows or decays at no more than tolerance (1/s).
 
     measure(current, pins) simulates from a motional current preset and pin means held through
     the operating point (None for the circuit's own), and returns a Point.
@@ -163,13 +166,13 @@ def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS):
     for _ in range(runs):
         point = measure(current, pins)
         points.append(point)
-        if point.settled and abs(point.rate) <= RATE_TOLERANCE:
+        if point.settled and abs(point.rate) <= tolerance:
             return point, points
         current = next_current(points)
         if not np.isfinite(current) or current <= 0:
             raise SearchError(f"search stepped to a preset of {current} A")
         pins = (point.xi, point.xo, point.hold)
-    raise SearchError(f"no run of settled pins within {RATE_TOLERANCE:g} 1/s of equilibrium in {runs} runs")
+    raise SearchError(f"no run of settled pins within {tolerance:g} 1/s of equilibrium in {runs} runs")
 
 
 def window(pins):
@@ -264,7 +267,7 @@ def main(mode):
 
     print(f"logic: {LOGIC}", file=sys.stderr)
     bench = Bench(mode, folder)
-    point, points = search(bench.measure)
+    point, points = search(bench.measure, tolerance=SEARCH_TOLERANCE[mode])
     relaxation = relaxation_rate(points)
     if relaxation is None:
         print("relaxation rate: not measured, every run within "

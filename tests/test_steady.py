@@ -324,3 +324,17 @@ def test_short_output_fails(folder, monkeypatch):
     monkeypatch.setattr(steady, "simulate", simulate)
     with pytest.raises(xm.MeasureError):
         steady.Bench("steady", folder).measure(1.5e-3, None)
+
+
+@pytest.mark.parametrize("mode, chosen", [("steady", 1), ("freq", 2)])
+def test_freq_search_stops_at_half_the_tolerance(mode, chosen):
+    rates = iter([12.0, 5.0, 1.0])
+
+    def measure(current, pins):
+        rate = next(rates)
+        return steady.Point(current, pins, 1.7e-3 * (1 + rate / 2700), rate, 0.54, 0.54, 0.9)
+
+    tolerance = steady.SEARCH_TOLERANCE[mode]
+    # every run here holds its pins, so the first can count
+    point, points = steady.search(lambda current, pins: measure(current, (0.54, 0.54, 0.9)), tolerance=tolerance)
+    assert len(points) == chosen and point.rate == [12.0, 5.0][chosen - 1]

@@ -1,0 +1,30 @@
+# CI time: over 30 minutes with the detector and the logic in the long benches
+
+## Finding
+
+The clean-clone CI run of 036f6f0, before EN, the detector and the clock-ready logic, took 23.8 minutes of wall time and 8599 s of CPU on 8 cores. The runs of 84a12e9 and e62a96c, with them, took 106 minutes (604 minutes of CPU) and 103 minutes (6201 s). xo16m's spec check alone took 4669 s in the run of 84a12e9, and its longest chain was a steady run followed by a freq run.
+
+## Cause
+
+A step of the whole circuit costs about 3.5 times what it did. Plain ngspice runs of 2 us of steady's search deck at tt, at the same 200 ps step (about 10 100 steps and 3.3 Newton iterations a step in each), on this machine with other runs beside them:
+
+| Circuit | Equations | Analysis time (s) |
+|---|---|---|
+| before EN, detector and logic (ca07e83) | 1036 | 12.9 |
+| with EN, detector and slicer switches, no logic | 1606 | 22.9 |
+| with xo_ready_run as well (84a12e9) | 2670 | 45.8 |
+
+The 202 transistors of xo_ready_run, each a BSIM4 instance with its internal nodes, add as much as the rest of the circuit. The benches hold the logic because it loads the slicer and shapes CLK, so the cost stays.
+
+One freq run is a search of two or three 200 ps runs and a 40 ps run, which the trapezoidal rule needs for the frequency (its phase error per step grows as the square of the step). At ss_cold, `signoff sim signoff/xo16m.toml freq --corner ss_cold --samples 0 -j 1` on b11b123 took 3255 s of CPU and steady 1321 s, so a single freq run is longer than 30 minutes.
+
+## Attempts
+
+1. The configurations start in the background before the README's commands, so the long transients do not wait for them (from the run of 84a12e9 on).
+2. KLU made a step about 20% cheaper, but its operating point failed at ss_cold (doc/failures/ci-klu-and-time-outs.md), so it was taken out of steady and freq.
+3. Runs whose pins are held at the means of the run before now measure after 50 cycles, not 200. In freq's 40 ps runs at tt and ff_hot the motional frequency after 50 cycles was within 0.04 ppm, and the envelope rate within 1.6 1/s, of their values after 200. steady at ss_cold then took 857 s of CPU in place of 1321 s, with a duty cycle 0.02 points and a supply current 0.01 uA from the longer runs' (0c92659). freq at ss_cold first gave no figure, because its 40 ps run grew 3.8 1/s faster than the search run it started from and drifted 0.00956% against 0.0094%. freq's search now stops at half the rate tolerance.
+4. The detector's ramps run from 0.2 to 0.45 V in 68 us in place of 0 to 0.5 V in 98 us, with the thresholds at tt, ss_cold and fs_hot within 3.2 mV of the long ramp's (d080839). freq and steady come first in the configuration, so the longest runs start first.
+
+## Status
+
+30 minutes stays out of reach with the logic at transistor level in steady and freq: one freq run alone at ss_cold costs more than that. The pending list carries the CI time with the latest clean-clone figure.

@@ -23,11 +23,20 @@ PRESET_A = PRESET_SHARE * RISE_V / VOLTS_PER_AMPERE
 
 RECORD_S = 160e-6
 AFTER_READY_S = 20e-6
-STEP_S = 0.6e-9
+
+# The slicer makes clk_raw's edges itself, so no source breakpoint shortens the
+# steps there. At a bound of 0.6 ns ngspice crossed them in steps of up to 0.4 ns,
+# and the logic's flops lost or gained state with no clock edge; 0.2 ns keeps
+# every flop in step.
+STEP_S = 0.2e-9
 OPTIONS = "method=trap trtol=2"
 VECTORS = {"im": "i(v.xxtal.vpre)", "clk_raw": "v(clk_raw)", "clk": "v(clk)", "amp_ok": "v(amp_ok)",
-           "run": "v(slicer_run)", "ready": "v(ready)"}
-STEP_LIMIT = 1_000_000
+           "run": "v(slicer_run)", "ready": "v(ready)",
+           "sync_1": "v(xready.run)", "gate_on": "v(xready.gate_on)"}
+VECTORS.update({f"count_{bit}": f"v(xready.count_{bit})" for bit in range(10)})
+
+# about twice the steps of a normal run
+STEP_LIMIT = 1_700_000
 SYNCHRONISER = 2
 
 

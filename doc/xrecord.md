@@ -66,3 +66,7 @@ The figures above come from one run of `make xrecord`, which is `signoff sim sig
 The run folder build/records/xo16m/spec/xrecord/tt holds the decks, the logs, the rawfile (93.5 MB) and envelope.csv, which gives the envelope in 16-cycle means (time in us, motional amplitude in mA peak, 1999 rows) for plots. Neither is committed.
 
 Before the run, 20 us pieces of the record deck were timed at the chosen options. From the 0.5 uA preset they took 27.3 s of CPU time and 33 355 steps, and from a motional current of 1.65 mA, 64.6 s and 40 285 steps, which gave an estimate of 90 to 100 minutes.
+
+## Status
+
+This record was made on 50a5806, before EN, the amplitude detector and the clock-ready logic. In the present circuit the slicer runs only once amp_ok rises and CLK only once READY rises, and the bench's step bound of 0.6 ns is too coarse for the logic's flops behind the slicer's edges (doc/failures/ready-record-early-ready.md). The record has not been rerun since, so its CLK figures describe the slicer of that commit. The ready_record bench covers the present circuit from just under the detector's threshold.

@@ -457,7 +457,8 @@ in the slicer); an enable flop that powered up set could hold the slicer on
 with EN low (the slicer's park rings through a Schmitt trigger until a falling
 edge clears it); KLU's operating point failed at ss_cold; and the whole
 circuit's transistor-level READY record showed READY early and falling again,
-which is open. In the clean-clone CI run of e62a96c the swapped hysteresis
+because its 0.6 ns step bound was too coarse for the logic behind the slicer's
+edges (the record now runs at 0.2 ns). In the clean-clone CI run of e62a96c the swapped hysteresis
 switch went uncaught, because a chattering detector gave the detect bench no
 figure at all; the bench now reads chatter as a hysteresis of a few mV or less.
 Each has its note in doc/failures.

@@ -125,7 +125,7 @@ The crystal then builds up from its thermal-noise level, about 0.5 nA of motiona
 
 At every corner READY rose after the slicer's clock was valid (every mean period over 16 cycles within 100 ppm of the final period and every duty cycle within 45 to 55%), and CLK had no pulse before READY. The latest READY is 1752 us, at ss_cold. The model's slicer gives full-swing edges as soon as it is on and has no supply sensitivity, so READY's margin over the real slicer's need rests on the detector's rise: under 50 mV of supply ripple the slicer alone holds 45 to 55% from 0.2 V of XI amplitude (row slicer_duty_ripple), and the detector keeps READY high down to no less than 242.2 mV over the corners and mismatch samples (run A and the detector's mismatch run). The worst mismatch sample's slower growth (427.7 ohm against ss_hot's 449.1 ohm in the specification's run) adds about 100 us at ss_hot.
 
-A transistor-level record of the whole circuit with the whole logic starts just under the detector's rise at tt. Its first run stopped on its time-out 107 us in, and up to there READY rose after 187 cycles and fell again while the reset stayed released, with one CLK pulse before it. The cause is not found yet (doc/failures/ready-record-early-ready.md), so READY's timing at transistor level is open; every bench of the logic at the gate and model level, and of its running cells at transistor level, counts and gates as designed.
+A transistor-level record of the whole circuit with the whole logic starts just under the detector's rise at tt. Its first run, with the step bounded at 0.6 ns, showed READY after 187 cycles and falling again, because ngspice crossed the slicer's edges in steps as long as the logic's own delays and the flops lost their state (doc/failures/ready-record-early-ready.md). At 0.2 ns the slicer and the whole logic alone raised READY on the 1026th edge of clk_raw and CLK on the next, and the record's first 42 us counted every edge (plain ngspice runs on e62a96c). The whole record at 0.2 ns has not finished yet, so READY's timing at transistor level is still open.
 
 A flop without reset (the clock gate's enable) can power up set. If it does while EN is low, the slicer rings through its park until its first falling edge clears the flop, within 50 ns at every corner (row drain_rest_off), and CLK can show one pulse then, before READY has ever risen. The chip's logic must take CLK as valid only while READY is high.
 

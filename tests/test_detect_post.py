@@ -86,38 +86,25 @@ def dropout(path, amplitude, rising):
     np.savetxt(path, rows)
 
 
-def test_chatter_on_the_rising_ramp_leaves_no_hysteresis(tmp_path):
+# A dropout of amp_ok adds a rise and a fall. The rising figure takes the highest rise,
+# the falling figure the lowest fall and the hysteresis the smallest drop from a rise to
+# the fall after it, and each case puts that worst first or last among the two.
+@pytest.mark.parametrize("thresholds, where, expected", [
+    # on the rising ramp: the later rise, the later fall, the first drop
+    ((0.33, 0.26), (0.34, True), (340, 260, -10)),
+    # on the falling ramp: the first rise, the later fall, the first drop
+    ((0.33, 0.26), (0.30, False), (330, 260, 30)),
+    # falling threshold above the rising one: the first fall, the later drop
+    ((0.22, 0.26), (0.23, True), (230, 230, -30)),
+])
+def test_chatter_gives_the_worst_figures(tmp_path, thresholds, where, expected):
     path = tmp_path / "detect.txt"
-    record(path)
-    dropout(path, 0.34, True)
+    record(path, *thresholds)
+    dropout(path, *where)
     figures = dt.measure(path, VDD)
     assert figures["edges"] == 4
-    assert figures["rise_mv"] == pytest.approx(340, abs=1.0)
-    assert figures["fall_mv"] == pytest.approx(260, abs=1.0)
-    assert figures["hysteresis_mv"] == pytest.approx(-10, abs=1.0)
-
-
-def test_chatter_on_the_falling_ramp_takes_the_first_rise(tmp_path):
-    path = tmp_path / "detect.txt"
-    record(path)
-    dropout(path, 0.30, False)
-    figures = dt.measure(path, VDD)
-    assert figures["edges"] == 4
-    assert figures["rise_mv"] == pytest.approx(330, abs=1.0)
-    assert figures["fall_mv"] == pytest.approx(260, abs=1.0)
-    assert figures["hysteresis_mv"] == pytest.approx(30, abs=1.0)
-
-
-def test_chatter_takes_the_first_fall_and_the_last_drop(tmp_path):
-    # a detector whose falling threshold lies above its rising one
-    path = tmp_path / "detect.txt"
-    record(path, rise=0.22, fall=0.26)
-    dropout(path, 0.23, True)
-    figures = dt.measure(path, VDD)
-    assert figures["edges"] == 4
-    assert figures["rise_mv"] == pytest.approx(230, abs=1.0)
-    assert figures["fall_mv"] == pytest.approx(230, abs=1.0)
-    assert figures["hysteresis_mv"] == pytest.approx(-30, abs=1.0)
+    for name, value in zip(("rise_mv", "fall_mv", "hysteresis_mv"), expected):
+        assert figures[name] == pytest.approx(value, abs=1.0)
 
 
 def test_no_rise_fails(tmp_path):

@@ -20,10 +20,12 @@ PERIOD_S = 1 / 16e6
 REFERENCE_HZ = 15.998749e6
 
 # The first run starts from the circuit's own operating point, and its pin bias recovers
-# through Rb with a time constant near 2.5 us, so it measures after 200 cycles. A run whose
-# pins are held at the means of the run before starts within a few mV of them: in freq's
-# runs at tt and ff_hot the motional frequency after 50 cycles was within 0.04 ppm, and the
-# envelope rate within 1.6 1/s, of their values after 200.
+# through Rb with a time constant near 2.5 us, so it measures after 200 cycles. A steady run
+# whose pins are held at the means of the run before starts within a few mV of them: in
+# freq's runs at tt and ff_hot the envelope rate after 50 cycles was within 1.6 1/s of its
+# value after 200. The slicer's coupling settles more slowly, and over cycles 50 to 150 CLK
+# ran up to 1.2 ppm off the motional current against 0.1 ppm over 200 to 300, so every freq
+# run keeps the 200 cycles.
 CYCLES = {"own": 300, "held": 150}
 MEASURED_CYCLES = 100
 
@@ -35,9 +37,6 @@ RELAXATION_RATE = 1500.0
 AMPLITUDE_TOLERANCE = 0.01
 RATE_TOLERANCE = AMPLITUDE_TOLERANCE * RELAXATION_RATE
 DRIFT_LIMIT_PCT = 100 * RATE_TOLERANCE * MEASURED_CYCLES * PERIOD_S
-# freq's 40 ps run grew 3.8 1/s faster than the 200 ps search run it starts from at
-# ss_cold, so freq's search stops at half the tolerance to keep that run's drift in bounds
-SEARCH_TOLERANCE = {"steady": RATE_TOLERANCE, "freq": RATE_TOLERANCE / 2}
 
 # search
 # The motional current is preset at its peak, where the pins sit at their means, and the
@@ -175,16 +174,15 @@ def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS, tolerance=RATE_TOLE
     raise SearchError(f"no run of settled pins within {tolerance:g} 1/s of equilibrium in {runs} runs")
 
 
-def window(pins):
-    """Start and stop of a run's measured cycles."""
-    cycles = CYCLES["own" if pins is None else "held"]
+def window(pins, bench):
+    """Start and stop of the measured cycles of a run of the steady or freq command."""
+    cycles = CYCLES["held" if bench == "steady" and pins is not None else "own"]
     return (cycles - MEASURED_CYCLES) * PERIOD_S, cycles * PERIOD_S
 
 
-def deck(current, pins, mode, data_name):
+def deck(current, pins, mode, data_name, start, stop):
     tran, options = OPTIONS[mode]
     vectors = " ".join(VECTORS.values())
-    start, stop = window(pins)
     held = "" if pins is None else f".ic v(xi)={pins[0]:.6g} v(xo)={pins[1]:.6g}\n"
     held += presets(None if pins is None else pins[2])
     head = bench_head(f"xo16m steady oscillation from a motional current of {current:.6g} A",
@@ -224,11 +222,11 @@ class Bench:
         self.runs = 0
 
     def run(self, current, pins, mode, name):
-        self.cpu += simulate(self.folder, name, deck(current, pins, mode, f"{name}.txt"))
+        start, stop = window(pins, self.mode)
+        self.cpu += simulate(self.folder, name, deck(current, pins, mode, f"{name}.txt", start, stop))
         data = xm.load_wrdata(self.folder / f"{name}.txt", list(VECTORS))
         data["rm"] = resistance(self.folder / f"{name}.txt.rm")
         t = data["t"]
-        start, stop = window(pins)
         start, stop = xm.record_window(t, start, stop, 0.01 * PERIOD_S, f"{name}: record")
         tc, amplitude = xm.cycle_amplitudes(t, data["im"], start, stop)
         return Point(current, pins, float(amplitude.mean()), xm.growth_rate(tc, amplitude),
@@ -267,7 +265,7 @@ def main(mode):
 
     print(f"logic: {LOGIC}", file=sys.stderr)
     bench = Bench(mode, folder)
-    point, points = search(bench.measure, tolerance=SEARCH_TOLERANCE[mode])
+    point, points = search(bench.measure)
     relaxation = relaxation_rate(points)
     if relaxation is None:
         print("relaxation rate: not measured, every run within "

@@ -63,6 +63,10 @@ def parse(text):
     return current, pins, start, stop
 
 
+# the run whose window each mode measures: steady's last search run holds its pins
+MEASURED = {"steady": "held", "freq": "own"}
+
+
 def fake_simulator(equilibrium, final_only=False, **options):
     runs = []
 
@@ -130,7 +134,7 @@ def test_every_run_presets_ready(folder, monkeypatch):
 @pytest.mark.parametrize("mode", ["steady", "freq"])
 def test_ready_that_falls_gives_no_figure(folder, monkeypatch, capsys, mode):
     # steady measures its last search run, so the fault is in every run there
-    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", ready_falls=110 * steady.PERIOD_S)
+    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", ready_falls=(steady.CYCLES[MEASURED[mode]] - 40) * steady.PERIOD_S)
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main(mode) != 0
     found = figures(capsys)
@@ -139,7 +143,7 @@ def test_ready_that_falls_gives_no_figure(folder, monkeypatch, capsys, mode):
 
 @pytest.mark.parametrize("mode", ["steady", "freq"])
 def test_missing_clock_cycle_gives_no_figure(folder, monkeypatch, capsys, mode):
-    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", clock_gap=120.3 * steady.PERIOD_S)
+    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", clock_gap=(steady.CYCLES[MEASURED[mode]] - 29.7) * steady.PERIOD_S)
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main(mode) != 0
     found = figures(capsys)
@@ -276,7 +280,7 @@ def test_drifting_freq_run_gives_no_figure(folder, monkeypatch, capsys):
     assert steady.main("freq") != 0
     found = figures(capsys)
     # the planted drift, plus at most the relaxation that the search accepted
-    assert found["drift_pct"] == pytest.approx(0.1 * steady.MEASURED_CYCLES / steady.CYCLES["held"], abs=steady.DRIFT_LIMIT_PCT)
+    assert found["drift_pct"] == pytest.approx(0.1 * steady.MEASURED_CYCLES / steady.CYCLES["own"], abs=steady.DRIFT_LIMIT_PCT)
     assert "freq_error_ppm" not in found
 
 
@@ -326,15 +330,11 @@ def test_short_output_fails(folder, monkeypatch):
         steady.Bench("steady", folder).measure(1.5e-3, None)
 
 
-@pytest.mark.parametrize("mode, chosen", [("steady", 1), ("freq", 2)])
-def test_freq_search_stops_at_half_the_tolerance(mode, chosen):
-    rates = iter([12.0, 5.0, 1.0])
-
-    def measure(current, pins):
-        rate = next(rates)
-        return steady.Point(current, pins, 1.7e-3 * (1 + rate / 2700), rate, 0.54, 0.54, 0.9)
-
-    tolerance = steady.SEARCH_TOLERANCE[mode]
-    # every run here holds its pins, so the first can count
-    point, points = steady.search(lambda current, pins: measure(current, (0.54, 0.54, 0.9)), tolerance=tolerance)
-    assert len(points) == chosen and point.rate == [12.0, 5.0][chosen - 1]
+@pytest.mark.parametrize("mode, cycles", [("steady", 150), ("freq", 300)])
+def test_held_runs_of_steady_are_shorter(folder, monkeypatch, mode, cycles):
+    simulate, runs = fake_simulator(1.7e-3)
+    monkeypatch.setattr(steady, "simulate", simulate)
+    steady.main(mode)
+    stops = [stop for _, _, _, text in runs for stop in [parse(text)[3]]]
+    assert stops[0] == pytest.approx(300 * steady.PERIOD_S)
+    assert all(stop == pytest.approx(cycles * steady.PERIOD_S) for stop in stops[1:])

@@ -218,7 +218,7 @@ CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BE
 | linereg | 12.6 | isrcnodeset | 6.7 | isrcloop | 4.4 |
 | refloop | 4.3 | rout | 4.0 | | |
 
-The steady and freq runs each spent 371 s of this in their three search runs. With EN, the detector and the running logic in them, a step costs about 3.5 times as much (doc/failures/ci-time.md). At ss_cold, on b11b123, one steady run took 1321 s of CPU and one freq run 3255 s, with three search runs each. Runs whose pins are held at the means of the run before now measure after 50 cycles in place of 200, and on 0c92659 steady at ss_cold took 857 s. The time-outs of steady, freq and growth, and of every bench that holds the whole IP, are set from such runs with room for CI's load. The clean-clone CI run of commit 036f6f0 on this machine's 8 cores (`.ci/run` with an empty HOME, `make test` and all four configurations, with the model bench and the four fault entries) took 1427 s of wall time (23.8 minutes) and 8599 s of CPU time (8534 s user, 65 s system). Its xo16m table is the same, figure for figure, as that of the run of e5df1a4 quoted above.
+The steady and freq runs each spent 371 s of this in their three search runs. With EN, the detector and the running logic in them, a step costs about 3.5 times as much (doc/failures/ci-time.md). At ss_cold, on b11b123, one steady run took 1321 s of CPU and one freq run 3255 s, with three search runs each. steady's search runs whose pins are held at the means of the run before now measure after 50 cycles in place of 200, and on 0c92659 steady at ss_cold took 857 s. freq keeps 300-cycle runs, because the slicer's coupling needs them before CLK follows the motional current within 1 ppm. The time-outs of steady, freq and growth, and of every bench that holds the whole IP, are set from such runs with room for CI's load. The clean-clone CI run of commit 036f6f0 on this machine's 8 cores (`.ci/run` with an empty HOME, `make test` and all four configurations, with the model bench and the four fault entries) took 1427 s of wall time (23.8 minutes) and 8599 s of CPU time (8534 s user, 65 s system). Its xo16m table is the same, figure for figure, as that of the run of e5df1a4 quoted above.
 
 The design review of the plan and of its revisions is kept in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
 

@@ -23,7 +23,7 @@ One freq run is a search of two or three 200 ps runs and a 40 ps run, which the 
 1. The configurations start in the background before the README's commands, so the long transients do not wait for them (from the run of 84a12e9 on).
 2. KLU made a step about 20% cheaper, but its operating point failed at ss_cold (doc/failures/ci-klu-and-time-outs.md), so it was taken out of steady and freq.
 3. steady's search runs whose pins are held at the means of the run before now measure after 50 cycles, not 200. In freq's 40 ps runs at tt and ff_hot the envelope rate after 50 cycles was within 1.6 1/s of its value after 200, and steady at ss_cold then took 857 s of CPU in place of 1321 s, with a duty cycle 0.02 points and a supply current 0.01 uA from the longer runs' (0c92659). The same change in freq failed: at ss_cold the 40 ps run drifted 0.00956% against 0.0094%, and at ff_hot CLK ran 2.02 ppm off the motional current over cycles 50 to 150, against the 1 ppm freq allows, because the slicer's coupling settles more slowly than the pins. In the 40 ps runs of tt and ff_hot CLK was 0.55 and 1.22 ppm off over cycles 50 to 150 and 0.18 and 0.10 ppm over 200 to 300. freq keeps its 300-cycle runs.
-4. The detector's ramps run from 0.2 to 0.45 V in 68 us in place of 0 to 0.5 V in 98 us, with the thresholds at tt, ss_cold and fs_hot within 3.2 mV of the long ramp's (d080839). freq and steady come first in the configuration, so the longest runs start first.
+4. The detector's ramps run from 0.2 to 0.45 V in 68 us in place of 0 to 0.5 V in 98 us, with the thresholds at tt, ss_cold and fs_hot within 3.2 mV of the long ramp's (d080839).
 
 ## Status
 

@@ -74,30 +74,62 @@ In signoff/xo16m.toml each drawn block has its layout, so every row there simula
 
 ## Results
 
-The figures of this revision come from the clean-clone CI run of commit 84a12e9 (`.ci/run` with an empty HOME on this machine), read from its benches' logs while it ran, with xo_ref, xo_isrc and xo_core extracted and xo_cload, xo_slicer, xo_enable and xo_detect as schematics. That run did not pass. startup stopped on its time-out at tt and ss_cold, in xo16m's configuration and in xo_ref's, under CI's load of eight or more jobs. steady and freq found no operating point at ss_cold with KLU. These were fixed after it, with the two below (commits 2404233 and 999655f, doc/failures/ci-klu-and-time-outs.md), and no whole run has been made since. Its drain bench, the detector's mismatch samples at ss_cold and ss_hot and the fault entries had not ended when this was written. xo_isrc's and xo_core's configurations ended SIGNOFF PASS in it.
+The figures of this revision come from the clean-clone CI run of commit cec933d (`.ci/run` with an empty HOME on this machine), with xo_ref, xo_isrc and xo_core extracted and xo_cload, xo_slicer, xo_enable, xo_detect and the logic's standard cells as schematics. The table below is the one its `signoff run signoff/xo16m.toml` wrote (build/signoff/xo16m/spec/table.md). All 48 items of the spec check were met, in 6022 s of that check's wall time. The fault check caught all 8 entries in 501 s, and the configuration ended SIGNOFF PASS. xo_ref's, xo_isrc's and xo_core's configurations ended SIGNOFF PASS. The whole run took 110 minutes (6598 s) of wall time and 701 minutes of CPU, while a transistor-level record ran on one of the eight cores beside it.
 
-| Row | tt | ss_cold | ss_hot | ff_hot | fs_hot | Unit |
-|---|---|---|---|---|---|---|
-| Negative resistance at 16 MHz | 591.0 | 469.8 | 449.1 | 725.3 | 573.8 | ohm |
-| Core current change, 1.62 to 1.98 V | 0.65 | 0.79 | 0.53 | 0.61 | 0.67 | % |
-| Core current error at 20 us, EN tied | not read | not read | 0.008 | 0.008 | 0.012 | % |
-| Duty cycle, steady | 49.41 | not read | 49.23 | 49.64 | 49.31 | % |
-| Supply current, steady | 317.5 | not read | 332.7 | 467.2 | 386.8 | uA |
-| Supply current, EN low | 0.0024 | 0.0007 | 0.0346 | 1.5564 | 1.4050 | uA |
-| Restart from power-down, error at 10 us | 0.0023 | 0.0226 | 0.0012 | 0.0010 | 0.0015 | % |
-| Restart at the end of the ramp, error at 10 us | 2.309 | 0.058 | 1.722 | 0.007 | 0.016 | % |
-| Detector rises at XI amplitude | 328.5 | 327.7 | 332.1 | 345.1 | 354.1 | mV |
-| Detector falls at XI amplitude | 257.9 | 252.9 | 257.8 | 272.6 | 282.2 | mV |
-| Detector hysteresis | 70.6 | 74.9 | 74.2 | 72.5 | 72.0 | mV |
-| XI's own capacitance | 0.602 | 0.612 | 0.595 | 0.606 | 0.601 | pF |
-| XO's own capacitance | 0.424 | 0.438 | 0.461 | 0.416 | 0.441 | pF |
-| Bias headroom | 73.8 | 60.6 | 83.7 | 98.4 | 80.9 | mV |
-| Slicer alone, duty at 0.2 V | 49.60 | 48.99 | 49.54 | 49.42 | 48.88 | % |
-| Source loop phase margin | 88.4 | 88.6 | 88.3 | 88.1 | 88.5 | deg |
-| Reference loop gain | 0.439 | 0.434 | 0.411 | 0.453 | 0.412 |  |
-| Clock gate, shortest pulse | not read | 49.30 | not read | 49.73 | not read | % |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Negative resistance at the crystal pins at 16 MHz | at least 300 | 449.06 | ohm | ss_hot | 449.06 | 725.32 | met on the schematic |
+| Negative resistance under device mismatch | at least 300 | 423.66 | ohm | ss_hot sample 11 | 423.66 | 607.8 | met on the schematic |
+| Quiescent core current change from 1.62 to 1.98 V | at most 1.5 | 0.79029 | % | ss_cold | 0.52854 | 0.79029 | met on the schematic |
+| Core current error from 20 us after the start of a 10 us supply ramp | at most 10 | 0.037129 | % | ss_cold | 0.0051349 | 0.037129 | met on the schematic |
+| Clock duty cycle, steady oscillation | at least 45, at most 55 | 48.046 | % | ss_cold | 48.046 | 49.628 | met on the schematic |
+| Clock duty cycle under device mismatch | at least 45, at most 55 | 49.151 | % | tt sample 5 | 49.151 | 49.66 | met on the schematic |
+| Supply current, steady oscillation | at most 400 | 317.47 | uA | tt | 317.47 | 317.47 | met on the schematic |
+| Clock frequency against the crystal's resonance with a 10 pF load | at least -30, at most 30 | -16.448 | ppm | ss_hot | -16.448 | 6.4418 | met on the schematic |
+| Negative resistance from the growth of the oscillation, whole circuit | at least 300 | 591 | ohm | tt | 591 | 591 | met on the schematic |
+| Peak gain of the reference's positive-feedback loop | at most 0.8 | 0.45329 |  | ff_hot | 0.41078 | 0.45329 | met |
+| Reference current error 20 us after the end of a 1 ms supply ramp | at most 10 | 0.002894 | % | ss_cold | 9.3239e-07 | 0.002894 | met |
+| Phase margin of the current source's regulation loop | at least 60 | 88.14 | deg | ff_hot | 88.14 | 88.626 | met on the schematic |
+| Model negative resistance against the transistors | at most 15 | 0.19632 | % | tt | 0.19632 | 0.19632 | met on the schematic |
+| Current-source output resistance with 300 mV across it | at least 1 | 27.481 | MOhm | ss_cold | 27.481 | 27.481 | met (stretch) |
+| Core current ripple under 50 mV of 2 MHz supply ripple | at most 1 | 0.67229 | % | tt | 0.67229 | 0.67229 | met on the schematic (stretch) |
+| Failed checks of READY's count, power-down, restart and CLK's shortest pulse, logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Slicer alone, duty cycle at 0.2 V of 16 MHz sine | at least 48, at most 52 | 48.88 | % | fs_hot | 48.88 | 49.604 | met on the schematic |
+| Slicer alone, duty cycle at 0.5 V of 16 MHz sine | at least 48, at most 52 | 48.999 | % | ss_cold | 48.999 | 49.832 | met on the schematic |
+| Slicer alone, duty cycle at 1.0 V of 16 MHz sine | at least 48, at most 52 | 49.059 | % | ss_cold | 49.059 | 49.936 | met on the schematic |
+| Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, freq's integration options | at most 2 | 1.3475 | ppm | ff_hot | 1.3474 | 1.3475 | met on the schematic |
+| Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, freq's integration options | at most 1 | 0.00012498 | ohm | ff_hot | 7.9128e-07 | 0.00012498 | met on the schematic |
+| Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, growth's integration options | at most 2 | 1.7054 | ppm | ff_hot | 1.7052 | 1.7054 | met on the schematic |
+| Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, growth's integration options | at most 1 | 0.00032481 | ohm | tt | 6.8851e-05 | 0.00032481 | met on the schematic |
+| The IP's own capacitance on XI, load capacitor excluded | at most 0.8 | 0.6117 | pF | ss_cold | 0.59485 | 0.6117 | met on the schematic |
+| The IP's own capacitance on XO, load capacitor excluded | at most 0.5 | 0.46074 | pF | ss_hot | 0.41584 | 0.46074 | met on the schematic |
+| Least VDS - max(VDS,sat, 4 kT/q) over every device of xo_ref and xo_isrc | at least 50 | 60.603 | mV | ss_cold | 60.603 | 98.446 | met on the schematic |
+| DC gain of the current source's regulation amplifier | at least 40 | 50.267 | dB | fs_hot | 50.267 | 56.415 | met on the schematic |
+| Core current error 30 us after the cascode's gate is released from each rail | at most 10 | 2.9012e-09 | % | ff_hot | 1.2787e-09 | 2.9012e-09 | met on the schematic |
+| Reference current error of an operating point started from each degenerate state | at most 10 | 0.053898 | % | ss_cold | 0.0068343 | 0.053898 | met |
+| The model's own negative resistance at 16 MHz | at least 300 | 589.85 | ohm | tt | 589.85 | 589.85 | met on the schematic |
+| Supply current with EN low, typical corner | at most 0.1 | 0.0023781 | uA | tt | 0.0023781 | 0.0023781 | met on the schematic |
+| Supply current with EN low | at most 5 | 1.5564 | uA | ff_hot | 0.00074558 | 1.5564 | met on the schematic |
+| Core current error from 10 us after EN rises, from the settled power-down state | at most 10 | 0.02261 | % | ss_cold | 0.00095575 | 0.02261 | met on the schematic |
+| Core current error from 10 us after EN rises at the end of a 10 us supply ramp | at most 10 | 2.3094 | % | tt | 0.0071746 | 2.3094 | met on the schematic |
+| Shortest CLK pulse, high or low, with EN falling across a rising edge of clk_raw in 50 ps steps | at least 40 | 49.303 | % | ss_cold | 49.303 | 49.734 | met on the schematic |
+| Routed xo_ready: DRC, antenna, slew and capacitance violations and negative-slack checks at the slow and the fast Liberty with a 5% derate | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Icarus reset test of xo_ready's netlist from unknown state: unknown outputs, ready's edge and whole CLK pulses | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Detector alone, XI amplitude at which amp_ok rises, under 50 mV of 2 MHz supply ripple | at most 400 | 357.25 | mV | fs_hot | 327.45 | 357.25 | met on the schematic |
+| Detector alone, XI amplitude at which amp_ok falls, under 50 mV of 2 MHz supply ripple | at least 200 | 252.87 | mV | ss_cold | 252.87 | 282.16 | met on the schematic |
+| Detector alone, rising less falling threshold | at least 50 | 70.783 | mV | tt | 70.783 | 75.092 | met on the schematic |
+| Detector alone, highest amp_ok with XI at rest under 50 mV of 2 MHz supply ripple | at most 90 | 0.3568 | mV | ff_hot | 0.0027089 | 0.3568 | met on the schematic |
+| Detector alone, rising threshold under device mismatch | at most 400 | 357.26 | mV | ss_hot sample 10 | 319.35 | 357.26 | met on the schematic |
+| Detector alone, falling threshold under device mismatch | at least 200 | 242.44 | mV | ss_cold sample 5 | 242.44 | 286.77 | met on the schematic |
+| Detector alone, supply current with XI at rest | at most 5 | 2.2593 | uA | tt | 2.2593 | 2.2593 | met on the schematic |
+| Detector alone, capacitance it adds to XI at 16 MHz | at most 0.1 | 0.050845 | pF | ss_cold | 0.046025 | 0.050845 | met on the schematic |
+| Slicer alone, duty cycle at 0.2 V of 16 MHz sine under 50 mV of 2 MHz supply ripple | at least 45, at most 55 | 48.801 | % | fs_hot | 48.801 | 49.512 | met on the schematic |
+| Shortest CLK pulse, high or low, with EN falling at 8 phases of one period at 0.2 V of XI, slicer and logic at transistor level | at least 40 | 45.043 | % | ff_hot | 45.043 | 47.278 | met on the schematic |
+| Time for the slicer to turn off from a set enable flop, EN low, XI at rest | at most 5 | 0.034896 | us | tt | 0.015156 | 0.034896 | met on the schematic |
+| Slicer's supply current once off, 1 us after EN falls under 0.2 V of XI and from a set enable flop with XI at rest, typical corner | at most 0.1 | 0.0032015 | uA | tt | 0.0032015 | 0.0032015 | met on the schematic |
+| Slicer's supply current once off, 1 us after EN falls under 0.2 V of XI and from a set enable flop with XI at rest | at most 1 | 0.88318 | uA | ff_hot | 0.0023963 | 0.88318 | met on the schematic |
 
-In the same run the model agreed with the transistors within 0.20% at tt (591.0 against 589.9 ohm), growth read 591.0 ohm, freq read -16.2 ppm (ss_hot) to +6.5 ppm (ff_hot) at the four corners where it ran, with CLK within 0.18 ppm of the motional current, the slicer alone under 50 mV of 2 MHz ripple held 48.80 to 49.51% at every corner, the logic around the model counted 1024 cycles at each of the six releases that reached READY with no pulse under 49.5%, but its row failed, because with the detector's fitted rise amp_ok first rose at 84 us and EN's first fall at 120 us came before READY (the first fall is now at 220 us), signoff refused the detector's rest figure of 0.36 mV for its unit until the bench was given as_printed, and two of steady's eight tt samples also failed their operating point with KLU, the Icarus reset test and the flow passed (no violation; worst slack 0.25 ns of hold at the fast corner), and the detector's tt mismatch samples rose at 319.3 to 354.3 mV and fell at 243.9 to 283.7 mV. The startup figures at tt and ss_cold from `signoff sim signoff/xo16m.toml startup` on d4fd90e were 0.0095% and 0.015%, into 10% at 10.7 and 16.2 us.
+In the same run freq read -16.45 ppm (ss_hot) to +6.44 ppm (ff_hot), with CLK within 0.66 ppm of the motional current (ss_cold), and the logic around the model counted 1024 cycles at each of 7 releases, with no pulse shorter than 49.46% of a period and no failed check. The supply current at the other corners was 230.5 uA (ss_cold), 332.7 uA (ss_hot), 386.8 uA (fs_hot) and 467.2 uA (ff_hot), and the crystal's drive level 61.6 to 119.5 uW (ss_cold to ff_hot), 81.8 uW at tt. The core current entered 10% of its final value 16.17 us after the supply ramp started at ss_cold and 10.66 us at tt, and 7.65 us after EN rose from power-down at ss_cold.
 
 ### The release before EN, the detector and the logic
 
@@ -224,4 +256,4 @@ The design review of the plan and of its revisions is kept in doc/design_review.
 
 ## Status
 
-xo_ref, xo_isrc and xo_core are drawn. xo_ref now takes the start-up follower's supply on its port start, and its drawing was checked by DRC, LVS and extraction (`signoff run signoff/xo_ref.toml` on 85b49ed ended SIGNOFF PASS). EN, the detector, the logic, its flow and checks, the slicer's power-down and the model's EN, detector law and READY are built, and every row read in the CI run of 84a12e9 is met except those that stopped on its time-outs or failed their operating point with KLU, which were fixed after it. That run, and so this revision, is not signed off: no whole run has been made since those fixes. Open: the transistor-level READY record showed READY early and falling again (doc/failures/ready-record-early-ready.md), CI takes well over the 30 minutes aimed at, and the 10 ps check of the records and the model-against-transistor comparison were not rerun for this circuit (doc/records.md).
+xo_ref, xo_isrc and xo_core are drawn. xo_ref now takes the start-up follower's supply on its port start, and its drawing was checked by DRC, LVS and extraction. EN, the detector, the logic, its flow and checks, the slicer's power-down and the model's EN, detector law and READY are built, and the clean-clone CI run of cec933d ended SIGNOFF PASS on all four configurations, with every fault caught. Open, on the pending list: CI takes 110 minutes against the 30 aimed at (doc/failures/ci-time.md); the transistor-level build-up record predates EN, the detector and the logic, so the model-against-transistor comparison and the records' 10 ps check were not rerun (doc/xrecord.md, doc/records.md). The transistor-level READY record's early READY came from its 0.6 ns step bound (doc/failures/ready-record-early-ready.md), and its rerun at 0.2 ns is described in the datasheet.

@@ -63,7 +63,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
 
 ## Electrical characteristics
 
-Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. This table is run P's, the release before EN, the detector and the logic. In run A of this revision, with the detector, the logic and the power-down in place, rneg reads 591.0 ohm at tt, the supply current 317.5 uA at tt (332.7 uA at ss_hot, 386.8 uA at fs_hot, 467.2 uA at ff_hot), the duty cycle 49.2 to 49.6% over the corners and samples read, XI's own capacitance 0.595 to 0.612 pF and XO's 0.416 to 0.461 pF, the headroom 60.6 mV at least, the frequency error -16.2 to +6.5 ppm at tt, ss_hot, ff_hot and fs_hot, with CLK following the motional current within 0.18 ppm, and the slicer alone under ripple 48.80 to 49.51% at every corner. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter.
+Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. This table is run P's, the release before EN, the detector and the logic. In run A of this revision, with the detector, the logic and the power-down in place, rneg reads 591.0 ohm at tt, the supply current 317.5 uA at tt (332.7 uA at ss_hot, 386.8 uA at fs_hot, 467.2 uA at ff_hot), rneg under mismatch 423.7 ohm at least (ss_hot sample 11), the duty cycle 48.05 to 49.66% over the corners and samples, XI's own capacitance 0.595 to 0.612 pF and XO's 0.416 to 0.461 pF, the headroom 60.6 mV at least, the frequency error -16.4 to +6.4 ppm over the corners, with CLK following the motional current within 0.66 ppm, and the slicer alone under ripple 48.80 to 49.51% at every corner. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The supply current is the mean over the last 100 of 300 cycles of steady oscilla
 
 ## Start-up and READY
 
-The bias starts with the supply, or with EN if EN rises later. From all nodes at 0 and a 10 us supply ramp with EN tied to VDD, the core current enters 10% of its final value 16.2 us after the ramp starts at ss_cold and 10.7 us at tt (run A). From the power-down state it does so 7.65 us after EN rises at the slowest corner, ss_cold (run A). The startup figures at ss_cold and tt are from `signoff sim signoff/xo16m.toml startup` on d4fd90e, because run A stopped startup at those corners on its time-out (doc/failures/ci-klu-and-time-outs.md).
+The bias starts with the supply, or with EN if EN rises later. From all nodes at 0 and a 10 us supply ramp with EN tied to VDD, the core current enters 10% of its final value 16.2 us after the ramp starts at ss_cold and 10.7 us at tt (run A). From the power-down state it does so 7.65 us after EN rises at the slowest corner, ss_cold (run A).
 
 The crystal then builds up from its thermal-noise level, about 0.5 nA of motional current, at a rate of (Rneg - Rm) / 2 Lm. The slicer stays off until the detector's amp_ok rises, so CLK and the slicer's clock rest low until then. Once amp_ok is high the logic counts 1026 rising edges of the slicer's clock (two synchroniser stages and 1024 counts), about 64 us, raises READY and opens the clock gate at the next falling edge. The model's records (run B) start from 0.5 nA with the bias running and the logic in ngspice through d_cosim, and take the detector's thresholds from the detector's own bench at each corner:
 
@@ -123,9 +123,20 @@ The crystal then builds up from its thermal-noise level, about 0.5 nA of motiona
 | READY rises (us) | 1290 | 1752 | 1701 | 1005 | 1305 |
 | Envelope at 90% (us) | 1744 | 2106 | 2133 | 1571 | 1785 |
 
-At every corner READY rose after the slicer's clock was valid (every mean period over 16 cycles within 100 ppm of the final period and every duty cycle within 45 to 55%), and CLK had no pulse before READY. The latest READY is 1752 us, at ss_cold. The model's slicer gives full-swing edges as soon as it is on and has no supply sensitivity, so READY's margin over the real slicer's need rests on the detector's rise: under 50 mV of supply ripple the slicer alone holds 45 to 55% from 0.2 V of XI amplitude (row slicer_duty_ripple), and the detector keeps READY high down to no less than 242.2 mV over the corners and mismatch samples (run A and the detector's mismatch run). The worst mismatch sample's slower growth (427.7 ohm against ss_hot's 449.1 ohm in the specification's run) adds about 100 us at ss_hot.
+At every corner READY rose after the slicer's clock was valid (every mean period over 16 cycles within 100 ppm of the final period and every duty cycle within 45 to 55%), and CLK had no pulse before READY. The latest READY is 1752 us, at ss_cold. The model's slicer gives full-swing edges as soon as it is on and has no supply sensitivity, so READY's margin over the real slicer's need rests on the detector's rise: under 50 mV of supply ripple the slicer alone holds 45 to 55% from 0.2 V of XI amplitude (row slicer_duty_ripple), and the detector keeps READY high down to no less than 242.4 mV over the corners and mismatch samples (run A). The worst mismatch sample's slower growth (423.7 ohm against ss_hot's 449.1 ohm, run A) adds about 100 us at ss_hot.
 
-A transistor-level record of the whole circuit with the whole logic starts just under the detector's rise at tt. Its first run, with the step bounded at 0.6 ns, showed READY after 187 cycles and falling again, because ngspice crossed the slicer's edges in steps as long as the logic's own delays and the flops lost their state (doc/failures/ready-record-early-ready.md). At 0.2 ns the slicer and the whole logic alone raised READY on the 1026th edge of clk_raw and CLK on the next, and the record's first 42 us counted every edge (plain ngspice runs on e62a96c). The whole record at 0.2 ns has not finished yet, so READY's timing at transistor level is still open.
+A transistor-level record of the whole circuit with the whole logic starts just under the detector's rise at tt. Its first run, with the step bounded at 0.6 ns, showed READY after 187 cycles and falling again, because ngspice crossed the slicer's edges in steps as long as the logic's own delays and the flops lost their state (doc/failures/ready-record-early-ready.md). At 0.2 ns the slicer and the whole logic alone raised READY on the 1026th edge of clk_raw and CLK on the next, and the record's first 42 us counted every edge (plain ngspice runs on e62a96c). The whole record at 0.2 ns (`signoff sim signoff/records/xo16m.toml ready_record --corner tt --samples 0 -j 1` on 9116eb4) was read from its rawfile at 95.3 us of its 160 us while it ran on:
+
+| Event at transistor level, tt | Time |
+|---|---|
+| amp_ok and slicer_run rise | 24.236 us |
+| READY rises | 89.229 us, on the 1026th rising edge of clk_raw, 64.99 us after amp_ok |
+| CLK's first pulse | 89.292 us, on the next rising edge |
+| CLK pulses before READY | none |
+| CLK's high time, 97 pulses to 95.3 us | 30.58 to 30.61 ns |
+| READY after it rose | never below 1.7986 V |
+
+The counter stepped by exactly one on every edge after the synchroniser's two, wrapped to 0 with READY and held there. The model's logic bench gives the same count (ready_model), and the model's record at tt puts READY 64 us after amp_ok (run B).
 
 A flop without reset (the clock gate's enable) can power up set. If it does while EN is low, the slicer rings through its park until its first falling edge clears the flop, within 50 ns at every corner (row drain_rest_off), and CLK can show one pulse then, before READY has ever risen. The chip's logic must take CLK as valid only while READY is high.
 
@@ -150,12 +161,12 @@ xo_detect follows XI's peaks with an lvt follower behind 0.4 pF onto a 1 pF hold
 
 | Figure, under 50 mV of 2 MHz supply ripple | tt | ss_cold | ss_hot | ff_hot | fs_hot | Limit |
 |---|---|---|---|---|---|---|
-| Rises at XI amplitude (mV) | 328.5 | 327.7 | 332.1 | 345.1 | 354.1 | at most 400 |
+| Rises at XI amplitude (mV) | 328.7 | 327.5 | 331.9 | 345.1 | 357.3 | at most 400 |
 | Falls at XI amplitude (mV) | 257.9 | 252.9 | 257.8 | 272.6 | 282.2 | at least 200 |
-| Hysteresis (mV) | 70.6 | 74.9 | 74.2 | 72.5 | 72.0 | at least 50 |
+| Hysteresis (mV) | 70.8 | 74.6 | 74.1 | 72.5 | 75.1 | at least 50 |
 | Input capacitance at 16 MHz (fF) | 48.2 | 50.8 | 48.5 | 46.0 | 47.2 | at most 100 |
 
-The rising figure is the highest amplitude at which amp_ok rises on the two ramps, the falling figure the lowest at which it falls, and the hysteresis the smallest drop from a rise to the fall after it, so a detector that chatters shows no hysteresis. Over 12 mismatch samples it rises at no more than 354.3 mV and falls at no less than 243.9 mV at tt (run A), and at no more than 357.5 mV and no less than 242.2 mV at ss_cold and ss_hot (`signoff sim signoff/xo16m.toml detect --samples 12` on 460073c, the same cell). At rest under the same ripple amp_ok stays at the rail. Its supply is 2.26 uA at tt.
+The rising figure is the highest amplitude at which amp_ok rises on the two ramps, the falling figure the lowest at which it falls, and the hysteresis the smallest drop from a rise to the fall after it, so a detector that chatters shows no hysteresis. The ramps run from 0.2 to 0.45 V of amplitude at 12.5 mV/us up and 10 mV/us down. The table is run A's. Over 12 mismatch samples at each of tt, ss_cold and ss_hot it rises at 319.4 to 357.3 mV and falls at 242.4 to 286.8 mV (run A). At rest under the same ripple amp_ok stays at the rail. Its supply is 2.26 uA at tt.
 
 ## Frequency
 
@@ -227,11 +238,11 @@ xo_ref, xo_isrc and xo_core are drawn by one gdstk script each and pass DRC (KLa
 
 | Run | What | Command | Commit |
 |---|---|---|---|
-| A | sign-off of every configuration on a clean clone, this revision | `.ci/run` | 84a12e9 |
+| A | sign-off of every configuration on a clean clone, this revision | `.ci/run` | cec933d |
 | P | sign-off of every configuration on a clean clone, the release before EN, the detector and the logic | `.ci/run` | e5df1a4 |
 | B | the model's long records at every corner, with the logic through d_cosim | `make records` | c5d399b |
 | C | rneg against temperature at each process corner | `make sweeps` | 85563ad |
 | D | phase-noise floor | `make phase-noise` | 708e73b |
 | E | transistor-level record at tt, the release before EN | `make xrecord` | 50a5806 |
 
-Run A was read while it ran, and its xo16m configuration did not pass: startup stopped on its time-out at tt and ss_cold, and steady and freq found no operating point at ss_cold with KLU. Both were fixed after it (doc/failures/ci-klu-and-time-outs.md). The plots are made by `make plots CI=ROOT` (tools/plots.py) from runs P, B, C and E.
+Run A ended SIGNOFF PASS on every configuration, with all 8 fault entries of xo16m caught, in 110 minutes of wall time. The plots are made by `make plots CI=ROOT` (tools/plots.py) from runs P, B, C and E.

@@ -27,4 +27,7 @@ One freq run is a search of two or three 200 ps runs and a 40 ps run, which the 
 
 ## Status
 
+The clean-clone CI run of cec933d, with attempts 3 and 4 in it, ended SIGNOFF PASS on every configuration in 110 minutes of wall time (6598 s) and 701 minutes of CPU, with a transistor-level record holding one of the eight cores beside it. Its spec check took 6022 s. The configuration's rows queue freq's five runs behind steady's thirteen, and freq's runs took 2940 to 3515 s of CPU each.
+
+
 30 minutes stays out of reach with the logic at transistor level in steady and freq: one freq run alone at ss_cold costs more than that. The pending list carries the CI time with the latest clean-clone figure.

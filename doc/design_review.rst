@@ -347,7 +347,7 @@ The revision that adds EN, READY, the gated CLK, the amplitude detector
 xo_detect and the logic xo_ready was reviewed before it was built, and the
 first command of the README was tried on a clean clone as a new user would.
 The six findings are below. Each result names its run: the whole
-``.ci/run`` of this revision on a clean clone of commit 84a12e9 (run CI), with xo_ref,
+``.ci/run`` of this revision on a clean clone of commit cec933d (run CI), with xo_ref,
 xo_isrc and xo_core extracted and the other blocks as schematics, or a
 one-bench run named in the row.
 
@@ -369,9 +369,9 @@ one-bench run named in the row.
      - ``make run`` builds the layout and the model it simulates, and
        .ci/run runs ``make run`` on its clean checkout before ``make test``.
      - .ci/run
-     - met: the clean-clone run of 84a12e9 ran ``make run`` first
-       (rneg 591.0 ohm, growth 591.0 ohm, duty cycle 49.41%, supply
-       317.5 uA at tt) and then ``make test`` (342 tests passed)
+     - met: run CI ran ``make run`` first (rneg 591.0 ohm, growth
+       591.0 ohm, duty cycle 49.38%, supply 317.5 uA at tt) and then
+       ``make test`` (348 tests passed)
    * - BR1
      - The detector at rest clears the preset READY at t = 0 of every
        steady and freq run, so CLK stops and duty cycle and frequency give
@@ -385,7 +385,7 @@ one-bench run named in the row.
      - met: steady at tt held READY at 1.799 V or more and CLK rose once in
        every one of the 99 measured motional cycles (``signoff sim
        signoff/xo16m.toml steady --corner tt`` on 9cc7e08); in run CI the
-       duty cycle reads 49.18 to 49.64% over the corners and samples
+       duty cycle reads 48.05 to 49.66% over the corners and samples
    * - BR2
      - An asynchronous clear on the clock gate's enable cuts a CLK pulse
        short when it lands in the 0.1 to 0.35 ns in which the gate's latch
@@ -401,9 +401,7 @@ one-bench run named in the row.
      - met: the clock gate alone gives no pulse under 49.3% of a period and
        no runt at ss_cold and ff_hot (run CI: 49.30% at ss_cold and 49.73% at ff_hot); the plain AND of
        the fault gives 0.086%; the logic around the model counts 1024 cycles
-       at each release with no pulse under 49.5% (six releases in run CI,
-       whose first EN fall came before the first READY; seven in the runs
-       made with the model's default thresholds); the
+       at each of seven releases with no pulse under 49.46% (run CI); the
        slicer and logic at transistor level give no pulse under 45.0% of a period
        with EN falling at 8 phases, at every corner (run CI)
    * - BR3
@@ -417,13 +415,11 @@ one-bench run named in the row.
      - detect (rows detect_rise, detect_fall, detect_hysteresis,
        detect_rest and their mismatch rows), slicer_ripple (row
        slicer_duty_ripple)
-     - met: the detector rises at 327.7 to 354.1 mV and falls at 252.9
-       to 282.2 mV at the corners (run CI), at most 357.5 mV and at least
-       242.2 mV over the mismatch samples (run CI at tt, the detector's
-       mismatch run on 460073c at ss_cold and ss_hot), with at least
-       68.0 mV of hysteresis; the slicer alone holds 48.80 to 49.51% at
-       0.2 V under ripple at tt, ss_cold and fs_hot (``signoff sim
-       signoff/xo16m.toml slicer_ripple`` on 9cd311a)
+     - met: the detector rises at 327.5 to 357.3 mV and falls at 252.9
+       to 282.2 mV at the corners, at most 357.3 mV and at least
+       242.4 mV over the mismatch samples at tt, ss_cold and ss_hot, with
+       at least 70.8 mV of hysteresis, and the slicer alone holds 48.80 to
+       49.51% at 0.2 V under ripple at every corner (run CI)
    * - BR4
      - With EN held low until VDD is valid, the locked startup row, read
        20 us after the ramp starts, would leave the bias 10 us.
@@ -433,7 +429,7 @@ one-bench run named in the row.
        EN rises, from the power-down state and at the end of the ramp.
      - startup, restart (rows restart_powerdown, restart_ramp)
      - met: the locked startup row, EN tied, and the restart rows hold at
-       every corner (startup read 0.008 to 0.012% at ss_hot, ff_hot and fs_hot in run CI, where tt and ss_cold stopped on the time-out that was then raised; 0.0095% and 0.015% there on d4fd90e); the core current enters 10% at most
+       every corner (startup read 0.005 to 0.037% in run CI); the core current enters 10% at most
        7.65 us (ss_cold, run CI) after EN rises
    * - BR5
      - The flow's whole netlist in the long transients would take CI to
@@ -443,11 +439,11 @@ one-bench run named in the row.
        freq and growth hold only the cells that switch then.
      - the CPU time of steady and freq at ss_cold, the CI time
      - met in part: the counter is left out and its absence printed, but
-       the detector and the running logic still double the cost of a step,
-       so one steady run took 745 to 1118 s (two or three search runs, ss_hot and ff_hot; ss_cold failed its operating point in that run) and one freq run
-       2130 (tt) s of CPU, and run CI took over 80 minutes on 8 cores (its sign-off alone
-       over an hour, with other jobs on the machine) against
-       the 30 minutes aimed at
+       EN, the detector and the running logic make a step cost about 3.5
+       times as much, so one steady run took 857 s and one freq run 3255 s
+       of CPU at ss_cold, and run CI took 110 minutes on 8 cores against
+       the 30 minutes aimed at, which stays on the pending list
+       (doc/failures/ci-time.md)
 
 Found while building, beyond the review: the start-up follower's series switch
 took its headroom (the follower now takes a supply of its own from xo_enable);

@@ -125,15 +125,16 @@ The crystal then builds up from its thermal-noise level, about 0.5 nA of motiona
 
 At every corner READY rose after the slicer's clock was valid (every mean period over 16 cycles within 100 ppm of the final period and every duty cycle within 45 to 55%), and CLK had no pulse before READY. The latest READY is 1752 us, at ss_cold. The model's slicer gives full-swing edges as soon as it is on and has no supply sensitivity, so READY's margin over the real slicer's need rests on the detector's rise: under 50 mV of supply ripple the slicer alone holds 45 to 55% from 0.2 V of XI amplitude (row slicer_duty_ripple), and the detector keeps READY high down to no less than 242.4 mV over the corners and mismatch samples (run A). The worst mismatch sample's slower growth (423.7 ohm against ss_hot's 449.1 ohm, run A) adds about 100 us at ss_hot.
 
-A transistor-level record of the whole circuit with the whole logic starts just under the detector's rise at tt. Its first run, with the step bounded at 0.6 ns, showed READY after 187 cycles and falling again, because ngspice crossed the slicer's edges in steps as long as the logic's own delays and the flops lost their state (doc/failures/ready-record-early-ready.md). At 0.2 ns the slicer and the whole logic alone raised READY on the 1026th edge of clk_raw and CLK on the next, and the record's first 42 us counted every edge (plain ngspice runs on e62a96c). The whole record at 0.2 ns (`signoff sim signoff/records/xo16m.toml ready_record --corner tt --samples 0 -j 1` on 9116eb4) was read from its rawfile at 95.3 us of its 160 us while it ran on:
+A transistor-level record of the whole circuit with the whole logic starts just under the detector's rise at tt. Its first run, with the step bounded at 0.6 ns, showed READY after 187 cycles and falling again, because ngspice crossed the slicer's edges in steps as long as the logic's own delays and the flops lost their state (doc/failures/ready-record-early-ready.md). At 0.2 ns the slicer and the whole logic alone raised READY on the 1026th edge of clk_raw and CLK on the next, and the record's first 42 us counted every edge (plain ngspice runs on e62a96c). The whole record at 0.2 ns (`signoff sim signoff/records/xo16m.toml ready_record --corner tt --samples 0 -j 1` on 9116eb4) had not reached its 160 us at this revision's commit. Its rawfile was read up to 109.5 us, past READY and 20 us after it, with the bench's own measure (ready_figures in benches/ready_record.py):
 
-| Event at transistor level, tt | Time |
+| Event at transistor level, tt | Value |
 |---|---|
-| amp_ok and slicer_run rise | 24.236 us |
-| READY rises | 89.229 us, on the 1026th rising edge of clk_raw, 64.99 us after amp_ok |
-| CLK's first pulse | 89.292 us, on the next rising edge |
+| amp_ok and slicer_run rise | 24.24 us |
+| the slicer's clock valid | 30.35 us |
+| READY rises | 89.23 us, on the 1026th rising edge of clk_raw (1024 counted), 64.99 us after amp_ok and 58.88 us after the clock is valid |
+| CLK's first pulse | 89.29 us, on the next rising edge, 48.94% of a period high |
 | CLK pulses before READY | none |
-| CLK's high time, 97 pulses to 95.3 us | 30.58 to 30.61 ns |
+| CLK's shortest pulse to 109.5 us | 48.92% of a period |
 | READY after it rose | never below 1.7986 V |
 
 The counter stepped by exactly one on every edge after the synchroniser's two, wrapped to 0 with READY and held there. The model's logic bench gives the same count (ready_model), and the model's record at tt puts READY 64 us after amp_ok (run B).

@@ -61,4 +61,4 @@ The slicer run at 0.2 ns to 70 us:
 
 The counter stepped by exactly one on every edge up to 1023, wrapped to 0 with READY and then held. The run took 3356 s of CPU.
 
-The whole record at 0.2 ns has not been run yet. xrecord also bounds its step at 0.6 ns, with xo_ready_run, whose synchroniser, READY and enable flops are clocked by the slicer's clk_raw in the same way.
+The whole record at 0.2 ns (`signoff sim signoff/records/xo16m.toml ready_record --corner tt --samples 0 -j 1` on 9116eb4), read with the bench's own measure from its rawfile at 109.5 us while it ran on, raised READY at 89.23 us on the 1026th edge after slicer_run, 64.99 us after amp_ok, with CLK's first pulse on the next edge, none before READY and none shorter than 48.92% of a period. xrecord also bounds its step at 0.6 ns, with xo_ready_run, whose synchroniser, READY and enable flops are clocked by the slicer's clk_raw in the same way.

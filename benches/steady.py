@@ -154,8 +154,8 @@ def relaxation_rate(points):
     return (low.rate - high.rate) / np.log(high.amplitude / low.amplitude)
 
 
-def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS, tolerance=RATE_TOLERANCE):
-    """Run of settled pins whose envelope grows or decays at no more than tolerance (1/s).
+def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS):
+    """Run of settled pins whose envelope is within the amplitude tolerance of equilibrium.
 
     measure(current, pins) simulates from a motional current preset and pin means held through
     the operating point (None for the circuit's own), and returns a Point.
@@ -165,13 +165,13 @@ def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS, tolerance=RATE_TOLE
     for _ in range(runs):
         point = measure(current, pins)
         points.append(point)
-        if point.settled and abs(point.rate) <= tolerance:
+        if point.settled and abs(point.rate) <= RATE_TOLERANCE:
             return point, points
         current = next_current(points)
         if not np.isfinite(current) or current <= 0:
             raise SearchError(f"search stepped to a preset of {current} A")
         pins = (point.xi, point.xo, point.hold)
-    raise SearchError(f"no run of settled pins within {tolerance:g} 1/s of equilibrium in {runs} runs")
+    raise SearchError(f"no run of settled pins within {RATE_TOLERANCE:g} 1/s of equilibrium in {runs} runs")
 
 
 def window(pins, bench):

@@ -335,6 +335,6 @@ def test_held_runs_of_steady_are_shorter(folder, monkeypatch, mode, cycles):
     simulate, runs = fake_simulator(1.7e-3)
     monkeypatch.setattr(steady, "simulate", simulate)
     steady.main(mode)
-    stops = [stop for _, _, _, text in runs for stop in [parse(text)[3]]]
+    stops = [parse(text)[3] for *_, text in runs]
     assert stops[0] == pytest.approx(300 * steady.PERIOD_S)
     assert all(stop == pytest.approx(cycles * steady.PERIOD_S) for stop in stops[1:])

@@ -222,8 +222,8 @@ def test_edges_per_cycle_one_each_at_any_phase(shift):
 
 @pytest.mark.parametrize("shift", [0.1, 0.6])
 def test_edges_per_cycle_window_to_the_record_end(shift):
-    # cycles moved toward the clock's phase must end inside the record
-    # the reference's last rising crossing lies just inside the record
+    # the reference's last rising crossing lies just inside the record, and the cycles
+    # moved toward the clock's phase must still end inside it
     lead = 0.002
     reference = 0.7 + 0.5 * np.sin(2 * math.pi * F * (T + lead / F))
     clock = np.roll(pulses(0.5), int(round((shift - lead) * 400)))

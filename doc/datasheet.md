@@ -125,7 +125,7 @@ The crystal then builds up from its thermal-noise level, about 0.5 nA of motiona
 
 At every corner READY rose after the slicer's clock was valid (every mean period over 16 cycles within 100 ppm of the final period and every duty cycle within 45 to 55%), and CLK had no pulse before READY. The latest READY is 1752 us, at ss_cold. The model's slicer gives full-swing edges as soon as it is on and has no supply sensitivity, so READY's margin over the real slicer's need rests on the detector's rise: under 50 mV of supply ripple the slicer alone holds 45 to 55% from 0.2 V of XI amplitude (row slicer_duty_ripple), and the detector keeps READY high down to no less than 242.4 mV over the corners and mismatch samples (run A). The worst mismatch sample's slower growth (423.7 ohm against ss_hot's 449.1 ohm, run A) adds about 100 us at ss_hot.
 
-A transistor-level record of the whole circuit with the whole logic starts just under the detector's rise at tt. Its first run, with the step bounded at 0.6 ns, showed READY after 187 cycles and falling again, because ngspice crossed the slicer's edges in steps as long as the logic's own delays and the flops lost their state (doc/failures/ready-record-early-ready.md). At 0.2 ns the slicer and the whole logic alone raised READY on the 1026th edge of clk_raw and CLK on the next, and the record's first 42 us counted every edge (plain ngspice runs on e62a96c). The whole record at 0.2 ns (`signoff sim signoff/records/xo16m.toml ready_record --corner tt --samples 0 -j 1` on 9116eb4) had not reached its 160 us at this revision's commit. Its rawfile was read up to 109.5 us, past READY and 20 us after it, with the bench's own measure (ready_figures in benches/ready_record.py):
+A transistor-level record of the whole circuit with the whole logic starts just under the detector's rise at tt. Its first run, with the step bounded at 0.6 ns, showed READY after 187 cycles and falling again, because ngspice crossed the slicer's edges in steps as long as the logic's own delays and the flops lost their state (doc/failures/ready-record-early-ready.md). At 0.2 ns the slicer and the whole logic alone raised READY on the 1026th edge of clk_raw and CLK on the next, and the record's first 42 us counted every edge (plain ngspice runs on e62a96c). The whole record at 0.2 ns (`signoff sim signoff/records/xo16m.toml ready_record --corner tt --samples 0 -j 1` on 9116eb4) had not reached its 160 us at this revision's commit. It simulates xo_ref, xo_isrc and xo_core extracted and xo_enable, xo_cload, xo_slicer, xo_detect and the logic's standard cells as schematics. Its rawfile was read up to 109.5 us, past READY and 20 us after it, with the bench's own measure (ready_figures in benches/ready_record.py):
 
 | Event at transistor level, tt | Value |
 |---|---|

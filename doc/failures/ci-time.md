@@ -6,7 +6,7 @@ The clean-clone CI run of 036f6f0, before EN, the detector and the clock-ready l
 
 ## Cause
 
-A step of the whole circuit costs about 3.5 times what it did. Plain ngspice runs of 2 us of steady's search deck at tt, at the same 200 ps step (about 10 100 steps and 3.3 Newton iterations a step in each), on this machine with other runs beside them:
+A step of the whole circuit costs about 3.5 times what it did. Plain ngspice runs of 2 us of steady's search deck at tt, with xo_ref, xo_isrc and xo_core extracted and the rest as schematics, at the same 200 ps step (about 10 100 steps and 3.3 Newton iterations a step in each), on this machine with other runs beside them:
 
 | Circuit | Equations | Analysis time (s) |
 |---|---|---|

@@ -444,6 +444,13 @@ one-bench run named in the row.
        of CPU at ss_cold, and run CI took 110 minutes on 8 cores against
        the 30 minutes aimed at, which stays on the pending list
        (doc/failures/ci-time.md)
+   * - BR6
+     - The ports tables promised CLK low while READY is low, but one whole
+       pulse can follow READY's fall.
+     - minor
+     - The documents allow at most one pulse after READY falls.
+     - no bench yet
+     - documents changed
 
 Found while building, beyond the review: the start-up follower's series switch
 took its headroom (the follower now takes a supply of its own from xo_enable);

@@ -30,14 +30,14 @@ xo16m is a 16 MHz Pierce crystal oscillator that gives a SKY130 power-management
 | XI | analog | crystal pin, core gate, slicer and detector input |
 | XO | analog | crystal pin, core drain, current-source output |
 | EN | input | high runs the IP, low powers it down; it may rise with VDD or be tied to it |
-| CLK | output | clock at the crystal frequency, VDD swing, low while READY is low, starting and stopping on whole cycles; for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
+| CLK | output | clock at the crystal frequency, VDD swing, valid while READY is high, starting and stopping on whole cycles, with at most one whole pulse after READY falls and one at power-up; for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 | READY | output | high once the crystal's amplitude has passed the detector's threshold and 1024 cycles have run since; low within 20 us of EN falling or of the amplitude falling below the detector's lower threshold |
 
-READY rises on the 1026th rising edge of the slicer's clock after EN and amp_ok are both high: two synchroniser stages and 1024 counted cycles, 64 us. CLK's gate opens on the next falling edge, so CLK's first pulse is whole, and CLK is low while READY is low. From the crystal's thermal-noise level the model's records (`make records` on c5d399b, doc/records.md) give READY at 1290 us at tt and 1752 us at the latest corner, ss_cold, each time after the slicer's clock is valid; this replaces the blind 2.0 ms of the earlier release. A crystal that stops takes amp_ok, and so READY, low within a few us, and CLK ends low. The enable flop of the clock gate has no reset, so that it changes only on the clock's falling edge; if it powers up set while EN is low, the slicer rings through its park until its first falling edge clears it, within 50 ns, and CLK can give one pulse then, before READY has ever risen. The chip's logic must take CLK as valid only while READY is high.
+READY rises on the 1026th rising edge of the slicer's clock after EN and amp_ok are both high: two synchroniser stages and 1024 counted cycles, 64 us. CLK's gate opens on the next falling edge, so CLK's first pulse is whole. From the crystal's thermal-noise level the model's records (`make records` on c5d399b, doc/records.md) give READY at 1290 us at tt and 1752 us at the latest corner, ss_cold, each time after the slicer's clock is valid; this replaces the blind 2.0 ms of the earlier release. A crystal that stops takes amp_ok, and so READY, low within a few us, and CLK ends low after at most one more pulse. The enable flop of the clock gate has no reset, so that it changes only on the clock's falling edge; if it powers up set while EN is low, the slicer rings through its park until its first falling edge clears it, within 50 ns, and CLK can give one pulse then, before READY has ever risen. The chip's logic must take CLK as valid only while READY is high.
 
 ## Power-down
 
-EN low holds the reference's lines at their off rails (vbp, vbpc and the source's cascode gate at VDD, vbn and vbnc at VSS) through switches in xo_enable, and takes the supply from the reference's start-up follower, which xo_enable feeds from a buffer of EN. The detector's branches have switches of their own on EN. The logic clears READY at once and lets the slicer run until the clock gate has closed on the next falling edge of its clock, then turns the slicer off with its output low, so that no CLK pulse is cut short. With EN low the IP draws 0.0024 uA at tt and at most 1.56 uA over the corners (ff_hot), after powering up with EN low, and after EN rises the core current enters 10% of its final value within 7.65 us (ss_cold), all in the CI run of 84a12e9 below.
+EN low holds the reference's lines at their off rails (vbp, vbpc and the source's cascode gate at VDD, vbn and vbnc at VSS) through switches in xo_enable, and takes the supply from the reference's start-up follower, which xo_enable feeds from a buffer of EN. The detector's branches have switches of their own on EN. The logic clears READY at once and lets the slicer run until the clock gate has closed on the next falling edge of its clock, then turns the slicer off with its output low, so that no CLK pulse is cut short. CLK can therefore give one pulse after READY has fallen. With EN low the IP draws 0.0024 uA at tt and at most 1.56 uA over the corners (ff_hot), after powering up with EN low, and after EN rises the core current enters 10% of its final value within 7.65 us (ss_cold), all in the CI run of 84a12e9 below.
 
 ## Blocks
 

@@ -43,7 +43,7 @@ A single nfet_01v8 is the Pierce amplifier. Its drain is XO, its gate is XI, and
 | XI | analog | crystal pin, core gate, slicer and detector input |
 | XO | analog | crystal pin, core drain, current-source output |
 | EN | input | high runs the IP, low powers it down; it may rise with VDD or be tied to it |
-| CLK | output | clock at the crystal frequency, VDD swing, low while READY is low, starting and stopping on whole cycles; for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
+| CLK | output | clock at the crystal frequency, VDD swing, valid while READY is high, starting and stopping on whole cycles, with at most one whole pulse after READY falls and one at power-up; for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 | READY | output | high once the crystal's amplitude has passed the detector's rising threshold and 1024 cycles have run; low within 20 us of EN falling or of the amplitude falling below the detector's falling threshold |
 
 CLK is valid while READY is high (see READY).
@@ -145,7 +145,7 @@ A flop without reset (the clock gate's enable) can power up set. If it does whil
 
 ## Power-down
 
-EN low holds the reference's lines at their off rails, takes the supply from the start-up follower, switches off the header that feeds xo_ref and xo_isrc, and switches the detector's branches off. The logic clears READY at once, lets the slicer run until the clock gate has closed on the next falling edge of its clock, and then turns it off with its output low, so that CLK's last pulse is whole. EN low also resets the logic, and EN may be tied to VDD.
+EN low holds the reference's lines at their off rails, takes the supply from the start-up follower, switches off the header that feeds xo_ref and xo_isrc, and switches the detector's branches off. The logic clears READY at once, lets the slicer run until the clock gate has closed on the next falling edge of its clock, and then turns it off with its output low, so that CLK's last pulse is whole. CLK can therefore give one pulse after READY has fallen. EN low also resets the logic, and EN may be tied to VDD.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | fs_hot | Limit |
 |---|---|---|---|---|---|---|

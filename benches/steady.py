@@ -10,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+import buildup  # noqa: E402
 import xomeasure as xm  # noqa: E402
 from spicerun import SPICEINIT, SimulationError, bench_head, simulate  # noqa: E402
 
@@ -19,14 +20,14 @@ PERIOD_S = 1 / 16e6
 # 15.9987494 MHz, rounded to 1 Hz
 REFERENCE_HZ = 15.998749e6
 
-# The first run starts from the circuit's own operating point, and its pin bias recovers
-# through Rb with a time constant near 2.5 us, so it measures after 200 cycles. A steady run
-# whose pins are held at the means of the run before starts within a few mV of them: in
-# freq's runs at tt and ff_hot the envelope rate after 50 cycles was within 1.6 1/s of its
-# value after 200. The slicer's coupling settles more slowly, and over cycles 50 to 150 CLK
-# ran up to 1.2 ppm off the motional current against 0.1 ppm over 200 to 300, so every freq
-# run keeps the 200 cycles.
-CYCLES = {"own": 300, "held": 150}
+# Every run holds the pins near their oscillating means through the operating point, and
+# they recover through Rb with a time constant near 2.5 us. From the means of the run before,
+# a steady run starts within a few mV of them: in freq's runs at tt and ff_hot the envelope
+# rate after 50 cycles was within 1.6 1/s of its value after 200. The slicer's coupling
+# settles more slowly, and over cycles 50 to 150 CLK ran up to 1.2 ppm off the motional
+# current against 0.1 ppm over 200 to 300, so freq's runs keep the 200 cycles, and freq
+# measures its last search run.
+CYCLES = {"steady": 150, "freq": 300}
 MEASURED_CYCLES = 100
 
 # Near equilibrium the envelope relaxes at a rate of at least Rm / (2 Lm), 1500 1/s, per
@@ -40,10 +41,12 @@ DRIFT_LIMIT_PCT = 100 * RATE_TOLERANCE * MEASURED_CYCLES * PERIOD_S
 
 # search
 # The motional current is preset at its peak, where the pins sit at their means, and the
-# pins are held through the operating point at the means of the run before. A run whose
-# pins then move further than this still carried a bias transient.
+# pins and the detector's peak are held through the operating point, in the first run at
+# the typical corner's means and then at the means of the run before. A run whose pins
+# then move further than this still carried a bias transient.
 SEARCH_RUNS = 6
 FIRST_CURRENT_A = 1.65e-3
+FIRST_PINS = (0.535, 0.535, 0.995)
 PIN_TOLERANCE_V = 0.01
 LARGEST_STEP = 1.5
 # relaxation rate of the first step, before two runs measure it
@@ -55,15 +58,15 @@ RELAXATION_SPAN = 0.01
 FOLLOW_PPM = 1.0
 
 
-# ngspice's own solver: KLU was about 20% faster on the detector's and the logic's
-# larger matrix, but its operating point failed at ss_cold
-OPTIONS = {
-    # ngspice's own step control, at most 200 ps; 100 ps moved the amplitude by
-    # 0.001% and the duty cycle by 0.0001 points at nearly twice the time
-    "steady": ("tran 200p {stop} {start}", "method=trap"),
-    # the trapezoidal rule at the step the xtalring bench checks for freq
-    "freq": ("tran 40p {stop} {start} 40p", "method=trap"),
-}
+# KLU takes about 18% less CPU than ngspice's own solver. Its operating point failed at
+# ss_cold from the circuit's own state, but with the pins held it converged at every corner.
+# ngspice's own step control, at most 200 ps: at tt a held run at 100 ps read the duty cycle
+# 0.05 points lower and the envelope 12 1/s faster, 0.45% of amplitude at equilibrium.
+# freq tightens the truncation-error control, because at the default CLK's edges came 20 ps
+# rms off a straight line against the motional current at tt, and at trtol=1 2 ps, for 27%
+# more CPU.
+TRAN = "tran 200p {stop} {start}"
+INTEGRATION = {"steady": "method=trap klu", "freq": "method=trap klu trtol=1"}
 
 VECTORS = {"im": "i(v.xxtal.vpre)", "clk": "v(clk)", "isup": "i(vsup)", "xi": "v(xi)", "xo": "v(xo)",
            "ready": "v(ready)", "hold": "v(xdetect.hold)"}
@@ -82,10 +85,9 @@ DETECTOR_RUNNING = {"xdetect.ready": "{vdd}", "xdetect.out1": "0", "xdetect.out2
 
 def presets(hold):
     """.ic lines of READY's state and of the detector above its threshold, its hold node at hold."""
-    lines = [".param running=1", f".include {READY_PRESETS}"]
-    if hold is not None:
-        held = dict(DETECTOR_RUNNING, **{"xdetect.hold": f"{hold:.6g}"})
-        lines.append(f".ic {' '.join(f'v({node})={level}' for node, level in held.items())}")
+    held = dict(DETECTOR_RUNNING, **{"xdetect.hold": f"{hold:.6g}"})
+    lines = [".param running=1", f".include {READY_PRESETS}",
+             f".ic {' '.join(f'v({node})={level}' for node, level in held.items())}"]
     return "\n".join(lines) + "\n"
 
 
@@ -146,7 +148,11 @@ def next_current(points):
 
 
 def relaxation_rate(points):
-    """Fall of the envelope rate per unit of ln(amplitude), from the two runs furthest apart, or None."""
+    """Fall of the envelope rate per unit of ln(amplitude), from the two settled runs furthest
+    apart, or None."""
+    points = [p for p in points if p.settled]
+    if not points:
+        return None
     low = min(points, key=lambda p: p.amplitude)
     high = max(points, key=lambda p: p.amplitude)
     if high.amplitude < low.amplitude * (1 + RELAXATION_SPAN):
@@ -154,14 +160,14 @@ def relaxation_rate(points):
     return (low.rate - high.rate) / np.log(high.amplitude / low.amplitude)
 
 
-def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS):
+def search(measure, first=FIRST_CURRENT_A, pins=FIRST_PINS, runs=SEARCH_RUNS):
     """Run of settled pins whose envelope is within the amplitude tolerance of equilibrium.
 
-    measure(current, pins) simulates from a motional current preset and pin means held through
-    the operating point (None for the circuit's own), and returns a Point.
+    measure(current, pins) simulates from a motional current preset with the pins and the
+    detector's peak held through the operating point, and returns a Point.
     """
     points = []
-    current, pins = first, None
+    current = first
     for _ in range(runs):
         point = measure(current, pins)
         points.append(point)
@@ -174,26 +180,24 @@ def search(measure, first=FIRST_CURRENT_A, runs=SEARCH_RUNS):
     raise SearchError(f"no run of settled pins within {RATE_TOLERANCE:g} 1/s of equilibrium in {runs} runs")
 
 
-def window(pins, bench):
+def window(bench):
     """Start and stop of the measured cycles of a run of the steady or freq command."""
-    cycles = CYCLES["held" if bench == "steady" and pins is not None else "own"]
+    cycles = CYCLES[bench]
     return (cycles - MEASURED_CYCLES) * PERIOD_S, cycles * PERIOD_S
 
 
 def deck(current, pins, mode, data_name, start, stop):
-    tran, options = OPTIONS[mode]
     vectors = " ".join(VECTORS.values())
-    held = "" if pins is None else f".ic v(xi)={pins[0]:.6g} v(xo)={pins[1]:.6g}\n"
-    held += presets(None if pins is None else pins[2])
+    held = f".ic v(xi)={pins[0]:.6g} v(xo)={pins[1]:.6g}\n" + presets(pins[2])
     head = bench_head(f"xo16m steady oscillation from a motional current of {current:.6g} A",
                       f"xxtal xi xo xtal_motional i0={current:.6g}")
     return head + f"""\
 {held}
-.option {options}
+.option {INTEGRATION[mode]}
 .save {vectors}
 
 .control
-{tran.format(stop=f"{stop:.6g}", start=f"{start:.6g}")}
+{TRAN.format(stop=f"{stop:.6g}", start=f"{start:.6g}")}
 wrdata {data_name} {vectors}
 let rm = @r.xxtal.rm[resistance]
 echo "$&rm" > {data_name}.rm
@@ -221,9 +225,9 @@ class Bench:
         self.cpu = 0.0
         self.runs = 0
 
-    def run(self, current, pins, mode, name):
-        start, stop = window(pins, self.mode)
-        self.cpu += simulate(self.folder, name, deck(current, pins, mode, f"{name}.txt", start, stop))
+    def run(self, current, pins, name):
+        start, stop = window(self.mode)
+        self.cpu += simulate(self.folder, name, deck(current, pins, self.mode, f"{name}.txt", start, stop))
         data = xm.load_wrdata(self.folder / f"{name}.txt", list(VECTORS))
         data["rm"] = resistance(self.folder / f"{name}.txt.rm")
         t = data["t"]
@@ -235,10 +239,9 @@ class Bench:
 
     def measure(self, current, pins):
         self.runs += 1
-        point = self.run(current, pins, "steady", f"search_{self.runs}")
-        held = "own operating point" if pins is None else f"pins held at {pins[0]:.4f} / {pins[1]:.4f} V"
-        print(f"search: preset {1e3 * current:.5g} mA, {held}; motional {1e3 * point.amplitude:.5g} mA, "
-              f"envelope {point.rate:+.4g} 1/s, pins {point.xi:.4f} / {point.xo:.4f} V", file=sys.stderr)
+        point = self.run(current, pins, f"search_{self.runs}")
+        print(f"search: preset {1e3 * current:.5g} mA, pins held at {pins[0]:.4f} / {pins[1]:.4f} V; "
+              f"motional {1e3 * point.amplitude:.5g} mA, envelope {point.rate:+.4g} 1/s, pins {point.xi:.4f} / {point.xo:.4f} V", file=sys.stderr)
         return point
 
 
@@ -277,8 +280,6 @@ def main(mode):
     else:
         print(f"relaxation rate: {relaxation:.4g} 1/s", file=sys.stderr)
 
-    if mode == "freq":
-        point = bench.run(point.current, point.pins, "freq", "freq")
     print(f"{mode}: preset {1e3 * point.current:.5g} mA after {bench.runs} search runs; cpu {bench.cpu:.0f} s",
           file=sys.stderr)
 
@@ -295,15 +296,19 @@ def main(mode):
     if not running(data, vdd, start, stop, mode):
         return 1
     if mode == "freq":
-        clock = xm.frequency_hz(t, clk, vdd / 2, start, stop)
-        motional = xm.frequency_hz(t, data["im"], 0.0, start, stop)
+        clock = xm.fitted_frequency_hz(t, clk, vdd / 2, start, stop)
+        motional = xm.fitted_frequency_hz(t, data["im"], 0.0, start, stop)
         follow = 1e6 * (clock / motional - 1)
         xm.emit("clk_follow_ppm", abs(follow))
         if abs(follow) > FOLLOW_PPM:
             print(f"freq: CLK runs {follow:+.3g} ppm off the motional current, more than {FOLLOW_PPM:g} ppm: "
                   "no figure", file=sys.stderr)
             return 1
-        xm.emit("freq_error_ppm", 1e6 * (clock / REFERENCE_HZ - 1))
+        # the trapezoidal rule slows a resonance by (w h)^2 / 12 at each step h, 34 ppm at
+        # 200 ps; CLK and the motional current alike, so only the figure is corrected
+        bias = buildup.step_bias(t, clock, start, stop)
+        xm.emit("step_bias_ppm", 1e6 * bias)
+        xm.emit("freq_error_ppm", 1e6 * (clock / (1 - bias) / REFERENCE_HZ - 1))
     else:
         supply = xm.window_mean(t, data["isup"], start, stop)
         xm.emit("duty_pct", xm.duty_pct(t, clk, vdd / 2, start, stop))
@@ -312,8 +317,8 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in OPTIONS:
-        sys.exit(f"usage: {sys.argv[0]} {'|'.join(OPTIONS)}")
+    if len(sys.argv) != 2 or sys.argv[1] not in INTEGRATION:
+        sys.exit(f"usage: {sys.argv[0]} {'|'.join(INTEGRATION)}")
     try:
         sys.exit(main(sys.argv[1]))
     except (SimulationError, SearchError, xm.MeasureError, KeyError) as error:

@@ -37,13 +37,15 @@ wrdata xtalring_reference.txt fload_hz rm lm
 destroy all
 
 * freq options
-* The trapezoidal rule slows the ring by (w h)^2 / 12, 3.0 ppm at 60 ps, so
-* freq must step at 40 ps or less (1.35 ppm).
-tran 40p 19u 0 40p
+* The trapezoidal rule slows the ring by (w h)^2 / 12, 34 ppm at 200 ps, which
+* freq removes over its own steps, and so does the post script here.
+option trtol=1
+tran 200p 19u 0
 wrdata xtalring_freqopt.txt i(v.xxtal.vpre)
 destroy all
 
 * growth options
+option trtol=7
 tran 45p 19u 0 45p
 wrdata xtalring_growthopt.txt i(v.xxtal.vpre)
 .endc

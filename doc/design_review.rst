@@ -37,11 +37,14 @@ comes from that CI run.
      - The trapezoidal rule slows a resonance by (w h)^2 / 12 and Gear-2 adds
        numerical loss, so freq and growth read wrong at ngspice's own steps.
      - blocker
-     - freq runs the trapezoidal rule at a step of at most 60 ps. growth runs
-       the trapezoidal rule at the step that its known-answer test passes.
+     - freq runs the trapezoidal rule at a 200 ps bound and removes its
+       slowing, the time-weighted mean of (w h)^2 / 12 over the measured
+       steps, from its figure. growth runs the trapezoidal rule at the step
+       that its known-answer test passes.
      - xtalring bench (rows ring_*)
-     - met: 1.35 ppm at 40 ps and 1.71 ppm at 45 ps, Rm within 0.001 ohm. A
-       60 ps step read 3.03 ppm, so freq steps at 40 ps
+     - met at tt: 0.0003 ppm at freq's 200 ps with the step bias removed and
+       1.71 ppm at growth's 45 ps, Rm within 0.006 ohm (``signoff sim
+       signoff/xo16m.toml xtalring --corner tt``, this revision)
    * - DR3
      - Near its final amplitude the envelope relaxes in about 660 us, so 300
        cycles from a wrong preset measure a drifting oscillation.

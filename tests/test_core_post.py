@@ -30,6 +30,10 @@ def write(path, t, *vectors):
     np.savetxt(path, np.column_stack(columns), fmt="%.12e")
 
 
+# (w h)^2 / 12 at 400 points a cycle
+STEP_BIAS = (2 * math.pi / 400) ** 2 / 12
+
+
 def ring(rate, frequency=F, cycles=120, points=400):
     t = np.linspace(0.0, cycles / F, cycles * points + 1)
     return t, 1e-6 * np.exp(rate * t) * np.sin(2 * math.pi * frequency * t)
@@ -42,9 +46,11 @@ def growth_folder(tmp_path, rneg, rm=RM):
     return tmp_path
 
 
-def ring_folder(tmp_path, frequency=F, rm_read=RM):
-    t, im = ring(-rm_read / (2 * LM), frequency)
+def ring_folder(tmp_path, frequency=F, rm_read=RM, slowed=True):
+    # where the bench removes the step bias, the ring is slowed by it, as the trapezoidal rule would
     for option in xtalring.OPTIONS:
+        bias = STEP_BIAS if slowed and option in xtalring.STEP_BIAS_REMOVED else 0.0
+        t, im = ring(-rm_read / (2 * LM), frequency * (1 - bias))
         write(tmp_path / f"xtalring_{option}.txt", t, im)
     write(tmp_path / "xtalring_reference.txt", np.array([16e6]), F, RM, LM)
     return tmp_path
@@ -92,6 +98,14 @@ def test_ring_frequency_error_and_sign(tmp_path):
     assert ppm == pytest.approx(-3.0, abs=0.05)
     ppm, _ = xtalring.ring_errors(ring_folder(tmp_path, frequency=F * (1 + 1.5e-6)), "growthopt")
     assert ppm == pytest.approx(1.5, abs=0.05)
+
+
+def test_ring_step_bias_removed_for_freq_alone(tmp_path):
+    folder = ring_folder(tmp_path, slowed=False)
+    ppm, _ = xtalring.ring_errors(folder, "freqopt")
+    assert ppm == pytest.approx(1e6 * STEP_BIAS, rel=0.01)
+    ppm, _ = xtalring.ring_errors(folder, "growthopt")
+    assert abs(ppm) < 0.02
 
 
 def test_ring_decay_error(tmp_path):

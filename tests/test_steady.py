@@ -14,11 +14,10 @@ import xomeasure as xm  # noqa: E402
 
 # synthetic oscillator
 # logistic envelope dA/dt = r (1 - A / A*) A from the preset current, and pins that
-# settle from their held level (or the operating point's) to their oscillating mean
+# settle from their held level to their oscillating mean
 RATE = 2500.0
 POINTS_PER_CYCLE = 64
 RM = 60.0
-PIN_OPERATING_V = 0.67
 PIN_OSCILLATING_V = 0.54
 PIN_TAU_S = 3e-6
 HOLD_REST_V = 0.4
@@ -48,9 +47,8 @@ def synthetic(current, pins, start, stop, equilibrium, duty=0.47, frequency=16e6
     # the detector's peak rises with the amplitude
     hold = HOLD_REST_V + HOLD_PER_A * amplitude
 
-    held = (PIN_OPERATING_V, PIN_OPERATING_V) if pins is None else pins
-    xi = PIN_OSCILLATING_V + (held[0] - PIN_OSCILLATING_V) * np.exp(-t / PIN_TAU_S)
-    xo = PIN_OSCILLATING_V + (held[1] - PIN_OSCILLATING_V) * np.exp(-t / PIN_TAU_S)
+    xi = PIN_OSCILLATING_V + (pins[0] - PIN_OSCILLATING_V) * np.exp(-t / PIN_TAU_S)
+    xo = PIN_OSCILLATING_V + (pins[1] - PIN_OSCILLATING_V) * np.exp(-t / PIN_TAU_S)
     return np.column_stack([t, im, t, clk, t, isup, t, xi, t, xo, t, ready, t, hold])
 
 
@@ -58,23 +56,24 @@ def parse(text):
     current = float(re.search(r"i0=(\S+)", text).group(1))
     held = re.search(r"^\.ic v\(xi\)=(\S+) v\(xo\)=(\S+)$", text, re.M)
     peak = re.search(r"v\(xdetect\.hold\)=(\S+)", text)
-    pins = None if held is None else (float(held.group(1)), float(held.group(2)), float(peak.group(1)))
+    pins = (float(held.group(1)), float(held.group(2)), float(peak.group(1)))
     stop, start = (float(x) for x in re.search(r"^tran \S+ (\S+) (\S+)", text, re.M).groups())
     return current, pins, start, stop
 
 
-# the run whose window each mode measures: steady's last search run holds its pins
-MEASURED = {"steady": "held", "freq": "own"}
+
+def step_bias(frequency):
+    """The trapezoidal rule's slowing at the synthetic step, (w h)^2 / 12."""
+    return (2 * np.pi * frequency * steady.PERIOD_S / POINTS_PER_CYCLE) ** 2 / 12
 
 
-def fake_simulator(equilibrium, final_only=False, **options):
+def fake_simulator(equilibrium, **options):
     runs = []
 
     def simulate(folder, name, text):
         current, pins, start, stop = parse(text)
         runs.append((name, current, pins, text))
-        chosen = options if not final_only or name in steady.OPTIONS else {}
-        record = synthetic(current, pins, start, stop, equilibrium, **chosen)
+        record = synthetic(current, pins, start, stop, equilibrium, **options)
         np.savetxt(folder / f"{name}.txt", record)
         (folder / f"{name}.txt.rm").write_text(f"{RM}\n")
         return 0.0
@@ -113,7 +112,7 @@ def test_later_runs_hold_the_pins_at_the_last_means(folder, monkeypatch):
     simulate, runs = fake_simulator(1.7e-3)
     monkeypatch.setattr(steady, "simulate", simulate)
     _, points = steady.search(steady.Bench("steady", folder).measure)
-    assert runs[0][2] is None and ".ic v(xi)" not in runs[0][3] and "v(xdetect.hold)=" not in runs[0][3]
+    assert runs[0][2] == pytest.approx(steady.FIRST_PINS)
     for before, (_, _, pins, _) in zip(points, runs[1:]):
         assert pins == pytest.approx((before.xi, before.xo, before.hold), abs=1e-5)
     assert points[-1].hold == pytest.approx(HOLD_REST_V + HOLD_PER_A * points[-1].amplitude, rel=1e-3)
@@ -133,8 +132,8 @@ def test_every_run_presets_ready(folder, monkeypatch):
 
 @pytest.mark.parametrize("mode", ["steady", "freq"])
 def test_ready_that_falls_gives_no_figure(folder, monkeypatch, capsys, mode):
-    # steady measures its last search run, so the fault is in every run there
-    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", ready_falls=(steady.CYCLES[MEASURED[mode]] - 40) * steady.PERIOD_S)
+    # each mode measures its last search run, so the fault is in every run
+    simulate, _ = fake_simulator(1.7e-3, ready_falls=(steady.CYCLES[mode] - 40) * steady.PERIOD_S)
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main(mode) != 0
     found = figures(capsys)
@@ -143,24 +142,36 @@ def test_ready_that_falls_gives_no_figure(folder, monkeypatch, capsys, mode):
 
 @pytest.mark.parametrize("mode", ["steady", "freq"])
 def test_missing_clock_cycle_gives_no_figure(folder, monkeypatch, capsys, mode):
-    simulate, _ = fake_simulator(1.7e-3, final_only=mode == "freq", clock_gap=(steady.CYCLES[MEASURED[mode]] - 29.7) * steady.PERIOD_S)
+    simulate, _ = fake_simulator(1.7e-3, clock_gap=(steady.CYCLES[mode] - 29.7) * steady.PERIOD_S)
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main(mode) != 0
     found = figures(capsys)
     assert "duty_pct" not in found and "freq_error_ppm" not in found
 
 
-def test_run_from_the_operating_point_is_never_taken(folder):
-    # the first run sits at equilibrium, but its pins were not held, so a second run follows
+def test_first_run_holds_the_typical_means():
+    # the first run sits at equilibrium with its pins where they were held: no second run
     calls = []
 
     def measure(current, pins):
         calls.append(pins)
-        return steady.Point(current, pins, current, 0.0, 0.54, 0.54, 0.62)
+        return steady.Point(current, pins, current, 0.0, pins[0], pins[1], pins[2])
 
     point, _ = steady.search(measure)
-    assert calls == [None, (0.54, 0.54, 0.62)]
-    assert point.pins == (0.54, 0.54, 0.62)
+    assert calls == [steady.FIRST_PINS]
+    assert point.current == steady.FIRST_CURRENT_A
+
+
+def test_pins_that_moved_in_the_first_run_are_held_again():
+    calls = []
+
+    def measure(current, pins):
+        calls.append(pins)
+        return steady.Point(current, pins, current, 0.0, 0.58, 0.58, 1.1)
+
+    point, _ = steady.search(measure)
+    assert calls == [steady.FIRST_PINS, (0.58, 0.58, 1.1)]
+    assert point.pins == (0.58, 0.58, 1.1)
 
 
 @pytest.mark.parametrize("moved", [0.011, -0.011])
@@ -174,7 +185,7 @@ def test_measured_rate_has_the_sign_and_size_of_the_envelope(folder, monkeypatch
     # 10% above equilibrium the logistic envelope decays at about RATE / 11
     simulate, _ = fake_simulator(1.5e-3)
     monkeypatch.setattr(steady, "simulate", simulate)
-    point = steady.Bench("steady", folder).measure(1.65e-3, None)
+    point = steady.Bench("steady", folder).measure(1.65e-3, steady.FIRST_PINS)
     assert point.rate == pytest.approx(-RATE * 0.1 / 1.1, rel=0.15)
     assert point.amplitude == pytest.approx(1.65e-3, rel=0.05)
     assert point.xi == pytest.approx(PIN_OSCILLATING_V, abs=0.002)
@@ -210,16 +221,26 @@ def test_search_gives_up_after_its_runs():
 
 # relaxation and tolerances
 
+def settled(amplitude, rate):
+    return steady.Point(amplitude, (0.5, 0.5, 1.0), amplitude, rate, 0.5, 0.5, 1.0)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_relaxation_rate_known(order):
-    points = [steady.Point(1.6e-3, None, 1.6e-3, 2700 * np.log(1.7 / 1.6), 0.5, 0.5),
-              steady.Point(1.8e-3, None, 1.8e-3, 2700 * np.log(1.7 / 1.8), 0.5, 0.5)][::order]
+    points = [settled(1.6e-3, 2700 * np.log(1.7 / 1.6)), settled(1.8e-3, 2700 * np.log(1.7 / 1.8))][::order]
     assert steady.relaxation_rate(points) == pytest.approx(2700.0, rel=1e-9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_relaxation_rate_skips_runs_whose_pins_moved(order):
+    moved = steady.Point(1.4e-3, (0.5, 0.5, 1.0), 1.4e-3, 9000.0, 0.53, 0.5, 1.0)
+    points = [moved, settled(1.6e-3, 2700 * np.log(1.7 / 1.6)), settled(1.8e-3, 2700 * np.log(1.7 / 1.8))][::order]
+    assert steady.relaxation_rate(points) == pytest.approx(2700.0, rel=1e-9)
+    assert steady.relaxation_rate([moved]) is None
+
+
 def test_relaxation_rate_needs_a_span():
-    points = [steady.Point(1.7e-3, None, 1.700e-3, 5.0, 0.5, 0.5),
-              steady.Point(1.7e-3, None, 1.705e-3, -5.0, 0.5, 0.5)]
+    points = [settled(1.700e-3, 5.0), settled(1.705e-3, -5.0)]
     assert steady.relaxation_rate(points) is None
 
 
@@ -249,24 +270,29 @@ def test_steady_figures(folder, monkeypatch, capsys, duty):
     assert found["drive_uw"] == pytest.approx(1e6 * RM * found["motional_ma"] ** 2 * 1e-6 / 2, rel=1e-4)
     assert found["drive_uw"] == pytest.approx(86.7, rel=0.02)
     assert all(name.startswith("search_") for name, *_ in runs)
+    assert all(".option method=trap klu\n" in text for *_, text in runs)
 
 
 def test_freq_figure_and_options(folder, monkeypatch, capsys):
-    simulate, runs = fake_simulator(1.7e-3, frequency=steady.REFERENCE_HZ * (1 - 20e-6))
+    # a run slowed by the trapezoidal rule at its step reads 20 ppm low once the bias is removed
+    slowed = steady.REFERENCE_HZ * (1 - 20e-6)
+    for _ in range(4):
+        slowed = steady.REFERENCE_HZ * (1 - 20e-6) * (1 - step_bias(slowed))
+    simulate, runs = fake_simulator(1.7e-3, frequency=slowed)
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main("freq") == 0
     found = figures(capsys)
+    assert found["step_bias_ppm"] == pytest.approx(1e6 * step_bias(slowed), rel=1e-3)
     assert found["freq_error_ppm"] == pytest.approx(-20.0, abs=0.1)
     assert found["clk_follow_ppm"] < 0.1
-    final = runs[-1][3]
-    assert runs[-1][0] == "freq" and "method=trap" in final and re.search(r"^tran 40p \S+ \S+ 40p", final, re.M)
-    assert runs[-1][1:3] == runs[-2][1:3]
-    assert all(" 40p" not in text for _, _, _, text in runs[:-1])
+    assert all(name.startswith("search_") for name, *_ in runs)
+    for *_, text in runs:
+        assert ".option method=trap klu trtol=1\n" in text and re.search(r"^tran 200p \S+ \S+$", text, re.M)
 
 
 @pytest.mark.parametrize("ppm", [3.0, -3.0])
 def test_clock_off_the_oscillation_gives_no_freq_figure(folder, monkeypatch, capsys, ppm):
-    simulate, _ = fake_simulator(1.7e-3, final_only=True, clock_ppm=ppm)
+    simulate, _ = fake_simulator(1.7e-3, clock_ppm=ppm)
     monkeypatch.setattr(steady, "simulate", simulate)
     assert steady.main("freq") != 0
     found = figures(capsys)
@@ -275,12 +301,15 @@ def test_clock_off_the_oscillation_gives_no_freq_figure(folder, monkeypatch, cap
 
 
 def test_drifting_freq_run_gives_no_figure(folder, monkeypatch, capsys):
-    simulate, _ = fake_simulator(1.7e-3, final_only=True, drift=0.001)
+    # a search that settled on a run whose envelope drifts 0.1% over its 300 cycles
+    simulate, _ = fake_simulator(1.7e-3, drift=0.001)
     monkeypatch.setattr(steady, "simulate", simulate)
+    bench = steady.Bench("freq", folder)
+    point = bench.run(1.7e-3, (PIN_OSCILLATING_V, PIN_OSCILLATING_V, HOLD_REST_V + HOLD_PER_A * 1.7e-3), "search_1")
+    monkeypatch.setattr(steady, "search", lambda measure: (point, [point]))
     assert steady.main("freq") != 0
     found = figures(capsys)
-    # the planted drift, plus at most the relaxation that the search accepted
-    assert found["drift_pct"] == pytest.approx(0.1 * steady.MEASURED_CYCLES / steady.CYCLES["own"], abs=steady.DRIFT_LIMIT_PCT)
+    assert found["drift_pct"] == pytest.approx(0.1 * steady.MEASURED_CYCLES / steady.CYCLES["freq"], rel=0.05)
     assert "freq_error_ppm" not in found
 
 
@@ -289,7 +318,7 @@ def test_drifting_freq_run_gives_no_figure(folder, monkeypatch, capsys):
 def test_missing_output_fails(folder, monkeypatch):
     monkeypatch.setattr(steady, "simulate", lambda folder, name, text: 0.0)
     with pytest.raises(xm.MeasureError):
-        steady.Bench("steady", folder).measure(1.5e-3, None)
+        steady.Bench("steady", folder).measure(1.5e-3, steady.FIRST_PINS)
 
 
 @pytest.mark.parametrize("content", ["0 1e-3\n1e-9 nan\n", "0 1e-3\ntran simulation aborted\n", "0 1e-3 0\n"])
@@ -301,7 +330,7 @@ def test_garbled_output_fails(folder, monkeypatch, content):
 
     monkeypatch.setattr(steady, "simulate", simulate)
     with pytest.raises(xm.MeasureError):
-        steady.Bench("steady", folder).measure(1.5e-3, None)
+        steady.Bench("steady", folder).measure(1.5e-3, steady.FIRST_PINS)
 
 
 @pytest.mark.parametrize("content", [None, "", "sixty\n", "-60\n"])
@@ -315,7 +344,7 @@ def test_bad_motional_resistance_fails(folder, monkeypatch, content):
 
     monkeypatch.setattr(steady, "simulate", simulate)
     with pytest.raises(xm.MeasureError):
-        steady.Bench("steady", folder).measure(1.5e-3, None)
+        steady.Bench("steady", folder).measure(1.5e-3, steady.FIRST_PINS)
 
 
 def test_short_output_fails(folder, monkeypatch):
@@ -327,14 +356,14 @@ def test_short_output_fails(folder, monkeypatch):
 
     monkeypatch.setattr(steady, "simulate", simulate)
     with pytest.raises(xm.MeasureError):
-        steady.Bench("steady", folder).measure(1.5e-3, None)
+        steady.Bench("steady", folder).measure(1.5e-3, steady.FIRST_PINS)
 
 
 @pytest.mark.parametrize("mode, cycles", [("steady", 150), ("freq", 300)])
-def test_held_runs_of_steady_are_shorter(folder, monkeypatch, mode, cycles):
-    simulate, runs = fake_simulator(1.7e-3)
+def test_runs_of_steady_are_shorter(folder, monkeypatch, mode, cycles):
+    simulate, runs = fake_simulator(1.5e-3)
     monkeypatch.setattr(steady, "simulate", simulate)
     steady.main(mode)
     stops = [parse(text)[3] for *_, text in runs]
-    assert stops[0] == pytest.approx(300 * steady.PERIOD_S)
-    assert all(stop == pytest.approx(cycles * steady.PERIOD_S) for stop in stops[1:])
+    assert len(stops) >= 2
+    assert all(stop == pytest.approx(cycles * steady.PERIOD_S) for stop in stops)

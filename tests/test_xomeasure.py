@@ -32,6 +32,31 @@ def test_frequency_half_rate_caught():
     assert xm.frequency_hz(T, slow, 0.7, 2 / F, 38 / F) == pytest.approx(F / 2, rel=1e-6)
 
 
+def test_fitted_frequency_known():
+    assert xm.fitted_frequency_hz(T, sine(), 0.7, 2 / F, 38 / F) == pytest.approx(F, rel=1e-6)
+    slow = 0.7 + 0.5 * np.sin(math.pi * F * T)
+    assert xm.fitted_frequency_hz(T, slow, 0.7, 2 / F, 38 / F) == pytest.approx(F / 2, rel=1e-6)
+
+
+def test_fitted_frequency_averages_crossing_errors():
+    # the last of 40 crossings 1% of a period late: the first-to-last mean reads 250 ppm
+    # slow, the fitted line about 6 / 40^2 of 1%, 37 ppm
+    t = np.arange(0.0, 41 / F, 1 / (400 * F))
+    v = np.sin(2 * math.pi * F * t)
+    late = t > 39.5 / F
+    v[late] = np.sin(2 * math.pi * F * (t[late] - 0.01 / F))
+    assert xm.frequency_hz(t, v, 0.0, 0.5 / F, 40.5 / F) == pytest.approx(F * (1 - 250e-6), rel=10e-6)
+    fitted = xm.fitted_frequency_hz(t, v, 0.0, 0.5 / F, 40.5 / F)
+    assert fitted == pytest.approx(F * (1 - 37e-6), rel=5e-6)
+
+
+def test_fitted_frequency_needs_three_rises():
+    with pytest.raises(xm.MeasureError):
+        xm.fitted_frequency_hz(T, sine(), 0.7, 2 / F, 3.5 / F)
+    with pytest.raises(xm.MeasureError):
+        xm.fitted_frequency_hz(T, np.full_like(T, 0.7), 0.7, 2 / F, 38 / F)
+
+
 # duty cycle
 
 @pytest.mark.parametrize("duty", [0.3, 0.62])

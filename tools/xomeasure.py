@@ -150,6 +150,18 @@ def frequency_hz(t, v, level, t_start, t_stop):
     return (rise.size - 1) / (rise[-1] - rise[0])
 
 
+def fitted_frequency_hz(t, v, level, t_start, t_stop):
+    """Frequency from a least-squares line through the rising crossings in the window
+    against their count, so that an error in the time of each crossing averages out."""
+    t, v = _arrays(t, v)
+    t, v = _window(t, v, t_start, t_stop)
+    rise = crossings(t, v, level, rising=True)
+    if rise.size < 3:
+        raise MeasureError("fewer than three rising crossings in the window")
+    period, _ = np.polyfit(np.arange(rise.size), rise, 1)
+    return float(1.0 / period)
+
+
 def cycle_amplitudes(t, v, t_start, t_stop):
     """Half peak-to-peak of each cycle between rising crossings of the mean."""
     t, v = _arrays(t, v)

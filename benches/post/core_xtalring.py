@@ -5,10 +5,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+import buildup  # noqa: E402
 import xomeasure as xm  # noqa: E402
 
 SKIP_S = 0.5e-6
 OPTIONS = ("freqopt", "growthopt")
+# freq removes the trapezoidal rule's slowing over its own steps, so its ring is read so too
+STEP_BIAS_REMOVED = ("freqopt",)
 
 
 def ring_errors(folder, option):
@@ -18,6 +21,8 @@ def ring_errors(folder, option):
     data = xm.load_wrdata(folder / f"xtalring_{option}.txt", ["im"])
     t, im = data["t"], data["im"]
     frequency = xm.frequency_hz(t, im, 0.0, SKIP_S, t[-1])
+    if option in STEP_BIAS_REMOVED:
+        frequency /= 1 - buildup.step_bias(t, frequency, SKIP_S, t[-1])
     tc, amplitude = xm.cycle_amplitudes(t, im, SKIP_S, t[-1])
     rm_read = -2.0 * lm * xm.growth_rate(tc, amplitude)
     return (frequency / fload - 1.0) * 1e6, rm_read - rm

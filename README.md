@@ -204,8 +204,8 @@ Benches are plain ngspice decks in benches/, except steady, freq, headroom and m
 |---|---|---|
 | rneg | .ac at 16 MHz, motional branch removed, C0 and loads in place | -Re(Z) between the pins |
 | growth | motional capacitor preset small, 300 cycles, trapezoidal rule at 45 ps | 2 Lm ln(A2/A1) / (t2 - t1) + Rm |
-| steady | runs of 300 cycles from a motional current preset at its peak, the pins held at the last run's means, until a run's envelope is within 1% of equilibrium; its last 100 cycles measured | duty cycle, supply current, motional current, drive level, envelope drift |
-| freq | as steady, then one run of 300 cycles from the same preset with the trapezoidal rule at 40 ps | error against 15.998749 MHz, CLK against the motional current |
+| steady | runs of 150 cycles from a motional current preset at its peak, the pins and the detector's peak held at the typical corner's means and then at the last run's, until a run's envelope is within 1% of equilibrium; its last 100 cycles measured | duty cycle, supply current, motional current, drive level, envelope drift |
+| freq | as steady, with runs of 300 cycles and trtol=1 | error against 15.998749 MHz with the trapezoidal rule's slowing over the run's steps removed, CLK against the motional current |
 | linereg | supply ramped to 1.62 V, then stepped to 1.98 V | core current change |
 | startup | 0 to VDD in 10 us from all nodes at 0 | core current error from 20 us against a running copy in the same deck, and the time it enters 10% |
 | refstart | 0 to VDD in 1 ms | reference current error 20 us after the ramp, against a running copy |
@@ -213,7 +213,7 @@ Benches are plain ngspice decks in benches/, except steady, freq, headroom and m
 | rout | XO held 300 mV below VDD, .dc | output resistance of xo_isrc |
 | ripple | 50 mV of 2 MHz on VDD, Gear integration | core current ripple |
 | slicer | the slicer alone at 0.2, 0.5 and 1.0 V of 16 MHz sine | duty cycle |
-| xtalring | the crystal and loads alone, ringing at freq's and growth's step | frequency and decay errors against the analytic values |
+| xtalring | the crystal and loads alone, ringing at freq's and growth's options | frequency and decay errors against the analytic values, freq's with the step bias removed |
 | pincap | the IP without xo_cload at its operating point, .ac | each pin's own capacitance |
 | headroom | operating point, every transistor of xo_ref and xo_isrc read from the netlist simulated | least VDS - max(VDS,sat, 4 kT/q) |
 | refnodeset | each degenerate state of the reference held through the operating point, then released for 30 us | worst reference current error |
@@ -229,7 +229,7 @@ Benches are plain ngspice decks in benches/, except steady, freq, headroom and m
 | reset | command: Icarus on the flow's netlist with the kit's cell models, started with the clock high and every flop and latch unknown | unknown outputs, READY's edge, whole CLK pulses |
 | flow | command: the flow's reports | routing and antenna violations, worst slacks at the slow and fast corners with a 5% derate |
 
-Every bench that holds the whole IP ties EN to VDD unless it drives EN, and holds the logic from benches/lib. The benches that start the IP (startup, restart, offcurrent) hold the whole logic. steady, freq, growth and the short benches hold xo_ready_run, the cells that switch while READY is high (the synchroniser, the READY and enable flops, both clock gates and the gates that make the reset and the slicer's switches), because the counter is idle once READY is high and its clock gate shut; steady and freq print this. steady and freq preset READY's state on the flops' storage nodes, and the detector's peak on its hold node from the mean of the run before, as the pins are, because the motional current steps in at t = 0 and a detector at rest would clear READY. They give no figure unless READY stayed above VDD/2 and CLK rose once in every motional cycle of the measured window.
+Every bench that holds the whole IP ties EN to VDD unless it drives EN, and holds the logic from benches/lib. The benches that start the IP (startup, restart, offcurrent) hold the whole logic. steady, freq, growth and the short benches hold xo_ready_run, the cells that switch while READY is high (the synchroniser, the READY and enable flops, both clock gates and the gates that make the reset and the slicer's switches), because the counter is idle once READY is high and its clock gate shut; steady and freq print this. steady and freq preset READY's state on the flops' storage nodes, and the detector's peak on its hold node as the pins are, at the typical corner's means in the first run and at the means of the run before in later ones, because the motional current steps in at t = 0 and a detector at rest would clear READY. They give no figure unless READY stayed above VDD/2 and CLK rose once in every motional cycle of the measured window.
 
 A steady run counts only when its envelope grows or decays at under 15 1/s, which is 1% of amplitude at the slowest relaxation that a current-limited core allows (Rm / 2 Lm, 1500 1/s), and its pins stayed within 10 mV of the levels they were held at. The drift limit is set the same way, 0.0094% over the 100 measured cycles, and no figure is given when the relaxation rate measured between the search runs is slower. freq gives no figure unless CLK's frequency over the measured cycles agrees with the motional current's within 1 ppm.
 
@@ -250,7 +250,7 @@ CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BE
 | linereg | 12.6 | isrcnodeset | 6.7 | isrcloop | 4.4 |
 | refloop | 4.3 | rout | 4.0 | | |
 
-The steady and freq runs each spent 371 s of this in their three search runs. With EN, the detector and the running logic in them, a step costs about 3.5 times as much (doc/failures/ci-time.md). At ss_cold, on b11b123, one steady run took 1321 s of CPU and one freq run 3255 s, with three search runs each. steady's search runs whose pins are held at the means of the run before now measure after 50 cycles in place of 200, and on 0c92659 steady at ss_cold took 857 s. freq keeps 300-cycle runs, because the slicer's coupling needs them before CLK follows the motional current within 1 ppm. The time-outs of steady, freq and growth, and of every bench that holds the whole IP, are set from such runs with room for CI's load. The clean-clone CI run of commit 036f6f0 on this machine's 8 cores (`.ci/run` with an empty HOME, `make test` and all four configurations, with the model bench and the four fault entries) took 1427 s of wall time (23.8 minutes) and 8599 s of CPU time (8534 s user, 65 s system). Its xo16m table is the same, figure for figure, as that of the run of e5df1a4 quoted above.
+The steady and freq runs each spent 371 s of this in their three search runs. With EN, the detector and the running logic in them, a step costs about 3.5 times as much (doc/failures/ci-time.md). At ss_cold, on b11b123, one steady run took 1321 s of CPU and one freq run 3255 s, with three search runs each. steady's search runs whose pins are held at the means of the run before now measure after 50 cycles in place of 200, and on 0c92659 steady at ss_cold took 857 s. freq keeps 300-cycle runs, because the slicer's coupling needs them before CLK follows the motional current within 1 ppm. Every search run now holds the pins, the first at the typical corner's means, with KLU as the solver, and freq runs at steady's 200 ps bound with trtol=1 and removes the trapezoidal rule's slowing from its figure, so it measures its last search run and its 40 ps run is gone (doc/failures/ci-time.md). The time-outs of steady, freq and growth, and of every bench that holds the whole IP, are set from such runs with room for CI's load. The clean-clone CI run of commit 036f6f0 on this machine's 8 cores (`.ci/run` with an empty HOME, `make test` and all four configurations, with the model bench and the four fault entries) took 1427 s of wall time (23.8 minutes) and 8599 s of CPU time (8534 s user, 65 s system). Its xo16m table is the same, figure for figure, as that of the run of e5df1a4 quoted above.
 
 The design review of the plan and of its revisions is kept in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
 

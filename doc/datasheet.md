@@ -171,7 +171,7 @@ The rising figure is the highest amplitude at which amp_ok rises on the two ramp
 
 ## Frequency
 
-The frequency is measured over the last 100 of 300 cycles of steady oscillation with the trapezoidal rule at 40 ps, against the crystal's resonance with a 10 pF load, 15.998749 MHz. It lies within -16.1 and +6.3 ppm over the corners (run P). CLK follows the motional current within 0.16 ppm. The model's frequency at the end of its records agrees with these within 0.5 ppm at every corner (run B, corrected for its step).
+The frequency is measured over the last 100 of 300 cycles of steady oscillation, against the crystal's resonance with a 10 pF load, 15.998749 MHz. The trapezoidal rule runs at a 200 ps bound with trtol=1, and its slowing, the time-weighted mean of (w h)^2 / 12 over the steps taken (about 33 ppm), is removed. Run P stepped at 40 ps without that correction, which reads about 1.3 ppm low, and found the frequency within -16.1 and +6.3 ppm over the corners. CLK follows the motional current within 0.16 ppm. The model's frequency at the end of its records agrees with these within 0.5 ppm at every corner (run B, corrected for its step).
 
 Scaling both load capacitors up by 1% lowers the frequency by 1.11 to 1.18 ppm (run B). The MIM capacitors' own spread moves the frequency by the same factor per percent, and it is already inside the frequency figures, because ss_cold and ss_hot run with cap high and ff_hot with cap low.
 

@@ -13,4 +13,4 @@ steady and freq had been given `.option klu` for speed. The same deck's operatin
 
 ## Fix
 
-steady and freq use ngspice's own solver again (growth, which runs at tt only, keeps KLU, and its operating point converged there in CI). Every bench that holds the whole IP got a time-out with room for CI's load, in xo16m's configuration and in the drawn blocks' own.
+steady and freq use ngspice's own solver again (growth, which runs at tt only, keeps KLU, and its operating point converged there in CI). Later every steady and freq run held the pins through the operating point, from which KLU converged at every corner, so they took KLU back (doc/failures/ci-time.md). Every bench that holds the whole IP got a time-out with room for CI's load, in xo16m's configuration and in the drawn blocks' own.

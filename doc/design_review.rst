@@ -42,9 +42,9 @@ comes from that CI run.
        steps, from its figure. growth runs the trapezoidal rule at the step
        that its known-answer test passes.
      - xtalring bench (rows ring_*)
-     - met at tt: 0.0003 ppm at freq's 200 ps with the step bias removed and
-       1.71 ppm at growth's 45 ps, Rm within 0.006 ohm (``signoff sim
-       signoff/xo16m.toml xtalring --corner tt``, this revision)
+     - met: 0.0004 ppm at most at freq's 200 ps with the step bias removed
+       and 1.71 ppm at growth's 45 ps, Rm within 0.007 ohm (CI run of
+       485bddc)
    * - DR3
      - Near its final amplitude the envelope relaxes in about 660 us, so 300
        cycles from a wrong preset measure a drifting oscillation.
@@ -263,19 +263,20 @@ xo_core extracted, unless it names another run.
        run's means, so the slicer starts settled. freq gives no figure
        unless CLK follows the motional current within 1 ppm.
      - freq (clk_follow_ppm), tests/test_steady.py
-     - met: CLK follows the motional current within 0.16 ppm at every corner; frequency -16.1 to +6.3 ppm
+     - met: CLK follows the motional current within 0.58 ppm at every corner; frequency -14.97 to +7.85 ppm (CI run of 485bddc)
    * - FC9
      - steady's search settled 3% above the equilibrium amplitude at tt,
        because it read the slope while the pin bias still recovered, and the
        0.5% drift limit could not see it.
      - major
-     - The same presets remove the bias transient. Every run is 300 cycles
-       read over its last 100, a run counts only when its envelope is within
+     - The same presets remove the bias transient. steady's runs are 150
+       cycles and freq's 300, each read over its last 100, a run counts only
+       when its pins stayed within 10 mV and its envelope is within
        1% of equilibrium at the slowest relaxation (15 1/s), and the drift
        limit follows from the same rule (0.0094%). No figure is given when
-       the relaxation measured between runs is slower than 1500 1/s.
+       the relaxation measured between settled runs is slower than 1500 1/s.
      - steady and freq (drift_pct), tests/test_steady.py
-     - met: the envelope drifts 0.0053% at most over the measured cycles (freq at ff_hot), against 0.0094%
+     - met: the envelope drifts 0.0052% at most over the measured cycles (steady at ss_cold), against 0.0094% (CI run of 485bddc)
 
 Review of the regulated source
 ------------------------------
@@ -350,7 +351,7 @@ The revision that adds EN, READY, the gated CLK, the amplitude detector
 xo_detect and the logic xo_ready was reviewed before it was built, and the
 first command of the README was tried on a clean clone as a new user would.
 The six findings are below. Each result names its run: the whole
-``.ci/run`` of this revision on a clean clone of commit cec933d (run CI), with xo_ref,
+``.ci/run`` of this revision on a clean clone of commit 485bddc (run CI), with xo_ref,
 xo_isrc and xo_core extracted and the other blocks as schematics, or a
 one-bench run named in the row.
 
@@ -373,22 +374,22 @@ one-bench run named in the row.
        .ci/run runs ``make run`` on its clean checkout before ``make test``.
      - .ci/run
      - met: run CI ran ``make run`` first (rneg 591.0 ohm, growth
-       591.0 ohm, duty cycle 49.38%, supply 317.5 uA at tt) and then
-       ``make test`` (348 tests passed)
+       591.0 ohm, duty cycle 49.39%, supply 317.5 uA at tt) and then
+       ``make test`` (355 tests passed)
    * - BR1
      - The detector at rest clears the preset READY at t = 0 of every
        steady and freq run, so CLK stops and duty cycle and frequency give
        no figure.
      - blocker
      - steady and freq preset READY's state on the flops' storage nodes and
-       the detector's hold node, comparator and output from the run before,
-       as the pins are, and give no figure unless READY stays high and CLK
-       rises once in every measured motional cycle.
+       the detector's comparator and output, hold its hold node as they hold
+       the pins, and give no figure unless READY stays high and CLK rises
+       once in every measured motional cycle.
      - steady and freq at every corner, tests/test_steady.py
      - met: steady at tt held READY at 1.799 V or more and CLK rose once in
        every one of the 99 measured motional cycles (``signoff sim
        signoff/xo16m.toml steady --corner tt`` on 9cc7e08); in run CI the
-       duty cycle reads 48.05 to 49.66% over the corners and samples
+       duty cycle reads 48.05 to 49.65% over the corners and samples
    * - BR2
      - An asynchronous clear on the clock gate's enable cuts a CLK pulse
        short when it lands in the 0.1 to 0.35 ns in which the gate's latch
@@ -443,9 +444,9 @@ one-bench run named in the row.
      - the CPU time of steady and freq at ss_cold, the CI time
      - met in part: the counter is left out and its absence printed, but
        EN, the detector and the running logic make a step cost about 3.5
-       times as much, so one steady run took 857 s and one freq run 3255 s
-       of CPU at ss_cold, and run CI took 110 minutes on 8 cores against
-       the 30 minutes aimed at, which stays on the pending list
+       times as much, so steady took 1068 s and freq 1932 s of CPU at
+       ss_cold in run CI, which took 76 minutes on 8 cores against the 30
+       minutes aimed at, and that stays on the pending list
        (doc/failures/ci-time.md)
    * - BR6
      - The ports tables promised CLK low while READY is low, but one whole

@@ -74,7 +74,7 @@ In signoff/xo16m.toml each drawn block has its layout, so every row there simula
 
 ## Results
 
-The figures of this revision come from the clean-clone CI run of commit cec933d (`.ci/run` with an empty HOME on this machine), with xo_ref, xo_isrc and xo_core extracted and xo_cload, xo_slicer, xo_enable, xo_detect and the logic's standard cells as schematics. The table below is the one its `signoff run signoff/xo16m.toml` wrote (build/signoff/xo16m/spec/table.md). All 48 items of the spec check were met, in 6022 s of that check's wall time. The fault check caught all 8 entries in 501 s, and the configuration ended SIGNOFF PASS. xo_ref's, xo_isrc's and xo_core's configurations ended SIGNOFF PASS. The whole run took 110 minutes (6598 s) of wall time and 701 minutes of CPU, while a transistor-level record ran on one of the eight cores beside it.
+The figures of this revision come from the clean-clone CI run of commit 485bddc (`.ci/run` with an empty HOME on this machine), with xo_ref, xo_isrc and xo_core extracted and xo_cload, xo_slicer, xo_enable, xo_detect and the logic's standard cells as schematics. The table below is the one its `signoff run signoff/xo16m.toml` wrote (build/signoff/xo16m/spec/table.md). All 48 items of the spec check were met, in 3995 s of that check's wall time. The fault check caught all 8 entries in 481 s, and the configuration ended SIGNOFF PASS. xo_ref's, xo_isrc's and xo_core's configurations ended SIGNOFF PASS. The whole run took 76 minutes (4558 s) of wall time and 536 minutes of CPU.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,10 +82,10 @@ The figures of this revision come from the clean-clone CI run of commit cec933d 
 | Negative resistance under device mismatch | at least 300 | 423.66 | ohm | ss_hot sample 11 | 423.66 | 607.8 | met on the schematic |
 | Quiescent core current change from 1.62 to 1.98 V | at most 1.5 | 0.79029 | % | ss_cold | 0.52854 | 0.79029 | met on the schematic |
 | Core current error from 20 us after the start of a 10 us supply ramp | at most 10 | 0.037129 | % | ss_cold | 0.0051349 | 0.037129 | met on the schematic |
-| Clock duty cycle, steady oscillation | at least 45, at most 55 | 48.046 | % | ss_cold | 48.046 | 49.628 | met on the schematic |
-| Clock duty cycle under device mismatch | at least 45, at most 55 | 49.151 | % | tt sample 5 | 49.151 | 49.66 | met on the schematic |
-| Supply current, steady oscillation | at most 400 | 317.47 | uA | tt | 317.47 | 317.47 | met on the schematic |
-| Clock frequency against the crystal's resonance with a 10 pF load | at least -30, at most 30 | -16.448 | ppm | ss_hot | -16.448 | 6.4418 | met on the schematic |
+| Clock duty cycle, steady oscillation | at least 45, at most 55 | 48.049 | % | ss_cold | 48.049 | 49.642 | met on the schematic |
+| Clock duty cycle under device mismatch | at least 45, at most 55 | 49.141 | % | tt sample 5 | 49.141 | 49.651 | met on the schematic |
+| Supply current, steady oscillation | at most 400 | 317.48 | uA | tt | 317.48 | 317.48 | met on the schematic |
+| Clock frequency against the crystal's resonance with a 10 pF load | at least -30, at most 30 | -14.968 | ppm | ss_hot | -14.968 | 7.8503 | met on the schematic |
 | Negative resistance from the growth of the oscillation, whole circuit | at least 300 | 591 | ohm | tt | 591 | 591 | met on the schematic |
 | Peak gain of the reference's positive-feedback loop | at most 0.8 | 0.45329 |  | ff_hot | 0.41078 | 0.45329 | met |
 | Reference current error 20 us after the end of a 1 ms supply ramp | at most 10 | 0.002894 | % | ss_cold | 9.3239e-07 | 0.002894 | met |
@@ -97,8 +97,8 @@ The figures of this revision come from the clean-clone CI run of commit cec933d 
 | Slicer alone, duty cycle at 0.2 V of 16 MHz sine | at least 48, at most 52 | 48.88 | % | fs_hot | 48.88 | 49.604 | met on the schematic |
 | Slicer alone, duty cycle at 0.5 V of 16 MHz sine | at least 48, at most 52 | 48.999 | % | ss_cold | 48.999 | 49.832 | met on the schematic |
 | Slicer alone, duty cycle at 1.0 V of 16 MHz sine | at least 48, at most 52 | 49.059 | % | ss_cold | 49.059 | 49.936 | met on the schematic |
-| Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, freq's integration options | at most 2 | 1.3475 | ppm | ff_hot | 1.3474 | 1.3475 | met on the schematic |
-| Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, freq's integration options | at most 1 | 0.00012498 | ohm | ff_hot | 7.9128e-07 | 0.00012498 | met on the schematic |
+| Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, freq's integration options, step bias removed as freq removes it | at most 2 | 0.00037076 | ppm | ff_hot | 0.00026601 | 0.00037076 | met on the schematic |
+| Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, freq's integration options | at most 1 | 0.0062758 | ohm | ss_cold | 0.0054202 | 0.0062758 | met on the schematic |
 | Crystal and loads alone, ringing frequency against the analytic load resonance, magnitude, growth's integration options | at most 2 | 1.7054 | ppm | ff_hot | 1.7052 | 1.7054 | met on the schematic |
 | Crystal and loads alone, decay read as Rm against 60 ohm, magnitude, growth's integration options | at most 1 | 0.00032481 | ohm | tt | 6.8851e-05 | 0.00032481 | met on the schematic |
 | The IP's own capacitance on XI, load capacitor excluded | at most 0.8 | 0.6117 | pF | ss_cold | 0.59485 | 0.6117 | met on the schematic |
@@ -129,7 +129,7 @@ The figures of this revision come from the clean-clone CI run of commit cec933d 
 | Slicer's supply current once off, 1 us after EN falls under 0.2 V of XI and from a set enable flop with XI at rest, typical corner | at most 0.1 | 0.0032015 | uA | tt | 0.0032015 | 0.0032015 | met on the schematic |
 | Slicer's supply current once off, 1 us after EN falls under 0.2 V of XI and from a set enable flop with XI at rest | at most 1 | 0.88318 | uA | ff_hot | 0.0023963 | 0.88318 | met on the schematic |
 
-In the same run freq read -16.45 ppm (ss_hot) to +6.44 ppm (ff_hot), with CLK within 0.66 ppm of the motional current (ss_cold), and the logic around the model counted 1024 cycles at each of 7 releases, with no pulse shorter than 49.46% of a period and no failed check. The supply current at the other corners was 230.5 uA (ss_cold), 332.7 uA (ss_hot), 386.8 uA (fs_hot) and 467.2 uA (ff_hot), and the crystal's drive level 61.6 to 119.5 uW (ss_cold to ff_hot), 81.8 uW at tt. The core current entered 10% of its final value 16.17 us after the supply ramp started at ss_cold and 10.66 us at tt, and 7.65 us after EN rose from power-down at ss_cold.
+In the same run freq read -14.97 ppm (ss_hot) to +7.85 ppm (ff_hot), with CLK within 0.58 ppm of the motional current (ss_cold), and the logic around the model counted 1024 cycles at each of 7 releases, with no pulse shorter than 49.46% of a period and no failed check. The supply current at the other corners was 230.5 uA (ss_cold), 332.7 uA (ss_hot), 386.8 uA (fs_hot) and 467.2 uA (ff_hot), and the crystal's drive level 61.9 to 120.0 uW (ss_cold to ff_hot), 81.7 uW at tt. Before this revision freq stepped at 40 ps without removing the step bias, which reads about 1.3 ppm low, and the run of cec933d read -16.45 to +6.44 ppm. The core current entered 10% of its final value 16.17 us after the supply ramp started at ss_cold and 10.66 us at tt, and 7.65 us after EN rose from power-down at ss_cold.
 
 ### The release before EN, the detector and the logic
 
@@ -231,7 +231,7 @@ Benches are plain ngspice decks in benches/, except steady, freq, headroom and m
 
 Every bench that holds the whole IP ties EN to VDD unless it drives EN, and holds the logic from benches/lib. The benches that start the IP (startup, restart, offcurrent) hold the whole logic. steady, freq, growth and the short benches hold xo_ready_run, the cells that switch while READY is high (the synchroniser, the READY and enable flops, both clock gates and the gates that make the reset and the slicer's switches), because the counter is idle once READY is high and its clock gate shut; steady and freq print this. steady and freq preset READY's state on the flops' storage nodes, and the detector's peak on its hold node as the pins are, at the typical corner's means in the first run and at the means of the run before in later ones, because the motional current steps in at t = 0 and a detector at rest would clear READY. They give no figure unless READY stayed above VDD/2 and CLK rose once in every motional cycle of the measured window.
 
-A steady run counts only when its envelope grows or decays at under 15 1/s, which is 1% of amplitude at the slowest relaxation that a current-limited core allows (Rm / 2 Lm, 1500 1/s), and its pins stayed within 10 mV of the levels they were held at. The drift limit is set the same way, 0.0094% over the 100 measured cycles, and no figure is given when the relaxation rate measured between the search runs is slower. freq gives no figure unless CLK's frequency over the measured cycles agrees with the motional current's within 1 ppm.
+A steady run counts only when its envelope grows or decays at under 15 1/s, which is 1% of amplitude at the slowest relaxation that a current-limited core allows (Rm / 2 Lm, 1500 1/s), and its pins stayed within 10 mV of the levels they were held at. The drift limit is set the same way, 0.0094% over the 100 measured cycles, and no figure is given when the relaxation rate measured between the settled search runs is slower. freq gives no figure unless CLK's frequency over the measured cycles agrees with the motional current's within 1 ppm.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low), and signoff/xo16m.toml adds fs_hot (fs, 1.62 V, 125 C), a crossing that once failed, so every row holds there too. Mismatch runs use the kit's statistical sections with fixed seeds: 12 samples of rneg at tt, ss_cold and ss_hot, and 8 samples of steady at tt.
 
@@ -250,10 +250,10 @@ CPU time of one run of each bench at ss_cold (`signoff sim signoff/xo16m.toml BE
 | linereg | 12.6 | isrcnodeset | 6.7 | isrcloop | 4.4 |
 | refloop | 4.3 | rout | 4.0 | | |
 
-The steady and freq runs each spent 371 s of this in their three search runs. With EN, the detector and the running logic in them, a step costs about 3.5 times as much (doc/failures/ci-time.md). At ss_cold, on b11b123, one steady run took 1321 s of CPU and one freq run 3255 s, with three search runs each. steady's search runs whose pins are held at the means of the run before now measure after 50 cycles in place of 200, and on 0c92659 steady at ss_cold took 857 s. freq keeps 300-cycle runs, because the slicer's coupling needs them before CLK follows the motional current within 1 ppm. Every search run now holds the pins, the first at the typical corner's means, with KLU as the solver, and freq runs at steady's 200 ps bound with trtol=1 and removes the trapezoidal rule's slowing from its figure, so it measures its last search run and its 40 ps run is gone (doc/failures/ci-time.md). The time-outs of steady, freq and growth, and of every bench that holds the whole IP, are set from such runs with room for CI's load. The clean-clone CI run of commit 036f6f0 on this machine's 8 cores (`.ci/run` with an empty HOME, `make test` and all four configurations, with the model bench and the four fault entries) took 1427 s of wall time (23.8 minutes) and 8599 s of CPU time (8534 s user, 65 s system). Its xo16m table is the same, figure for figure, as that of the run of e5df1a4 quoted above.
+The steady and freq runs each spent 371 s of this in their three search runs. With EN, the detector and the running logic in them, a step costs about 3.5 times as much (doc/failures/ci-time.md). At ss_cold, on b11b123, one steady run took 1321 s of CPU and one freq run 3255 s, with three search runs each. steady's search runs whose pins are held at the means of the run before now measure after 50 cycles in place of 200, and on 0c92659 steady at ss_cold took 857 s. freq keeps 300-cycle runs, because the slicer's coupling needs them before CLK follows the motional current within 1 ppm. Every search run now holds the pins, the first at the typical corner's means, with KLU as the solver, and freq runs at steady's 200 ps bound with trtol=1 and removes the trapezoidal rule's slowing from its figure, so it measures its last search run and its 40 ps run is gone (doc/failures/ci-time.md). In the CI run of 485bddc steady at ss_cold took 1068 s of CPU and freq 1932 s, three runs each. The time-outs of steady, freq and growth, and of every bench that holds the whole IP, are set from such runs with room for CI's load. The clean-clone CI run of commit 036f6f0 on this machine's 8 cores (`.ci/run` with an empty HOME, `make test` and all four configurations, with the model bench and the four fault entries) took 1427 s of wall time (23.8 minutes) and 8599 s of CPU time (8534 s user, 65 s system). Its xo16m table is the same, figure for figure, as that of the run of e5df1a4 quoted above.
 
 The design review of the plan and of its revisions is kept in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
 
 ## Status
 
-xo_ref, xo_isrc and xo_core are drawn. xo_ref now takes the start-up follower's supply on its port start, and its drawing was checked by DRC, LVS and extraction. EN, the detector, the logic, its flow and checks, the slicer's power-down and the model's EN, detector law and READY are built, and the clean-clone CI run of cec933d ended SIGNOFF PASS on all four configurations, with every fault caught. Open, on the pending list: CI takes 110 minutes against the 30 aimed at (doc/failures/ci-time.md); the transistor-level build-up record predates EN, the detector and the logic, so the model-against-transistor comparison and the records' 10 ps check were not rerun (doc/xrecord.md, doc/records.md). The transistor-level READY record's early READY came from its 0.6 ns step bound (doc/failures/ready-record-early-ready.md), and its rerun at 0.2 ns is described in the datasheet.
+xo_ref, xo_isrc and xo_core are drawn. xo_ref now takes the start-up follower's supply on its port start, and its drawing was checked by DRC, LVS and extraction. EN, the detector, the logic, its flow and checks, the slicer's power-down and the model's EN, detector law and READY are built, and the clean-clone CI run of 485bddc ended SIGNOFF PASS on all four configurations, with every fault caught. Open, on the pending list: CI takes 76 minutes against the 30 aimed at (doc/failures/ci-time.md); the transistor-level build-up record predates EN, the detector and the logic, so the model-against-transistor comparison and the records' 10 ps check were not rerun (doc/xrecord.md, doc/records.md). The transistor-level READY record's early READY came from its 0.6 ns step bound (doc/failures/ready-record-early-ready.md), and its rerun at 0.2 ns is described in the datasheet.

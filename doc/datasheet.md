@@ -63,7 +63,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
 
 ## Electrical characteristics
 
-Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. This table is run P's, the release before EN, the detector and the logic. In run A of this revision, with the detector, the logic and the power-down in place, rneg reads 591.0 ohm at tt, the supply current 317.5 uA at tt (332.7 uA at ss_hot, 386.8 uA at fs_hot, 467.2 uA at ff_hot), rneg under mismatch 423.7 ohm at least (ss_hot sample 11), the duty cycle 48.05 to 49.66% over the corners and samples, XI's own capacitance 0.595 to 0.612 pF and XO's 0.416 to 0.461 pF, the headroom 60.6 mV at least, the frequency error -16.4 to +6.4 ppm over the corners, with CLK following the motional current within 0.66 ppm, and the slicer alone under ripple 48.80 to 49.51% at every corner. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter.
+Typical is tt. Minimum and maximum are over the five corners, and over the mismatch samples where stated. This table is run P's, the release before EN, the detector and the logic. In run A of this revision, with the detector, the logic and the power-down in place, rneg reads 591.0 ohm at tt, the supply current 317.5 uA at tt (332.7 uA at ss_hot, 386.8 uA at fs_hot, 467.2 uA at ff_hot), rneg under mismatch 423.7 ohm at least (ss_hot sample 11), the duty cycle 48.05 to 49.65% over the corners and samples, XI's own capacitance 0.595 to 0.612 pF and XO's 0.416 to 0.461 pF, the headroom 60.6 mV at least, the frequency error -15.0 to +7.9 ppm over the corners with the step bias removed, with CLK following the motional current within 0.58 ppm, and the slicer alone under ripple 48.80 to 49.51% at every corner. The source column says what was simulated: extracted means that xo_ref, xo_isrc and xo_core are simulated as Magic extracts them from their layouts, with capacitance only, and xo_cload and xo_slicer as schematics with estimated wire loads. The runs are listed under Runs, by letter.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -171,7 +171,7 @@ The rising figure is the highest amplitude at which amp_ok rises on the two ramp
 
 ## Frequency
 
-The frequency is measured over the last 100 of 300 cycles of steady oscillation, against the crystal's resonance with a 10 pF load, 15.998749 MHz. The trapezoidal rule runs at a 200 ps bound with trtol=1, and its slowing, the time-weighted mean of (w h)^2 / 12 over the steps taken (about 33 ppm), is removed. Run P stepped at 40 ps without that correction, which reads about 1.3 ppm low, and found the frequency within -16.1 and +6.3 ppm over the corners. CLK follows the motional current within 0.16 ppm. The model's frequency at the end of its records agrees with these within 0.5 ppm at every corner (run B, corrected for its step).
+The frequency is measured over the last 100 of 300 cycles of steady oscillation, against the crystal's resonance with a 10 pF load, 15.998749 MHz. The trapezoidal rule runs at a 200 ps bound with trtol=1, and its slowing, the time-weighted mean of (w h)^2 / 12 over the steps taken (about 33 ppm), is removed. It lies within -14.97 ppm (ss_hot) and +7.85 ppm (ff_hot) over the corners, and CLK follows the motional current within 0.58 ppm (ss_cold), in run A. Run P stepped at 40 ps without that correction, which reads about 1.3 ppm low, and found the frequency within -16.1 and +6.3 ppm, with CLK within 0.16 ppm. The model's frequency at the end of its records agrees with these within 0.5 ppm at every corner (run B, corrected for its step).
 
 Scaling both load capacitors up by 1% lowers the frequency by 1.11 to 1.18 ppm (run B). The MIM capacitors' own spread moves the frequency by the same factor per percent, and it is already inside the frequency figures, because ss_cold and ss_hot run with cap high and ff_hot with cap low.
 
@@ -239,7 +239,7 @@ xo_ref, xo_isrc and xo_core are drawn by one gdstk script each and pass DRC (KLa
 
 | Run | What | Command | Commit |
 |---|---|---|---|
-| A | sign-off of every configuration on a clean clone, this revision | `.ci/run` | cec933d |
+| A | sign-off of every configuration on a clean clone, this revision | `.ci/run` | 485bddc |
 | P | sign-off of every configuration on a clean clone, the release before EN, the detector and the logic | `.ci/run` | e5df1a4 |
 | B | the model's long records at every corner, with the logic through d_cosim | `make records` | c5d399b |
 | C | rneg against temperature at each process corner | `make sweeps` | 85563ad |

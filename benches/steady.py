@@ -241,7 +241,8 @@ class Bench:
         self.runs += 1
         point = self.run(current, pins, f"search_{self.runs}")
         print(f"search: preset {1e3 * current:.5g} mA, pins held at {pins[0]:.4f} / {pins[1]:.4f} V; "
-              f"motional {1e3 * point.amplitude:.5g} mA, envelope {point.rate:+.4g} 1/s, pins {point.xi:.4f} / {point.xo:.4f} V", file=sys.stderr)
+              f"motional {1e3 * point.amplitude:.5g} mA, envelope {point.rate:+.4g} 1/s, "
+              f"pins {point.xi:.4f} / {point.xo:.4f} V", file=sys.stderr)
         return point
 
 

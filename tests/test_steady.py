@@ -61,7 +61,6 @@ def parse(text):
     return current, pins, start, stop
 
 
-
 def step_bias(frequency):
     """The trapezoidal rule's slowing at the synthetic step, (w h)^2 / 12."""
     return (2 * np.pi * frequency * steady.PERIOD_S / POINTS_PER_CYCLE) ** 2 / 12
